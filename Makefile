@@ -1,0 +1,40 @@
+CONFIG  := signoff/column.toml
+CORNER  ?= tt
+BUILD   := build
+BENCHES := readout gain linearity settling fpn noise power stability startup levelshift
+
+.PHONY: all build test signoff check read pending clean $(addprefix bench-,$(BENCHES))
+
+all: build
+
+# BUILD
+build: $(BUILD)/sequencer/sequencer_cosim.vvp
+
+$(BUILD)/sequencer/sequencer_cosim.vvp: rtl/cds_sequencer.sv benches/models/sequencer_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s sequencer_cosim $^
+
+# TESTS
+test: build
+	python3 -m pytest -q tests
+
+# SIGN-OFF
+signoff: build
+	@start=$$(date +%s); \
+	signoff run $(CONFIG); status=$$?; \
+	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: test signoff pending
+
+# ONE BENCH AT ONE CORNER
+$(addprefix bench-,$(BENCHES)): bench-%: build
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+read: bench-readout
+
+clean:
+	rm -rf $(BUILD)

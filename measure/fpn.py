@@ -1,0 +1,55 @@
+import numpy as np
+
+from .cli import Parser, number, number_map, run
+from .rows import judged, load_rows
+from .table import MeasureError
+
+
+def main(argv=None):
+    parser = Parser(prog="python3 -m measure.fpn")
+    parser.add_argument("table")
+    parser.add_argument("--gain", type=number, required=True)
+    parser.add_argument("--planted", type=number_map, default={})
+    parser.add_argument("--skip", type=int, default=0)
+    parser.add_argument("--signal", default="vdiff")
+    parser.add_argument("--name", default="fpn_x1_uv")
+    parser.add_argument("--prefix", default="")
+    args = parser.parse_args(argv)
+    if args.gain <= 0:
+        raise MeasureError("--gain must be positive")
+
+    _, rows = load_rows(args.table, args.signal)
+    rows = judged(rows, args.skip)
+    planted = {}
+    for pixel, offset in args.planted.items():
+        if pixel != int(pixel) or pixel < 0:
+            raise MeasureError(f"planted pixel {pixel:g} is not a pixel index")
+        planted[int(pixel)] = offset
+
+    # PIXEL-REFERRED OUTPUTS
+    plain = [row for row in rows if row.pixel not in planted]
+    if len(plain) < 2:
+        raise MeasureError(f"{len(plain)} rows without a planted offset, at least 2 needed")
+    residual = np.array([row.vout / args.gain - row.step for row in plain])
+    reference = np.mean([row.vout / args.gain for row in plain])
+
+    # PLANTED OFFSETS
+    errors = []
+    for pixel, offset in planted.items():
+        readings = [row.vout / args.gain for row in rows if row.pixel == pixel]
+        if not readings:
+            raise MeasureError(f"no judged row reads planted pixel {pixel}")
+        errors.append(abs(np.mean(readings) - reference - offset))
+
+    figures = [(args.name, float(np.std(residual)) * 1e6)]
+    if errors:
+        figures.append((f"{args.prefix}planted_error_uv", max(errors) * 1e6))
+    figures += [
+        (f"{args.prefix}column_offset_uv", float(np.mean(residual)) * 1e6),
+        (f"{args.prefix}rows", len(rows)),
+    ]
+    return figures
+
+
+if __name__ == "__main__":
+    run(main)

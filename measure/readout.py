@@ -1,0 +1,43 @@
+from .cli import Parser, label, number_list, number_map, run
+from .rows import gain_of, judged, load_rows
+from .table import MeasureError
+
+SIGN_STEP = 10e-3      # least pixel step for the polarity check, V
+
+
+def main(argv=None):
+    parser = Parser(prog="python3 -m measure.readout")
+    parser.add_argument("table")
+    parser.add_argument("--gains", type=number_list, required=True)
+    parser.add_argument("--fs", type=number_map, required=True)
+    parser.add_argument("--skip", type=int, default=0)
+    parser.add_argument("--signal", default="vdiff")
+    args = parser.parse_args(argv)
+
+    _, rows = load_rows(args.table, args.signal)
+    rows = judged(rows, args.skip)
+
+    hold_errors = {}
+    end_errors = {}
+    for row in rows:
+        gain = gain_of(row, args.gains)
+        if gain not in args.fs:
+            raise MeasureError(f"no full scale given for gain {label(gain)}")
+        expected = gain * row.step
+        scale = 100 / (gain * args.fs[gain])
+        end_errors[row.index] = abs(row.vout - expected) * scale
+        hold_errors[row.index] = row.hold_error(expected) * scale
+
+    sign_ok = all(row.vout > 0 for row in rows if row.step > SIGN_STEP)
+    figures = [
+        ("error_pct_fs", max(hold_errors.values())),
+        ("error_end_pct_fs", max(end_errors.values())),
+        ("rows", len(rows)),
+        ("sign_ok", int(sign_ok)),
+    ]
+    figures += [(f"row{index}_error_pct_fs", error) for index, error in hold_errors.items()]
+    return figures
+
+
+if __name__ == "__main__":
+    run(main)
