@@ -1,22 +1,19 @@
 .subckt bias IREF VBN VBNC VBP VBPC VBCM VDDH VSS
-* IREF sinks 0.5 uA from a high-impedance source tied to VDDH
-
 * REFERENCE
-* cascoded diode, the replica of every VBN/VBNC sink at 0.25 uA per um of width
+* cascoded diode, 0.25 uA per um of width at l=4u in 1u fingers like every mirrored sink
 xrefcas IREF VBNC REFMID VSS sg13_hv_nmos w=2u l=1u
-xref REFMID IREF VSS VSS sg13_hv_nmos w=2u l=4u
-* separates the diode from the gate line, so the line's load stays out of the diode loop
-xline IREF VBN VSS rhigh w=0.5u l=5u
+xref REFMID IREF VSS VSS sg13_hv_nmos w=2u l=4u ng=2
+vline IREF VBN 0
 
 * PMOS CASCODE GATE
-* plain sink so that this branch starts from VBN alone, its Vds error only moves VBPC a little
+* plain sink so that this branch starts from VBN alone
 xpcsink VBPC VBN VSS VSS sg13_hv_nmos w=1u l=4u
-* long device in strong inversion, puts about 0.35 V across the PMOS sources
+* long device in strong inversion, about 0.4 V across the PMOS sources
 xpcdiode VBPC VBPC VDDH VDDH sg13_hv_pmos w=0.5u l=12u
 
 * NMOS CASCODE GATE
 xnccopy VBNC VBPC VDDH VDDH sg13_hv_pmos w=0.5u l=12u
-* long device in strong inversion, puts about 0.3 V across the NMOS sinks
+* long device in strong inversion, about 0.3 V across the NMOS sinks
 xncdiode VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=14u
 
 * PMOS SOURCE GATE
@@ -26,7 +23,7 @@ xpdiodecas VBP VBPC PDIODEM VDDH sg13_hv_pmos w=1u l=1u
 xpdiode PDIODEM VBP VDDH VDDH sg13_hv_pmos w=1u l=4u
 
 * COMMON-MODE GATE
-* replica of the ota sink at the same current density, so CMC settles near VBCM
+* replica of the ota sink at its current density, so CMC settles near VBCM
 xcmsource CMSRC VBP VDDH VDDH sg13_hv_pmos w=1u l=4u
 xcmsourcecas VBCM VBPC CMSRC VDDH sg13_hv_pmos w=1u l=1u
 xcmdiodecas VBCM VBNC CMMID VSS sg13_hv_nmos w=1u l=1u

@@ -15,9 +15,12 @@ def main(argv=None):
     parser.add_argument("--full-scale", type=number, default=0.6)
     parser.add_argument("--col", default="col")
     args = parser.parse_args(argv)
+    if args.full_scale <= 0:
+        raise MeasureError("--full-scale must be positive")
 
     table, rows = load_rows(args.table, args.signal)
-    groups = rows_by_gain(judged(rows, args.skip), args.gains)
+    rows = judged(rows, args.skip)
+    groups = rows_by_gain(rows, args.gains)
     if 1.0 not in groups:
         raise MeasureError("--gains holds no x1 row")
     members = groups[1.0]
@@ -30,9 +33,14 @@ def main(argv=None):
         raise MeasureError(f"gain x1 came out as {slope:.4g}")
 
     figures = [("inl_x1_pct", float(np.max(np.abs(residuals))) / (slope * args.full_scale) * 100)]
+
+    # Read the column at the sampling instants only. Between rows and through the hold no
+    # pixel is selected and the load pulls the line to ground.
     column = args.col.lower()
     if column in table:
-        figures += [("vcol_min", float(table[column].min())), ("vcol_max", float(table[column].max()))]
+        instants = [row.ssig_fall for row in rows] + [row.srst_fall for row in rows]
+        levels = np.interp(instants, table["time"], table[column])
+        figures += [("vcol_min", float(levels.min())), ("vcol_max", float(levels.max()))]
     return figures
 
 

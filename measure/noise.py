@@ -1,3 +1,5 @@
+import argparse
+
 import numpy as np
 
 from .cli import Parser, number, run
@@ -28,7 +30,7 @@ def parse_terms(text):
     for item in text.split(","):
         name, separator, value = item.partition("=")
         if not separator or not name:
-            raise MeasureError(f"term {item!r} is not NAME=VALUE")
+            raise argparse.ArgumentTypeError(f"term {item!r} is not NAME=VALUE")
         terms[name] = number(value)
     return terms
 
@@ -42,7 +44,7 @@ def main(argv=None):
     parser.add_argument("--t0", type=number)
     parser.add_argument("--weight", choices=("cds", "none"), default="cds")
     parser.add_argument("--name")
-    parser.add_argument("--sum")
+    parser.add_argument("--sum", type=parse_terms)
     parser.add_argument("--unit", choices=("v", "uv"), default="v")
     args = parser.parse_args(argv)
 
@@ -51,8 +53,7 @@ def main(argv=None):
         if args.table is not None:
             raise MeasureError("--sum takes no table")
         scale = 1e6 if args.unit == "v" else 1.0
-        terms = parse_terms(args.sum)
-        return [(args.name or "total_uv", quadrature(list(terms.values())) * scale)]
+        return [(args.name or "total_uv", quadrature(list(args.sum.values())) * scale)]
 
     # SPECTRUM
     if args.table is None:

@@ -13,6 +13,11 @@ def main(argv=None):
     parser.add_argument("--skip", type=int, default=0)
     parser.add_argument("--signal", default="vdiff")
     args = parser.parse_args(argv)
+    if any(gain <= 0 for gain in args.gains):
+        raise MeasureError("--gains must all be positive")
+    for gain, full_scale in args.fs.items():
+        if full_scale <= 0:
+            raise MeasureError(f"full scale of gain {label(gain)} must be positive")
 
     _, rows = load_rows(args.table, args.signal)
     rows = judged(rows, args.skip)
@@ -28,7 +33,11 @@ def main(argv=None):
         end_errors[row.index] = abs(row.vout - expected) * scale
         hold_errors[row.index] = row.hold_error(expected) * scale
 
-    sign_ok = all(row.vout > 0 for row in rows if row.step > SIGN_STEP)
+    # A run without a bright row cannot show the polarity, so it fails here.
+    bright = [row for row in rows if row.step > SIGN_STEP]
+    if not bright:
+        raise MeasureError(f"no judged row steps more than {SIGN_STEP * 1e3:g} mV, polarity unchecked")
+    sign_ok = all(row.vout > 0 for row in bright)
     figures = [
         ("error_pct_fs", max(hold_errors.values())),
         ("error_end_pct_fs", max(end_errors.values())),

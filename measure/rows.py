@@ -89,17 +89,17 @@ def window_mean(time, values, start, stop):
 
 # ROWS
 
-def pixel_columns(table):
+def pixel_columns(table, prefix="pd"):
     found = {}
     for name in table:
-        match = re.fullmatch(r"pd(\d+)", name)
+        match = re.fullmatch(rf"{prefix}(\d+)", name)
         if match:
             found[int(match.group(1))] = name
     if 0 not in found:
-        raise MeasureError("missing column pd0")
+        raise MeasureError(f"missing column {prefix}0")
     count = max(found) + 1
     if len(found) != count:
-        gaps = [f"pd{index}" for index in range(count) if index not in found]
+        gaps = [f"{prefix}{index}" for index in range(count) if index not in found]
         raise MeasureError(f"missing column {', '.join(gaps)}")
     return [found[index] for index in range(count)]
 

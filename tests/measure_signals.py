@@ -19,6 +19,8 @@ DECOY = 2.9            # pixel node level outside its own rows
 OVERSHOOT = 0.05       # pixel node above VS at row start, V
 IDLE = 10              # clocks after the last row
 AZ_DELAY = 30e-9       # output held past the valid fall
+A_SF = 0.84            # pixel node to column slope
+VGS = 1.1              # pixel node to column level
 
 
 # TABLE FILES
@@ -64,8 +66,12 @@ def pulse(time, on, off):
     return LOGIC * (ramp(time, on) - ramp(time, off))
 
 
-def row_columns(vr, vs, vout, hold=20, pixels=None, tau=0.15e-6, bumps=(), tail=0):
-    """One row a pixel step. bumps holds (row, delay after valid rise, width, volts)."""
+def row_columns(vr, vs, vout, hold=20, pixels=None, tau=0.15e-6, bumps=(), tail=0, drop=None):
+    """One row a pixel step. bumps holds (row, delay after valid rise, width, volts).
+
+    The column follows the selected pixel node as A_SF * pd - VGS and falls to 0 between rows.
+    drop = (d0, d1) adds columns midN at col + d0 + d1 * col while pixel N is selected.
+    """
     count = len(vr)
     pixels = pixels or count
     length = (78 + hold) * CLOCK
@@ -79,7 +85,9 @@ def row_columns(vr, vs, vout, hold=20, pixels=None, tau=0.15e-6, bumps=(), tail=
     for name in ("ssig", "srst", "xfer", "valid"):
         columns[name] = np.zeros_like(time)
     vdiff = np.zeros_like(time)
+    column = np.zeros_like(time)
     nodes = [np.full_like(time, DECOY + 0.01 * pixel) for pixel in range(pixels)]
+    sources = [np.full_like(time, DECOY) for _ in range(pixels)]
 
     for row in range(count):
         start = row * length
@@ -92,6 +100,9 @@ def row_columns(vr, vs, vout, hold=20, pixels=None, tau=0.15e-6, bumps=(), tail=
         breaks = start + np.array([0, 12, 21, 30, 78 + hold]) * CLOCK
         levels = [vs[row] + OVERSHOOT, vs[row], vs[row], vr[row], vr[row]]
         nodes[row % pixels][inside] = np.interp(time[inside], breaks, levels)
+        column[inside] = A_SF * nodes[row % pixels][inside] - VGS
+        if drop:
+            sources[row % pixels][inside] = column[inside] * (1 + drop[1]) + drop[0]
 
         transfer = start + 48 * CLOCK
         moving = (time >= transfer) & (time < start + length + AZ_DELAY)
@@ -102,8 +113,12 @@ def row_columns(vr, vs, vout, hold=20, pixels=None, tau=0.15e-6, bumps=(), tail=
         vdiff[(time >= rise + delay) & (time < rise + delay + width)] += volts
 
     columns["vdiff"] = vdiff
+    columns["col"] = column
     for pixel, node in enumerate(nodes):
         columns[f"pd{pixel}"] = node
+    if drop:
+        for pixel, source in enumerate(sources):
+            columns[f"mid{pixel}"] = source
     return columns
 
 
@@ -129,12 +144,12 @@ def call(main, argv, capsys):
 
 
 def fails(main, argv, capsys):
-    """Run a CLI in this process, expect a non-zero exit with one error line and no figure."""
+    """Run a CLI in this process, expect exit status 2 with one error line and no figure."""
     try:
         run(main, [str(item) for item in argv])
     except SystemExit as stop:
         captured = capsys.readouterr()
-        assert stop.code != 0
+        assert stop.code == 2
         assert captured.out == ""
         assert len(captured.err.strip().splitlines()) == 1
         return captured.err

@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+
+import measure_signals  # noqa: F401  (puts the project root on sys.path)
+from measure.startup import main
+from measure.table import MeasureError
+
+CLOCK = 100e-9
+ROW = 98
+STEP = 10e-9
+
+
+def logic(time, windows):
+    level = np.zeros_like(time)
+    for on, off in windows:
+        level[(time >= on) & (time < off)] = 1.2
+    return level
+
+
+def startup_table(path, held, common_sig, common_rst):
+    """One row a held level; the common mode steps from its s_sig to its s_rst value at clock 30."""
+    rows = len(held)
+    time = np.arange(int(rows * ROW * CLOCK / STEP) + 20) * STEP
+    starts = [row * ROW * CLOCK for row in range(rows)]
+    columns = {"time": time}
+    columns["ssig"] = logic(time, [(s + 5 * CLOCK, s + 20 * CLOCK) for s in starts])
+    columns["srst"] = logic(time, [(s + 5 * CLOCK, s + 46 * CLOCK) for s in starts])
+    columns["az"] = logic(time, [(s + CLOCK, s + 47 * CLOCK) for s in starts])
+    columns["xfer"] = logic(time, [(s + 48 * CLOCK, s + 78 * CLOCK) for s in starts])
+    vdiff = np.zeros_like(time)
+    outcm = np.full_like(time, 1.65)
+    for row, start in enumerate(starts):
+        vdiff[time >= start + 48 * CLOCK] = held[row]
+        vdiff[(time >= start + CLOCK) & (time < start + 48 * CLOCK)] = 0.0
+        inside = (time >= start) & (time < start + ROW * CLOCK)
+        outcm[inside & (time < start + 30 * CLOCK)] = common_sig[row]
+        outcm[inside & (time >= start + 30 * CLOCK)] = common_rst[row]
+    columns["vdiff"] = vdiff
+    columns["outcm"] = outcm
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.10e")
+    return path
+
+
+def figures(path, *extra):
+    return dict(main([str(path), *extra]))
+
+
+def test_rows_to_valid_counts_unsettled_rows(tmp_path):
+    held = [0.2, 0.1015, 0.1004, 0.1001, 0.1]
+    cm_sig = [1.6, 1.64, 1.65, 1.65, 1.65]
+    cm_rst = [1.62, 1.641, 1.6503, 1.65, 1.65]
+    result = figures(startup_table(tmp_path / "s.txt", held, cm_sig, cm_rst))
+    assert result["rows_to_valid"] == 2
+    assert result["held_row0_mv"] == pytest.approx(200, abs=1e-6)
+    assert result["cm_sig_row1_v"] == pytest.approx(1.64)
+    assert result["cm_move_row1_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert result["cm_move_row2_mv"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_late_outlier_counts_in_either_order(tmp_path):
+    late = figures(startup_table(tmp_path / "a.txt", [0.1, 0.1, 0.1, 0.1035, 0.1, 0.1], [1.65] * 6, [1.65] * 6))
+    early = figures(startup_table(tmp_path / "b.txt", [0.1035, 0.1, 0.1, 0.1, 0.1, 0.1], [1.65] * 6, [1.65] * 6))
+    assert late["rows_to_valid"] == 4
+    assert early["rows_to_valid"] == 1
+
+
+def test_never_settling_and_missing_column_fail(tmp_path):
+    path = startup_table(tmp_path / "s.txt", [0.1, 0.2, 0.3, 0.4], [1.65] * 4, [1.65] * 4)
+    with pytest.raises(MeasureError, match="never settles"):
+        figures(path)
+    with pytest.raises(MeasureError, match="missing column"):
+        figures(path, "--common", "cmout")
