@@ -8,11 +8,17 @@ BENCHES := readout gain linearity settling fpn noise power stability startup lev
 all: build
 
 # BUILD
-build: $(BUILD)/sequencer/sequencer_cosim.vvp
+SEQUENCER_SOURCES := rtl/cds_sequencer.sv benches/models/sequencer_cosim.sv
+SEQUENCER_MODELS  := $(BUILD)/sequencer/sequencer_cosim.vvp $(BUILD)/sequencer/sequencer_cosim_short.vvp
 
-$(BUILD)/sequencer/sequencer_cosim.vvp: rtl/cds_sequencer.sv benches/models/sequencer_cosim.sv
+build: $(SEQUENCER_MODELS)
+
+$(BUILD)/sequencer/sequencer_cosim.vvp:       HOLD := 82
+$(BUILD)/sequencer/sequencer_cosim_short.vvp: HOLD := 20
+
+$(SEQUENCER_MODELS): $(BUILD)/sequencer/%.vvp: $(SEQUENCER_SOURCES)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s sequencer_cosim $^
+	iverilog -g2012 -P sequencer_cosim.HOLD=$(HOLD) -s sequencer_cosim -o $@ $^
 
 # TESTS
 test: build

@@ -17,8 +17,11 @@ cout out 0 20f
 coutb outb 0 20f
 
 .control
-tran 20p 900n
+tran 0.5n 900n
+let half_vddl = v(vddl)[0] / 2
+let half_vdd = v(vddh)[0] / 2
 
+* DELAYS
 * a failed measure keeps the value set here, which fails the limit
 let d_out_rise = 1
 let d_outb_fall = 1
@@ -26,15 +29,22 @@ let d_out_fall = 1
 let d_outb_rise = 1
 
 * second input pulse, after the latch has left its power-up state
-meas tran d_out_rise trig v(in) val=vddl/2 rise=2 targ v(out) val=vdd/2 rise=2
-meas tran d_outb_fall trig v(in) val=vddl/2 rise=2 targ v(outb) val=vdd/2 fall=2
-meas tran d_out_fall trig v(in) val=vddl/2 fall=2 targ v(out) val=vdd/2 fall=2
-meas tran d_outb_rise trig v(in) val=vddl/2 fall=2 targ v(outb) val=vdd/2 rise=2
+meas tran d_out_rise trig v(in) val=half_vddl rise=2 targ v(out) val=half_vdd rise=2
+meas tran d_outb_fall trig v(in) val=half_vddl rise=2 targ v(outb) val=half_vdd fall=2
+meas tran d_out_fall trig v(in) val=half_vddl fall=2 targ v(out) val=half_vdd fall=2
+meas tran d_outb_rise trig v(in) val=half_vddl fall=2 targ v(outb) val=half_vdd rise=2
 
 let delay_rise_ns = 1e9 * max(d_out_rise, d_outb_fall)
 let delay_fall_ns = 1e9 * max(d_out_fall, d_outb_rise)
 print delay_rise_ns delay_fall_ns
 
-rusage totalcputime
+* CPU TIME
+* rusage gives no vector and this build reports wall time there, so the
+* process's CPU ticks (100 per second) are read from /proc instead
+set pid = `cut -d" " -f4 /proc/self/stat | xargs -I% cut -d" " -f4 /proc/%/stat`
+set user_ticks = `cut -d" " -f14 /proc/$pid/stat`
+set system_ticks = `cut -d" " -f15 /proc/$pid/stat`
+let cpu_s = ($user_ticks + $system_ticks) / 100
+print cpu_s
 .endc
 .end

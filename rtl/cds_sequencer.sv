@@ -29,8 +29,8 @@ module cds_sequencer (
     localparam logic [8:0] RST_OFF    = 9'd46;
     localparam logic [8:0] XFER_ON    = 9'd48;
     localparam logic [8:0] HOLD_START = 9'd78;
-    // Clock 18 is left quiet so that the last refresh edge has settled
-    // before s_sig opens at clock 20.
+    // cm2 falls at clock 18, two clocks before s_sig samples at clock 20, so
+    // the summing nodes have settled from the last refresh edge by then.
     localparam logic [8:0] CM1_ON     = 9'd1;
     localparam logic [8:0] CM1_OFF    = 9'd9;
     localparam logic [8:0] CM2_ON     = 9'd10;

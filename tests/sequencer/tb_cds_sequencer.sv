@@ -53,6 +53,10 @@ module tb_cds_sequencer;
     bit ref_conventional = 1'b0;
     int ref_previous_length = 0;
     int release_edges = 0;
+    int default_rows = 0;
+    int conventional_rows = 0;
+    int x1_rows = 0;
+    int x4_rows = 0;
     int edge_count = 0;
     event row_begin;
 
@@ -84,6 +88,10 @@ module tb_cds_sequencer;
         ref_hold = hold;
         ref_gain_x4 = gain_x4;
         ref_conventional = conventional;
+        if (ref_conventional) conventional_rows++;
+        else                  default_rows++;
+        if (ref_gain_x4) x4_rows++;
+        else             x1_rows++;
         -> row_begin;
     endtask
 
@@ -111,6 +119,7 @@ module tb_cds_sequencer;
     // CLOCK-BY-CLOCK CHECKS
     // Outputs are registered, so they are compared in the middle of each clock.
     bit checking = 1'b0;
+    int valid_clocks = 0;
     logic [OUTPUTS-1:0] previous_actual;
     logic [OUTPUTS-1:0] previous_expected;
 
@@ -150,6 +159,8 @@ module tb_cds_sequencer;
             check(!((cm1 || cm2) && valid), "CMFB refresh while valid is high");
             if (ref_rows <= 2)
                 check(!valid, "valid within the first two rows after reset");
+            if (valid === 1'b1)
+                valid_clocks++;
         end
 
         previous_actual = actual;
@@ -157,15 +168,24 @@ module tb_cds_sequencer;
     end
 
     // ROW LENGTH
+    // A row with no hold leaves rs high into the next row, so the clocks
+    // between two rs rises are compared with the sum of the rows in between.
     int last_rise = -1;
+    int clocks_since_rise = 0;
 
-    always @(negedge rst_n) last_rise = -1;
+    always @(row_begin) clocks_since_rise += ref_previous_length;
+
+    always @(negedge rst_n) begin
+        last_rise = -1;
+        clocks_since_rise = 0;
+    end
 
     always @(posedge rs) if (rst_n) begin
         if (last_rise >= 0)
-            check(edge_count - last_rise == ref_previous_length,
-                  $sformatf("row lasted %0d clocks, expected %0d", edge_count - last_rise, ref_previous_length));
+            check(edge_count - last_rise == clocks_since_rise,
+                  $sformatf("rs rose after %0d clocks, expected %0d", edge_count - last_rise, clocks_since_rise));
         last_rise = edge_count;
+        clocks_since_rise = 0;
     end
 
     // GLITCHES
@@ -186,6 +206,19 @@ module tb_cds_sequencer;
                 break;
         end
         #(PERIOD / 4);
+    endtask
+
+    // Stops a quarter clock before the edge that ends the current row.
+    task automatic wait_row_end();
+        wait_clock(HOLD_START - 1 + ref_hold);
+        #(PERIOD / 2);
+    endtask
+
+    task automatic summary();
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("%0d passed, %0d failed", checks - failures, failures);
     endtask
 
     task automatic check_reset_state(input string when);
@@ -224,9 +257,10 @@ module tb_cds_sequencer;
         hold = 8'd20;
         @(row_begin);
 
-        // gain change while valid is high
+        // gain change while valid is high, hold cut below the present clock
         wait_clock(90);
         gain_x4 = 1'b0;
+        hold = 8'd3;
         @(row_begin);
 
         // shortest holds
@@ -238,6 +272,26 @@ module tb_cds_sequencer;
         hold = 8'd0;
         @(row_begin);
         wait_clock(70);
+        hold = 8'd82;
+        @(row_begin);
+
+        // inputs set a quarter clock before a row starts count in that row,
+        // and changes a quarter clock after it wait for the next one
+        wait_row_end();
+        gain_x4 = 1'b1;
+        conventional = 1'b1;
+        hold = 8'd5;
+        @(row_begin);
+        #(PERIOD / 4);
+        gain_x4 = 1'b0;
+        conventional = 1'b0;
+        hold = 8'd30;
+        @(row_begin);
+        wait_row_end();
+        gain_x4 = 1'b1;
+        @(row_begin);
+        #(PERIOD / 4);
+        gain_x4 = 1'b0;
         hold = 8'd82;
         @(row_begin);
 
@@ -253,10 +307,12 @@ module tb_cds_sequencer;
         repeat (4) @(row_begin);
         wait_clock(5);
 
-        $display("checks = %0d", checks);
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        $display("%0d passed, %0d failed", checks - failures, failures);
+        // coverage
+        check(default_rows > 0 && conventional_rows > 0, "both sample orders were run");
+        check(x1_rows > 0 && x4_rows > 0, "both gains were run");
+        check(valid_clocks > 0, "valid was never high");
+
+        summary();
         if (failures != 0 || unknown_outputs != 0)
             $fatal(1);
         $finish(0);
@@ -267,10 +323,7 @@ module tb_cds_sequencer;
         repeat (WATCHDOG_CLOCKS) @(posedge clk);
         $display("FAIL watchdog after %0d clocks", WATCHDOG_CLOCKS);
         failures++;
-        $display("checks = %0d", checks);
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        $display("%0d passed, %0d failed", checks - failures, failures);
+        summary();
         $fatal(1);
     end
 
