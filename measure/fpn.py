@@ -11,6 +11,7 @@ def main(argv=None):
     parser.add_argument("--gain", type=number, required=True)
     parser.add_argument("--planted", type=number_map, default={})
     parser.add_argument("--skip", type=int, default=0)
+    parser.add_argument("--last", type=int)
     parser.add_argument("--signal", default="vdiff")
     parser.add_argument("--name", default="fpn_x1_uv")
     parser.add_argument("--prefix", default="")
@@ -20,6 +21,10 @@ def main(argv=None):
 
     _, rows = load_rows(args.table, args.signal)
     rows = judged(rows, args.skip)
+    if args.last is not None:
+        rows = [row for row in rows if row.index <= args.last]
+        if not rows:
+            raise MeasureError(f"no row left to judge between rows {args.skip} and {args.last}")
     planted = {}
     for pixel, offset in args.planted.items():
         if pixel != int(pixel) or pixel < 0:

@@ -53,6 +53,19 @@ def logic_edges(table, name, rising):
     return crossings(table["time"], values, 0.5 * values.max(), rising)
 
 
+def sample_falls(table, name):
+    """Falls of a sampling switch that opened inside the run.
+
+    The sequencer holds both sampling switches closed in reset, so the first
+    fall after reset belongs to no row.
+    """
+    falls = logic_edges(table, name, rising=False)
+    rises = logic_edges(table, name, rising=True)
+    if not rises.size:
+        return rises
+    return falls[falls > rises[0]]
+
+
 def valid_windows(table):
     rises = logic_edges(table, "valid", rising=True)
     falls = logic_edges(table, "valid", rising=False)
@@ -111,8 +124,8 @@ def extract(table, signal="vdiff"):
     time = table["time"]
     output = table[signal]
     pixels = pixel_columns(table)
-    ssig_falls = logic_edges(table, "ssig", rising=False)
-    srst_falls = logic_edges(table, "srst", rising=False)
+    ssig_falls = sample_falls(table, "ssig")
+    srst_falls = sample_falls(table, "srst")
 
     rows = []
     previous_fall = -np.inf

@@ -1,7 +1,7 @@
 import numpy as np
 
 from .cli import Parser, number, run
-from .rows import END_FRACTION, logic_edges, row_number, segment, valid_windows, window_mean
+from .rows import END_FRACTION, logic_edges, sample_falls, row_number, segment, valid_windows, window_mean
 from .table import MeasureError, load
 
 
@@ -43,7 +43,7 @@ def main(argv=None):
     if args.row is None:
         chosen = len(windows) - 1
     else:
-        ssig_falls = logic_edges(table, "ssig", rising=False)
+        ssig_falls = sample_falls(table, "ssig")
         numbers = []
         for position, (rise, _) in enumerate(windows):
             previous_fall = windows[position - 1][1] if position else -np.inf

@@ -1,7 +1,7 @@
 import numpy as np
 
-from .cli import Parser, number, run
-from .rows import END_FRACTION, logic_edges, window_mean
+from .cli import Parser, number, number_list, run
+from .rows import END_FRACTION, logic_edges, sample_falls, window_mean
 from .table import MeasureError, load
 
 
@@ -34,7 +34,7 @@ def main(argv=None):
     parser.add_argument("--signal", default="vdiff")
     parser.add_argument("--common", default="outcm")
     parser.add_argument("--tol", type=number, default=1e-3)
-    parser.add_argument("--cm-rows", default="1,2,3")
+    parser.add_argument("--cm-rows", type=number_list, default=[1, 2, 3])
     args = parser.parse_args(argv)
     if args.tol <= 0:
         raise MeasureError("--tol must be positive")
@@ -50,10 +50,12 @@ def main(argv=None):
 
     # COMMON MODE AT THE SAMPLING INSTANTS
     time = table["time"]
-    ssig_falls = logic_edges(table, "ssig", rising=False)
-    srst_falls = logic_edges(table, "srst", rising=False)
-    for text in args.cm_rows.split(","):
-        index = int(text)
+    ssig_falls = sample_falls(table, "ssig")
+    srst_falls = sample_falls(table, "srst")
+    for value in args.cm_rows:
+        if value != int(value) or value < 0:
+            raise MeasureError(f"--cm-rows holds {value:g}, not a row number")
+        index = int(value)
         if index >= min(len(ssig_falls), len(srst_falls)):
             raise MeasureError(f"row {index} has no s_sig and s_rst fall")
         at_sig = float(np.interp(ssig_falls[index], time, table[common]))

@@ -107,14 +107,15 @@ module cds_sequencer (
             sample_rst_next = in_window(count_next, SAMPLE_ON, RST_OFF);
 
     // OUTPUT REGISTERS
-    // The CMFB phases are both set in reset to preset its capacitors.
+    // In reset both CMFB phases preset its capacitors, and auto-zero with both
+    // sampling switches closed leaves no summing node or plate floating.
     always_ff @(posedge clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
             rs    <= 1'b0;
             prst  <= 1'b0;
-            s_rst <= 1'b0;
-            s_sig <= 1'b0;
-            az    <= 1'b0;
+            s_rst <= 1'b1;
+            s_sig <= 1'b1;
+            az    <= 1'b1;
             xfer  <= 1'b0;
             cm1   <= 1'b1;
             cm2   <= 1'b1;

@@ -1,6 +1,6 @@
 import pytest
 
-from measure_signals import CLOCK, row_table
+from measure_signals import CLOCK, row_columns, row_table, write_table
 from measure.rows import load_rows
 from measure.table import MeasureError
 
@@ -63,3 +63,14 @@ def test_missing_pixel_column_fails(tmp_path):
     path = drop_column(row_table(tmp_path / "t.txt", VR, VS, VOUT), "pd1")
     with pytest.raises(MeasureError, match="missing column pd1"):
         load_rows(path)
+
+
+def test_reset_fall_of_the_sampling_switches_is_no_row(tmp_path):
+    columns = row_columns(VR, VS, VOUT)
+    in_reset = columns["time"] < 2 * CLOCK
+    columns["ssig"][in_reset] = 1.2
+    columns["srst"][in_reset] = 1.2
+    _, rows = load_rows(write_table(tmp_path / "t.txt", columns))
+    assert [row.index for row in rows] == [0, 1, 2]
+    assert rows[0].vs == pytest.approx(VS[0], abs=1e-9)
+    assert rows[0].vr == pytest.approx(VR[0], abs=1e-9)

@@ -72,3 +72,11 @@ def test_never_settling_and_missing_column_fail(tmp_path):
         figures(path)
     with pytest.raises(MeasureError, match="missing column"):
         figures(path, "--common", "cmout")
+
+
+def test_garbled_row_list_fails(tmp_path):
+    path = startup_table(tmp_path / "s.txt", [0.1] * 4, [1.65] * 4, [1.65] * 4)
+    with pytest.raises(MeasureError):
+        figures(path, "--cm-rows", "1,x")
+    with pytest.raises(MeasureError, match="not a row number"):
+        figures(path, "--cm-rows", "1.5")

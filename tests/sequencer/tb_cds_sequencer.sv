@@ -99,8 +99,11 @@ module tb_cds_sequencer;
         logic [OUTPUTS-1:0] value = '0;
 
         if (clock < 0) begin
-            value[CM1] = 1'b1;
-            value[CM2] = 1'b1;
+            value[CM1]   = 1'b1;
+            value[CM2]   = 1'b1;
+            value[AZ]    = 1'b1;
+            value[S_SIG] = 1'b1;
+            value[S_RST] = 1'b1;
             return value;
         end
         value[RS]    = clock < HOLD_START;
