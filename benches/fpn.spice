@@ -58,7 +58,7 @@ xs12 col rs prst frst vddl vddh 0 pixel_slot row=12 signal=0
 xs13 col rs prst frst vddl vddh 0 pixel_slot row=13 signal=0.45
 xs14 col rs prst frst vddl vddh 0 pixel_slot row=14 signal=0
 
-.tran 5n {trst+15*trow}
+.tran 5n {trst+15*trow+tclk/2} uic
 .control
 save v(outp) v(outn) v(ssig) v(srst) v(valid) v(xs0.pd) v(xs1.pd) v(xs2.pd) v(xs3.pd) v(xs4.pd) v(xs5.pd) v(xs6.pd) v(xs7.pd) v(xs8.pd) v(xs9.pd) v(xs10.pd) v(xs11.pd) v(xs12.pd) v(xs13.pd) v(xs14.pd)
 run

@@ -9,6 +9,7 @@ HOLD_SKIP = 100e-9     # valid edge and hold switching
 END_FRACTION = 0.2     # share of the hold averaged for vout
 LOGIC_SWING = 0.3      # least swing of a logic column, V
 ROW_COLUMNS = ("time", "ssig", "srst", "valid")
+SAME_EDGE = 50e-9     # s_sig and s_rst falls closer than this come from reset
 
 
 @dataclass(frozen=True)
@@ -53,17 +54,19 @@ def logic_edges(table, name, rising):
     return crossings(table["time"], values, 0.5 * values.max(), rising)
 
 
-def sample_falls(table, name):
-    """Falls of a sampling switch that opened inside the run.
+def sample_falls(table):
+    """Falls of s_sig and s_rst that end a sample.
 
-    The sequencer holds both sampling switches closed in reset, so the first
-    fall after reset belongs to no row.
+    In a row the two switches open at clocks 20 and 46. Both open together
+    only when the sequencer leaves reset, where they were held closed, so a
+    pair of falls within half a clock belongs to no row.
     """
-    falls = logic_edges(table, name, rising=False)
-    rises = logic_edges(table, name, rising=True)
-    if not rises.size:
-        return rises
-    return falls[falls > rises[0]]
+    ssig = logic_edges(table, "ssig", rising=False)
+    srst = logic_edges(table, "srst", rising=False)
+    together = SAME_EDGE
+    ssig_kept = np.array([fall for fall in ssig if not np.any(np.abs(srst - fall) < together)])
+    srst_kept = np.array([fall for fall in srst if not np.any(np.abs(ssig - fall) < together)])
+    return ssig_kept, srst_kept
 
 
 def valid_windows(table):
@@ -124,8 +127,7 @@ def extract(table, signal="vdiff"):
     time = table["time"]
     output = table[signal]
     pixels = pixel_columns(table)
-    ssig_falls = sample_falls(table, "ssig")
-    srst_falls = sample_falls(table, "srst")
+    ssig_falls, srst_falls = sample_falls(table)
 
     rows = []
     previous_fall = -np.inf

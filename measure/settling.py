@@ -34,7 +34,7 @@ def main(argv=None):
 
     signal = args.signal.lower()
     start_column = args.start.lower()
-    required = ["time", signal, start_column, "valid"] + (["ssig"] if args.row is not None else [])
+    required = ["time", signal, start_column, "valid"] + (["ssig", "srst"] if args.row is not None else [])
     table = load(args.table, required)
     time = table["time"]
 
@@ -43,7 +43,7 @@ def main(argv=None):
     if args.row is None:
         chosen = len(windows) - 1
     else:
-        ssig_falls = sample_falls(table, "ssig")
+        ssig_falls, _ = sample_falls(table)
         numbers = []
         for position, (rise, _) in enumerate(windows):
             previous_fall = windows[position - 1][1] if position else -np.inf

@@ -50,8 +50,7 @@ def main(argv=None):
 
     # COMMON MODE AT THE SAMPLING INSTANTS
     time = table["time"]
-    ssig_falls = sample_falls(table, "ssig")
-    srst_falls = sample_falls(table, "srst")
+    ssig_falls, srst_falls = sample_falls(table)
     for value in args.cm_rows:
         if value != int(value) or value < 0:
             raise MeasureError(f"--cm-rows holds {value:g}, not a row number")
