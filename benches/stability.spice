@@ -1,25 +1,23 @@
 Amplifier loop gain and phase margin in auto-zero, x1 and x4, differential and common-mode loops
 
 .param vdd=3.3 vddl=1.2
+.param az=1 g1=0 sample=0
 .include ../circuits/tgate.spice
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice
 .include ../circuits/feedback.spice
 .include ../circuits/bias.spice
-.include ../circuits/cds_pair.spice
 
-* The plates of the floating capacitors (CMFB switched capacitors, crowbarred sampling
-* capacitors) have no DC path but switch leakage, which stops the operating point at the
-* cold corners. 100 Gohm from every node gives them a level and is open above a few hertz.
-.option rshunt=1e11
+* The CMFB switched capacitors float in the hold with no DC path but switch leakage, which
+* stops the operating point. 10 Gohm from every node gives them a level. It is open above
+* 100 Hz and lowers the printed A0 by under 1 dB, which errs on the safe side.
+.option rshunt=1e10
 
 * LOOP CELL
 * The loop is opened at the ota outputs by double injection, a series voltage source in
 * the copy with vinj=1 and a shunt current source in the copy with vinj=0. phase=180 drives
 * the two sides in antisymmetry (differential loop), phase=0 in symmetry (common-mode loop).
-* sample=1 connects both sampling capacitors to the column, sample=0 lets them float as in
-* clocks 1 to 4, the lightest load on the outputs in auto-zero.
-.subckt loop VDDH az=1 g1=0 sample=0 vinj=1 phase=180
+.subckt loop VDDH vinj=1 phase=180
 
 * reference and bias
 iref VDDH iref 0.5u
@@ -44,7 +42,21 @@ vcm2b cm2b 0 {vdd}
 xota inp inn drivep driven cmc vbn vbnc vbp vbpc VDDH 0 ota
 xfeedback inp inn outp outn az azb g1 g1b vcm VDDH 0 feedback
 xcmfb outp outn cmc vcm vbcm cm1 cm1b cm2 cm2b VDDH 0 cmfb
-xcds column inp inn sample sampleb sample sampleb xfer xferb VDDH 0 cds_pair
+
+* sampling capacitors, switches and wire loads as in the CDS pair
+* The column-side plates float in x1, x4 and clocks 1 to 4, so each has its DC level through an inductor.
+xcsig inp csigplate cap_cmim w=18.2u l=18.2u
+xcrst inn crstplate cap_cmim w=18.2u l=18.2u
+xssig column csigplate sample sampleb VDDH 0 tgate
+xsrst column crstplate sample sampleb VDDH 0 tgate
+xxfer crstplate csigplate xfer xferb VDDH 0 tgate
+xcp crstplate csigplate cparasitic c=2.5f
+xbpsig csigplate 0 cparasitic c=4f
+xbprst crstplate 0 cparasitic c=4f
+xtpsig inp 0 cparasitic c=1.5f
+xtprst inn 0 cparasitic c=1.5f
+lcsig csigplate columnlevel 1e12
+lcrst crstplate columnlevel 1e12
 
 * column line, the follower's output resistance and the line capacitance
 vcolumn columnlevel 0 1.2
@@ -78,75 +90,78 @@ lsumn inn drivep 1e12
 
 vsupply vddh 0 {vdd}
 
-xazdv vddh loop az=1 g1=0 sample=0 vinj=1 phase=180
-xazdi vddh loop az=1 g1=0 sample=0 vinj=0 phase=180
-xazcv vddh loop az=1 g1=0 sample=0 vinj=1 phase=0
-xazci vddh loop az=1 g1=0 sample=0 vinj=0 phase=0
-xassdv vddh loop az=1 g1=0 sample=1 vinj=1 phase=180
-xassdi vddh loop az=1 g1=0 sample=1 vinj=0 phase=180
-xasscv vddh loop az=1 g1=0 sample=1 vinj=1 phase=0
-xassci vddh loop az=1 g1=0 sample=1 vinj=0 phase=0
-xx1dv vddh loop az=0 g1=1 vinj=1 phase=180
-xx1di vddh loop az=0 g1=1 vinj=0 phase=180
-xx1cv vddh loop az=0 g1=1 vinj=1 phase=0
-xx1ci vddh loop az=0 g1=1 vinj=0 phase=0
-xx4dv vddh loop az=0 g1=0 vinj=1 phase=180
-xx4di vddh loop az=0 g1=0 vinj=0 phase=180
-xx4cv vddh loop az=0 g1=0 vinj=1 phase=0
-xx4ci vddh loop az=0 g1=0 vinj=0 phase=0
+xdv vddh loop vinj=1 phase=180
+xdi vddh loop vinj=0 phase=180
+xcv vddh loop vinj=1 phase=0
+xci vddh loop vinj=0 phase=0
 
 .control
-op
-print v(xazdv.outp) v(xazdv.outn) v(xazdv.inp) v(xazdv.cmc) v(xazdv.vbcm)
-print v(xx4dv.outp) v(xx4dv.outn) v(xx4dv.inp) v(xx4dv.inn) v(xx4dv.cmc)
-print v(xx4dv.vbn) v(xx4dv.vbnc) v(xx4dv.vbp) v(xx4dv.vbpc)
-
-ac dec 40 1 1g
+* CONFIGURATIONS
+* One run each, because the operating point of all sixteen copies at once does not converge.
+* azs is auto-zero with both sampling capacitors on the column (clocks 5 to 45), az the
+* same with them floating (clocks 1 to 4), the lightest load on the outputs.
+set azlist = ( 1 1 0 0 )
+set g1list = ( 0 0 1 0 )
+set samplelist = ( 0 1 0 0 )
+let run = 0
+foreach cfg az azs x1 x4
+  let run = run + 1
+  alterparam az = $azlist[$&run]
+  alterparam g1 = $g1list[$&run]
+  alterparam sample = $samplelist[$&run]
+  reset
+  ac dec 40 1 1g
 
 * LOOP GAINS
-* T = (Tv Ti - 1)/(Tv + Ti + 2), with the differential or common-mode sums of both sides
-foreach cfg az ass x1 x4
-  let tv = (v(x{$cfg}dv.driven) - v(x{$cfg}dv.drivep))/(v(x{$cfg}dv.outp) - v(x{$cfg}dv.outn))
-  let ix = i(v.x{$cfg}di.vxn) - i(v.x{$cfg}di.vxp)
+* T = (Tv Ti - 1)/(Tv + Ti + 2) on the differential or common-mode sums of both sides
+  let tv = (v(xdv.driven) - v(xdv.drivep))/(v(xdv.outp) - v(xdv.outn))
+  let ix = i(v.xdi.vxn) - i(v.xdi.vxp)
   let ti = (2 - ix)/ix
-  let t_d_{$cfg} = (tv*ti - 1)/(tv + ti + 2)
-  let tv = (0 - v(x{$cfg}cv.drivep) - v(x{$cfg}cv.driven))/(v(x{$cfg}cv.outp) + v(x{$cfg}cv.outn))
-  let ix = 0 - i(v.x{$cfg}ci.vxp) - i(v.x{$cfg}ci.vxn)
+  let td = (tv*ti - 1)/(tv + ti + 2)
+  let tv = (0 - v(xcv.drivep) - v(xcv.driven))/(v(xcv.outp) + v(xcv.outn))
+  let ix = 0 - i(v.xci.vxp) - i(v.xci.vxn)
   let ti = (2 - ix)/ix
-  let t_c_{$cfg} = (tv*ti - 1)/(tv + ti + 2)
-end
+  let tc = (tv*ti - 1)/(tv + ti + 2)
 
 * CROSSINGS
-* A failed meas leaves its vector as it was, so every one starts from an impossible value.
-foreach loop d c
-  foreach cfg az ass x1 x4
-    let mag_{$loop}_{$cfg} = mag(t_{$loop}_{$cfg})
-    let ph_{$loop}_{$cfg} = cph(t_{$loop}_{$cfg})*180/pi
-    let ugf_{$loop}_{$cfg} = -1
-    let phu_{$loop}_{$cfg} = -999
-    meas ac ugf_{$loop}_{$cfg} when mag_{$loop}_{$cfg}=1 fall=1
-    meas ac phu_{$loop}_{$cfg} find ph_{$loop}_{$cfg} when mag_{$loop}_{$cfg}=1 fall=1
-  end
+* A failed meas leaves its vector as it was, so each starts from an impossible value.
+  let magd = mag(td)
+  let phd = cph(td)*180/pi
+  let magc = mag(tc)
+  let phc = cph(tc)*180/pi
+  let ugfd = -1e6
+  let phud = -999
+  let ugfc = -1e6
+  let phuc = -999
+  meas ac ugfd when magd=1 fall=1
+  meas ac phud find phd when magd=1 fall=1
+  meas ac ugfc when magc=1 fall=1
+  meas ac phuc find phc when magc=1 fall=1
+  set pmd_{$cfg} = "$&phud"
+  set pmc_{$cfg} = "$&phuc"
+  set ugfd_{$cfg} = "$&ugfd"
+  let lowest = magd[0]
+  set a0_{$cfg} = "$&lowest"
 end
 
 * FIGURES
-let pm_d_az = 180 + phu_d_az
-let pm_d_ass = 180 + phu_d_ass
-let pm_c_az = 180 + phu_c_az
-let pm_c_ass = 180 + phu_c_ass
-let pm_diff_az_deg = 0.5*(pm_d_az + pm_d_ass - abs(pm_d_az - pm_d_ass))
-let pm_diff_x1_deg = 180 + phu_d_x1
-let pm_diff_x4_deg = 180 + phu_d_x4
-let pm_cm_az_deg = 0.5*(pm_c_az + pm_c_ass - abs(pm_c_az - pm_c_ass))
-let pm_cm_x1_deg = 180 + phu_c_x1
-let pm_cm_x4_deg = 180 + phu_c_x4
-let pm_diff_worse = 0.5*(pm_diff_x1_deg + pm_diff_x4_deg - abs(pm_diff_x1_deg - pm_diff_x4_deg))
-let pm_diff_deg = 0.5*(pm_diff_az_deg + pm_diff_worse - abs(pm_diff_az_deg - pm_diff_worse))
-let pm_cm_worse = 0.5*(pm_cm_x1_deg + pm_cm_x4_deg - abs(pm_cm_x1_deg - pm_cm_x4_deg))
-let pm_cm_deg = 0.5*(pm_cm_az_deg + pm_cm_worse - abs(pm_cm_az_deg - pm_cm_worse))
-let ugf_x4_mhz = ugf_d_x4/1e6
-* the auto-zero loop closes the ota directly on itself, so its low-frequency loop gain is A0
-let a0_db = db(t_d_az[0])
+let pmd_az = 180 + $pmd_az
+let pmd_azs = 180 + $pmd_azs
+let pmc_az = 180 + $pmc_az
+let pmc_azs = 180 + $pmc_azs
+let pm_diff_az_deg = 0.5*(pmd_az + pmd_azs - abs(pmd_az - pmd_azs))
+let pm_diff_x1_deg = 180 + $pmd_x1
+let pm_diff_x4_deg = 180 + $pmd_x4
+let pm_cm_az_deg = 0.5*(pmc_az + pmc_azs - abs(pmc_az - pmc_azs))
+let pm_cm_x1_deg = 180 + $pmc_x1
+let pm_cm_x4_deg = 180 + $pmc_x4
+let worse = 0.5*(pm_diff_x1_deg + pm_diff_x4_deg - abs(pm_diff_x1_deg - pm_diff_x4_deg))
+let pm_diff_deg = 0.5*(pm_diff_az_deg + worse - abs(pm_diff_az_deg - worse))
+let worse = 0.5*(pm_cm_x1_deg + pm_cm_x4_deg - abs(pm_cm_x1_deg - pm_cm_x4_deg))
+let pm_cm_deg = 0.5*(pm_cm_az_deg + worse - abs(pm_cm_az_deg - worse))
+let ugf_x4_mhz = $ugfd_x4/1e6
+* the auto-zero loop closes the ota on itself, so its loop gain at 1 Hz is A0
+let a0_db = db($a0_az)
 print pm_diff_deg pm_cm_deg
 print pm_diff_az_deg pm_diff_x1_deg pm_diff_x4_deg
 print pm_cm_az_deg pm_cm_x1_deg pm_cm_x4_deg

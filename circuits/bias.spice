@@ -1,9 +1,9 @@
 .subckt bias IREF VBN VBNC VBP VBPC VBCM VDDH VSS
 * REFERENCE
-* cascoded diode, 0.25 uA per um of width at l=4u in 1u fingers like every mirrored sink
+* cascoded diode, 0.25 uA per um of width at l=4u
 xrefcas IREF VBNC REFMID VSS sg13_hv_nmos w=2u l=1u
-xref REFMID IREF VSS VSS sg13_hv_nmos w=2u l=4u ng=2
-vline IREF VBN 0
+xref REFMID IREF VSS VSS sg13_hv_nmos w=2u l=4u
+xlink IREF VBN VSS rsil w=1u l=0.5u
 
 * PMOS CASCODE GATE
 * plain sink so that this branch starts from VBN alone

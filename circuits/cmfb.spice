@@ -1,11 +1,11 @@
 .subckt cmfb OUTP OUTN CMC VCM VBCM CM1 CM1B CM2 CM2B VDDH VSS
 * HOLD CAPACITORS
-* about 50 fF each, large against the two sink gates on CMC
+* about 50 fF each
 xholdp CMC OUTP cap_cmim w=5.7u l=5.7u
 xholdn CMC OUTN cap_cmim w=5.7u l=5.7u
 
 * SWITCHED CAPACITORS
-* about 15 fF each, small against the 0.37 pF output load so that a refresh barely moves the outputs
+* about 15 fF each, small against the 0.37 pF output load to keep the refresh kick small
 xswp SWBP SWTP cap_cmim w=3.1u l=3.1u
 xswn SWBN SWTN cap_cmim w=3.1u l=3.1u
 

@@ -1,13 +1,10 @@
 .subckt feedback INP INN OUTP OUTN AZ AZB G1 G1B VCM VDDH VSS
-* Unit capacitor 8.3 x 8.3 um (about 105 fF), so Cf4 = 1 unit and Cf4 + Cf1 = 4 units.
-* With Cs = 500 fF and A_sf = 0.84 that gives x4 and x1 from the pixel node.
-* The top plate (PLUS) is on the summing node, away from the substrate.
-
 * AUTO-ZERO
 xazp INP OUTN AZ AZB VDDH VSS tgate
 xazn INN OUTP AZ AZB VDDH VSS tgate
 
 * CF4
+* one 8.3 um unit (105 fF), Cs*A_sf/4 for x4 from the pixel node, top plate on the summing node
 xcf4p INP PLATEP cap_cmim w=8.3u l=8.3u
 xcf4n INN PLATEN cap_cmim w=8.3u l=8.3u
 xreturnp PLATEP OUTN AZB AZ VDDH VSS tgate
@@ -16,7 +13,8 @@ xreturnn PLATEN OUTP AZB AZ VDDH VSS tgate
 xholdp PLATEP VCM AZ AZB VDDH VSS tgate
 xholdn PLATEN VCM AZ AZB VDDH VSS tgate
 
-* CF1, THREE UNITS A SIDE
+* CF1
+* three units a side, Cf4 + Cf1 = Cs*A_sf for x1
 xcf1p1 X1INP X1PLATEP cap_cmim w=8.3u l=8.3u
 xcf1p2 X1INP X1PLATEP cap_cmim w=8.3u l=8.3u
 xcf1p3 X1INP X1PLATEP cap_cmim w=8.3u l=8.3u
