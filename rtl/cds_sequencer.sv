@@ -29,12 +29,12 @@ module cds_sequencer (
     localparam logic [8:0] RST_OFF    = 9'd46;
     localparam logic [8:0] XFER_ON    = 9'd48;
     localparam logic [8:0] HOLD_START = 9'd78;
-    // cm2 falls at clock 18, two clocks before s_sig samples at clock 20, so
-    // the summing nodes have settled from the last refresh edge by then.
+    // The CMFB refresh ends at clock 8, so its kick has settled before s_sig
+    // samples at clock 20.
     localparam logic [8:0] CM1_ON     = 9'd1;
-    localparam logic [8:0] CM1_OFF    = 9'd9;
-    localparam logic [8:0] CM2_ON     = 9'd10;
-    localparam logic [8:0] CM2_OFF    = 9'd18;
+    localparam logic [8:0] CM1_OFF    = 9'd4;
+    localparam logic [8:0] CM2_ON     = 9'd5;
+    localparam logic [8:0] CM2_OFF    = 9'd8;
     localparam logic [1:0] ROWS_TO_VALID = 2'd2;
 
     // RESET SYNCHRONISER
