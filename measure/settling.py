@@ -1,7 +1,7 @@
 import numpy as np
 
 from .cli import Parser, number, run
-from .rows import END_FRACTION, logic_edges, sample_falls, row_number, segment, valid_windows, window_mean
+from .rows import END_FRACTION, HOLD_SKIP, logic_edges, sample_falls, row_number, segment, valid_windows, window_mean
 from .table import MeasureError, load
 
 
@@ -13,7 +13,7 @@ def settling_time(time, values, start, stop, final, tolerance):
         raise MeasureError(f"signal stays within {tolerance:g} V of its final value (no step)")
     last = outside[-1]
     if last == len(samples) - 1:
-        raise MeasureError(f"signal is still outside {tolerance:g} V of its final value at the end of the hold")
+        raise MeasureError(f"signal is still outside {tolerance:g} V of its final value when the transfer ends")
 
     level = final + np.sign(deviation[last]) * tolerance
     fraction = (level - samples[last]) / (samples[last + 1] - samples[last])
@@ -59,11 +59,19 @@ def main(argv=None):
     edges = edges[(edges > earliest) & (edges < rise)]
     if not edges.size:
         raise MeasureError(f"no rising edge of {start_column} before the valid rise at {rise * 1e6:.3f} us")
-    start = float(edges[0])
+    start = float(edges[-1])
+
+    # The transfer phase ends where xfer falls. What the output does after
+    # that belongs to the hold, which the readout judges.
+    falls = logic_edges(table, start_column, rising=False)
+    falls = falls[(falls > start) & (falls <= rise + HOLD_SKIP)]
+    if not falls.size:
+        raise MeasureError(f"{start_column} does not fall between {start * 1e6:.3f} us and the valid rise")
+    stop = float(falls[0])
 
     values = table[signal]
     final = window_mean(time, values, fall - END_FRACTION * (fall - rise), fall)
-    settle = settling_time(time, values, start, fall, final, args.tol)
+    settle = settling_time(time, values, start, stop, final, args.tol)
     step = final - float(np.interp(start, time, values))
     return [(args.name, settle * 1e6), ("step_v", step)]
 

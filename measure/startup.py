@@ -4,6 +4,8 @@ from .cli import Parser, number, number_list, run
 from .rows import END_FRACTION, logic_edges, sample_falls, window_mean
 from .table import MeasureError, load
 
+AZ_MARGIN = 50e-9     # end of a hold window before the next az rise
+
 
 def held_outputs(table, signal):
     """Held output of every row, from the xfer fall to the next az rise."""
@@ -13,7 +15,8 @@ def held_outputs(table, signal):
     held = []
     for fall in falls:
         later = rises[rises > fall]
-        stop = later[0] if later.size else time[-1]
+        # stop short of the next auto-zero edge, which pulls the outputs together
+        stop = (later[0] if later.size else time[-1]) - AZ_MARGIN
         if stop - fall < 200e-9:
             raise MeasureError(f"hold after {fall * 1e6:.3f} us lasts only {(stop - fall) * 1e9:.0f} ns")
         held.append(window_mean(time, table[signal], stop - END_FRACTION * (stop - fall), stop))
@@ -22,9 +25,9 @@ def held_outputs(table, signal):
     return np.array(held)
 
 
-def rows_to_valid(held, tolerance):
-    """First row from which every row stays within tolerance of the last one."""
-    away = np.nonzero(np.abs(held[:-1] - held[-1]) > tolerance)[0]
+def rows_to_valid(deviation, tolerance):
+    """First row from which every row stays within tolerance."""
+    away = np.nonzero(np.abs(deviation) > tolerance)[0]
     return int(away[-1] + 1) if away.size else 0
 
 
@@ -40,17 +43,33 @@ def main(argv=None):
         raise MeasureError("--tol must be positive")
     signal, common = args.signal.lower(), args.common.lower()
     table = load(args.table, ["time", signal, common, "ssig", "srst", "xfer", "az"])
-
-    held = held_outputs(table, signal)
-    rows = rows_to_valid(held, args.tol)
-    if rows >= len(held) - 1:
-        raise MeasureError(f"the held output never settles within {args.tol * 1e3:g} mV")
-    figures = [("rows_to_valid", rows)]
-    figures += [(f"held_row{index}_mv", value * 1e3) for index, value in enumerate(held)]
-
-    # COMMON MODE AT THE SAMPLING INSTANTS
     time = table["time"]
     ssig_falls, srst_falls = sample_falls(table)
+
+    # PIXEL STEPS
+    held = held_outputs(table, signal)
+    if min(len(ssig_falls), len(srst_falls)) < len(held):
+        raise MeasureError(f"{len(held)} holds but only {min(len(ssig_falls), len(srst_falls))} sampled rows")
+    steps = []
+    for index in range(len(held)):
+        name = f"pd{index}"
+        if name not in table:
+            raise MeasureError(f"missing column {name}")
+        steps.append(float(np.interp(srst_falls[index], time, table[name]) - np.interp(ssig_falls[index], time, table[name])))
+    steps = np.array(steps)
+    if abs(steps[-1]) < 1e-3:
+        raise MeasureError(f"the last row steps only {steps[-1] * 1e3:.3f} mV, too little to scale the others")
+
+    # The pixels differ slightly (dark current), so each row is held against
+    # the last row's output scaled to its own step.
+    deviation = held[:-1] - held[-1] * steps[:-1] / steps[-1]
+    rows = rows_to_valid(deviation, args.tol)
+    if rows >= len(deviation):
+        raise MeasureError(f"the held output never settles within {args.tol * 1e3:g} mV")
+    figures = [("rows_to_valid", rows)]
+    figures += [(f"deviation_row{index}_mv", value * 1e3) for index, value in enumerate(deviation)]
+
+    # COMMON MODE AT THE SAMPLING INSTANTS
     for value in args.cm_rows:
         if value != int(value) or value < 0:
             raise MeasureError(f"--cm-rows holds {value:g}, not a row number")

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure_signals import call, drop_column, fails, row_table
+from measure_signals import CLOCK, call, drop_column, fails, row_columns, row_table, write_table
 from measure.settling import main
 
 VR = [2.60, 2.60, 2.60]
@@ -28,3 +28,18 @@ def test_bad_inputs_fail(tmp_path, capsys):
     assert "no complete row 5" in fails(main, [path, "--row", "5"], capsys)
     assert "--tol must be positive" in fails(main, [path, "--tol", "0"], capsys)
     assert "missing column xfer" in fails(main, [drop_column(path, "xfer")], capsys)
+
+
+def test_first_valid_row_times_from_its_own_xfer(tmp_path, capsys):
+    columns = row_columns(VR, VS, VOUT, tau=TAU)
+    first_row = columns["time"] < 98 * CLOCK
+    columns["valid"][first_row] = 0.0
+    path = write_table(tmp_path / "t.txt", columns)
+    result = call(main, [path, "--row", "1"], capsys)
+    assert result["settle_x4_us"] == pytest.approx(TAU * math.log(1.0 / 1e-3) * 1e6, abs=2e-3)
+
+
+def test_hold_glitch_after_the_transfer_is_not_settling(tmp_path, capsys):
+    path = row_table(tmp_path / "t.txt", VR, VS, VOUT, tau=TAU, bumps=[(2, 20e-9, 30e-9, 5e-3)])
+    result = call(main, [path], capsys)
+    assert result["settle_x4_us"] == pytest.approx(TAU * math.log(0.4 / 1e-3) * 1e6, abs=2e-3)

@@ -17,7 +17,7 @@ def logic(time, windows):
     return level
 
 
-def startup_table(path, held, common_sig, common_rst):
+def startup_table(path, held, common_sig, common_rst, steps=None):
     """One row a held level; the common mode steps from its s_sig to its s_rst value at clock 30."""
     rows = len(held)
     time = np.arange(int(rows * ROW * CLOCK / STEP) + 20) * STEP
@@ -37,6 +37,9 @@ def startup_table(path, held, common_sig, common_rst):
         outcm[inside & (time >= start + 30 * CLOCK)] = common_rst[row]
     columns["vdiff"] = vdiff
     columns["outcm"] = outcm
+    for row, start in enumerate(starts):
+        step = steps[row] if steps else 0.1
+        columns[f"pd{row}"] = np.where(time < start + 30 * CLOCK, 2.6 - step, 2.6)
     with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
         np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.10e")
@@ -53,7 +56,7 @@ def test_rows_to_valid_counts_unsettled_rows(tmp_path):
     cm_rst = [1.62, 1.641, 1.6503, 1.65, 1.65]
     result = figures(startup_table(tmp_path / "s.txt", held, cm_sig, cm_rst))
     assert result["rows_to_valid"] == 2
-    assert result["held_row0_mv"] == pytest.approx(200, abs=1)
+    assert result["deviation_row0_mv"] == pytest.approx(100, abs=1)
     assert result["cm_sig_row1_v"] == pytest.approx(1.64)
     assert result["cm_move_row1_mv"] == pytest.approx(1.0, abs=1e-6)
     assert result["cm_move_row2_mv"] == pytest.approx(0.3, abs=1e-6)
@@ -80,3 +83,23 @@ def test_garbled_row_list_fails(tmp_path):
         figures(path, "--cm-rows", "1,x")
     with pytest.raises(MeasureError, match="not a row number"):
         figures(path, "--cm-rows", "1.5")
+
+
+def test_rows_are_held_against_their_own_step(tmp_path):
+    # a row with a 1 % larger step may read 1 % higher without counting as unsettled
+    held = [0.2, 0.1, 0.101, 0.1, 0.1]
+    steps = [0.1, 0.1, 0.101, 0.1, 0.1]
+    result = figures(startup_table(tmp_path / "s.txt", held, [1.65] * 5, [1.65] * 5, steps))
+    assert result["rows_to_valid"] == 1
+    assert result["deviation_row2_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["deviation_row0_mv"] == pytest.approx(100.0, abs=0.5)
+
+
+def test_missing_pixel_column_fails(tmp_path):
+    path = startup_table(tmp_path / "s.txt", [0.1] * 4, [1.65] * 4, [1.65] * 4)
+    text = path.read_text().splitlines()
+    names = text[0].split()
+    keep = [i for i, name in enumerate(names) if name != "pd3"]
+    path.write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in text) + "\n")
+    with pytest.raises(MeasureError, match="missing column pd3"):
+        figures(path)
