@@ -46,7 +46,7 @@ xs3 col rs prst frst vddl vddh 0 pixel_slot row=3 signal=0.04
 xs4 col rs prst frst vddl vddh 0 pixel_slot row=4 signal=0.4
 xs5 col rs prst frst vddl vddh 0 pixel_slot row=5 signal=0.16
 
-.tran 5n {trst+6*trow+tclk/2} uic
+.tran 5n {trst+6*trow+tclk/2} 0 20n uic
 .control
 save v(outp) v(outn) v(ssig) v(srst) v(valid) v(col) v(xs0.xpix.mid) v(xs1.xpix.mid) v(xs2.xpix.mid) v(xs3.xpix.mid) v(xs4.xpix.mid) v(xs5.xpix.mid) v(xs0.pd) v(xs1.pd) v(xs2.pd) v(xs3.pd) v(xs4.pd) v(xs5.pd)
 run

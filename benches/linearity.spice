@@ -50,7 +50,7 @@ xs7 col rs prst frst vddl vddh 0 pixel_slot row=7 signal=0.35
 xs8 col rs prst frst vddl vddh 0 pixel_slot row=8 signal=0.42
 xs9 col rs prst frst vddl vddh 0 pixel_slot row=9 signal=0.49
 
-.tran 5n {trst+10*trow+tclk/2} uic
+.tran 5n {trst+10*trow+tclk/2} 0 20n uic
 .control
 save v(outp) v(outn) v(ssig) v(srst) v(valid) v(col) v(xs0.pd) v(xs1.pd) v(xs2.pd) v(xs3.pd) v(xs4.pd) v(xs5.pd) v(xs6.pd) v(xs7.pd) v(xs8.pd) v(xs9.pd)
 run

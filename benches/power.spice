@@ -43,7 +43,7 @@ xs1 col rs prst frst vddl vddh 0 pixel_slot row=1 signal=0
 xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 signal=0.12
 xs3 col rs prst frst vddl vddh 0 pixel_slot row=3 signal=0
 
-.tran 5n {trst+4*trow+tclk/2} uic
+.tran 5n {trst+4*trow+tclk/2} 0 20n uic
 .control
 save v(outp) v(outn) v(ssig) v(srst) v(valid) i(vddh) i(vddl) v(xs0.pd) v(xs1.pd) v(xs2.pd) v(xs3.pd)
 run

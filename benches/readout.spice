@@ -46,7 +46,7 @@ xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 signal=0.45
 xs3 col rs prst frst vddl vddh 0 pixel_slot row=3 signal=0.18
 xs4 col rs prst frst vddl vddh 0 pixel_slot row=4 signal=0.08
 
-.tran 5n {trst+5*trow+tclk/2} uic
+.tran 5n {trst+5*trow+tclk/2} 0 20n uic
 .control
 save v(outp) v(outn) v(ssig) v(srst) v(valid) v(col) v(xs0.pd) v(xs1.pd) v(xs2.pd) v(xs3.pd) v(xs4.pd)
 run

@@ -42,7 +42,7 @@ xs0 col rs prst frst vddl vddh 0 pixel_slot row=0 signal=0
 xs1 col rs prst frst vddl vddh 0 pixel_slot row=1 signal=0
 xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 signal=0.19
 
-.tran 5n {trst+3*trow+tclk/2} uic
+.tran 5n {trst+3*trow+tclk/2} 0 20n uic
 .control
 save v(outp) v(outn) v(ssig) v(srst) v(valid) v(xfer) v(xs0.pd) v(xs1.pd) v(xs2.pd)
 run

@@ -27,5 +27,5 @@ xpdiode PDIODEM VBP VDDH VDDH sg13_hv_pmos w=1u l=4u
 xcmsource CMSRC VBP VDDH VDDH sg13_hv_pmos w=1u l=4u
 xcmsourcecas VBCM VBPC CMSRC VDDH sg13_hv_pmos w=1u l=1u
 xcmdiodecas VBCM VBNC CMMID VSS sg13_hv_nmos w=1u l=1u
-xcmdiode CMMID VBCM VSS VSS sg13_hv_nmos w=1u l=4u
+xcmdiode CMMID VBCM VSS VSS sg13_hv_nmos w=2.8u l=1u
 .ends bias

@@ -1,23 +1,28 @@
 .subckt cmfb OUTP OUTN CMC VCM VBCM CM1 CM1B CM2 CM2B VDDH VSS
 * HOLD CAPACITORS
-* about 50 fF each
-xholdp CMC OUTP cap_cmim w=5.7u l=5.7u
-xholdn CMC OUTN cap_cmim w=5.7u l=5.7u
+* about 100 fF each, twice the gate load of CMC, so the loop loses little gain to the divider
+xholdp CMC OUTP cap_cmim w=8.2u l=8.2u
+xholdn CMC OUTN cap_cmim w=8.2u l=8.2u
 
 * SWITCHED CAPACITORS
-* about 15 fF each, small against the 0.37 pF output load to keep the refresh kick small
-xswp SWBP SWTP cap_cmim w=3.1u l=3.1u
-xswn SWBN SWTN cap_cmim w=3.1u l=3.1u
+* about 50 fF each on one shared CMC-side plate node, which needs a single switch each phase
+xswp SWB SWTP cap_cmim w=5.8u l=5.8u
+xswn SWB SWTN cap_cmim w=5.8u l=5.8u
 
 * PHASE CM1, CHARGE TO VCM - VBCM
-xs1tp SWTP VCM CM1 CM1B VDDH VSS tgate
-xs1bp SWBP VBCM CM1 CM1B VDDH VSS tgate
-xs1tn SWTN VCM CM1 CM1B VDDH VSS tgate
-xs1bn SWBN VBCM CM1 CM1B VDDH VSS tgate
+* NMOS only with half-width dummies on the plate side. The charge left on SWB when CM1 falls
+* is carried into CMC by the next CM2, and it sets the output common-mode error.
+xs1tp SWTP CM1 VCM VSS sg13_hv_nmos w=0.6u l=0.45u
+xs1tn SWTN CM1 VCM VSS sg13_hv_nmos w=0.6u l=0.45u
+xs1b SWB CM1 VBCM VSS sg13_hv_nmos w=0.6u l=0.45u
+xd1tp SWTP CM1B SWTP VSS sg13_hv_nmos w=0.3u l=0.45u
+xd1tn SWTN CM1B SWTN VSS sg13_hv_nmos w=0.3u l=0.45u
+xd1b SWB CM1B SWB VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * PHASE CM2, IN PARALLEL WITH THE HOLD CAPACITORS
+* the output side stays a tgate so that the reset preset works from any output level
 xs2tp SWTP OUTP CM2 CM2B VDDH VSS tgate
-xs2bp SWBP CMC CM2 CM2B VDDH VSS tgate
 xs2tn SWTN OUTN CM2 CM2B VDDH VSS tgate
-xs2bn SWBN CMC CM2 CM2B VDDH VSS tgate
+xs2b SWB CM2 CMC VSS sg13_hv_nmos w=0.6u l=0.45u
+xd2b CMC CM2B CMC VSS sg13_hv_nmos w=0.3u l=0.45u
 .ends cmfb
