@@ -44,7 +44,11 @@ def main(argv=None):
         ("rows", len(rows)),
         ("sign_ok", int(sign_ok)),
     ]
+    # peak to peak of the held output while valid is high, the converter's view
+    figures.append(("hold_wander_mv", max(row.hold_max - row.hold_min for row in rows) * 1e3))
     figures += [(f"row{index}_error_pct_fs", error) for index, error in hold_errors.items()]
+    for row in rows:
+        figures += [(f"row{row.index}_step_mv", row.step * 1e3), (f"row{row.index}_out_mv", row.vout * 1e3)]
     return figures
 
 

@@ -51,3 +51,13 @@ def test_bad_inputs_fail(tmp_path, capsys):
     assert done.returncode == 2
     assert done.stdout == ""
     assert "garbled number '1.2.3e-4' in column vdiff" in done.stderr
+
+
+@pytest.mark.parametrize("bumps", [[(0, 1e-6, 50e-9, 2e-3), (2, 1e-6, 50e-9, -0.5e-3)],
+                                   [(0, 1e-6, 50e-9, 0.5e-3), (2, 1e-6, 50e-9, -2e-3)]])
+def test_hold_wander_is_the_largest_peak_to_peak(tmp_path, capsys, bumps):
+    path = row_table(tmp_path / "t.txt", VR, VS, outputs((0, 0, 0)), bumps=bumps)
+    result = call(main, [path, "--gains", "1,4", "--fs", FS], capsys)
+    assert result["hold_wander_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert result["row1_out_mv"] == pytest.approx(4 * (VR[1] - VS[1]) * 1e3, abs=1e-3)
+    assert result["row1_step_mv"] == pytest.approx((VR[1] - VS[1]) * 1e3, abs=1e-6)

@@ -1,0 +1,107 @@
+Design notes
+============
+
+Failures met while building the first column, each with its cause and the
+fix that went in. Figures name the run that gave them.
+
+Photodiode junction
+-------------------
+
+- The kit's ``dantenna`` diode of 16 um² leaked 0.2 nA at 27 C even at
+  0.1 V reverse bias. That discharges a 10 fF node at 13 mV/us, so a dark
+  pixel read as bright.
+- The bench photodiode is now the drain of an off ``sg13_hv_nmos``
+  (w=25u l=2u ng=2), about 10 fF at 2.3 V with 6 pA of leakage at 85 C.
+
+Operating point under co-simulation
+-----------------------------------
+
+- The operating point failed in every whole-column bench. At the operating
+  point the d_cosim outputs of the sequencer are all low, so auto-zero and
+  both sampling switches are open and the summing nodes, the column-side
+  plates and the CMFB capacitors have no DC path.
+- The sequencer now resets into auto-zero with s_sig, s_rst, cm1 and cm2
+  closed, which leaves no node floating. The benches start from zero
+  (``uic``) and the 0.9 us of reset sets every node before the first row.
+- The release of rst_n first coincided with a clock edge, which ngspice
+  resolved either way. It now falls between edges, at 0.9 us.
+
+Summing-node common mode between the two samples
+------------------------------------------------
+
+- A dark x1 row read -16 to -20 mV and every row read 25 to 30 mV low
+  (gain 0.88 at x1 and 3.41 at x4), although the amplifier's gain in the
+  hold was about 30000. The summing-node common mode rose by 30 mV between
+  s_sig opening (clock 20) and s_rst opening (clock 46), and that move
+  enters the held output exactly like signal.
+- The cause was the last CMFB refresh. cm2 opened at clock 18, kicked the
+  output common mode by about 25 mV, and the common-mode loop in
+  auto-zero settled with a time constant near 1 us.
+- The refresh now ends at clock 8 (cm1 in clocks 1 to 3, cm2 in clocks
+  5 to 7). The readout run at tt then gave 0.43 %FS and the gain run at tt
+  gave 1.0003 and 4.024.
+
+Row numbering in the measurements
+---------------------------------
+
+- The sampling switches are closed in reset, so their fall at the first
+  row start was counted as a row and every pixel was read against the
+  next row's photodiode. In a row s_sig and s_rst never open together, so
+  coincident falls are now taken as the reset release and skipped.
+
+Settling and start-up measurements
+----------------------------------
+
+- Settling was first timed from the first xfer edge of the run (35 us),
+  then up to a glitch at the xfer fall (3.0 us). It is now timed from the
+  row's own xfer rise to its xfer fall, against the held value. The hold
+  itself is judged by the readout over its whole length.
+- The held x4 output rose by 1.4 mV a row with the same light on every
+  pixel. That was the photodiode dark current (about 0.26 pA at 27 C)
+  between the frame reset and each row's sample, not start-up. Each row
+  is now compared with the last row scaled by its own pixel step.
+
+Co-simulation hazards
+---------------------
+
+- A second d_cosim instance in one ngspice process crashes it, a second
+  ``tran`` leaves the outputs frozen with exit code 0, and a missing
+  ``.vvp`` prints only a warning. Each deck holds one sequencer and one
+  transient, and every measurement needs the s_sig, s_rst and valid
+  edges, so a frozen sequencer fails the run.
+- ``rusage`` prints wall time in this ngspice build, so the benches read
+  the process's CPU ticks from /proc for their CPU time per row.
+
+Bias mirror ratios
+------------------
+
+- The amplifier's PMOS sources gave 1.37 uA instead of 1.46 uA and the
+  output common mode sat 21 mV low, from narrow-width effects between
+  3 um fingers in the amplifier and 1 um fingers in the bias. Finger
+  widths now match (tail 2 um, PMOS sources and CMC sinks 1 um).
+- The column load carried 3.13 uA for the same reason (6 um fingers
+  against the 2 um reference). It now has 2 um fingers.
+
+Stability and noise benches
+---------------------------
+
+- In the static switch states of the stability and noise decks the CMFB
+  capacitors, the summing nodes and the column-side plates float. The
+  stability deck gives them DC paths through 1e12 H inductors and
+  ``rshunt=1e10``, and runs one configuration a pass, because one
+  operating point for all 16 copies did not converge.
+- The noise deck first read the column-side plate to ground, which counts
+  noise that moves both plates. It now reads the voltage across each
+  sampling capacitor.
+- In the hold state the leakage shot noise of the open auto-zero PMOS
+  integrated on the floating summing node down to 1 Hz and read 1 mV at
+  ss_hot. The auto-zero opening and the held output form a second double
+  sample, and both are now weighted by it.
+
+Time step
+---------
+
+- Row benches ran at 35 to 52 s of CPU a row with a 5 ns step limit.
+  With 20 ns they run about 1.6 times faster. A three-row comparison at tt
+  moved the x1 dark output by 0.26 mV and the x4 full-scale output by
+  0.1 %. The fpn bench keeps 5 ns.
