@@ -83,10 +83,13 @@ save sumcm ssig srst cm2 vddh
 tran 1n 33u
 
 * SAMPLING INSTANTS
-* Each instant is the 50 % fall of its control in the row. Reset gives every control one
-* fall more, and each figure starts from an impossible value because a failed meas keeps the old one.
+* Each instant is found as the 50 % fall of its control in the row, and the common mode is
+* read one edge time earlier, just before that switch starts to open. Its own gate feedthrough
+* belongs to the sampling pair and stays out of the figure. Reset gives every control one fall
+* more, and each value starts impossible because a failed meas keeps the old one.
 let half = 0.5*v(vddh)[0]
 let tclk = 100e-9
+let edge = 2e-9
 foreach row 2 4
   let fall = $row + 1
   let tsig = -1
@@ -95,23 +98,22 @@ foreach row 2 4
   let cmsig = -9
   let cmrst = -9
   let cmbefore = -9
-  let cmafter = -9
   meas tran tsig when v(ssig)=$&half fall=$&fall
   meas tran trst when v(srst)=$&half fall=$&fall
   meas tran tcm2 when v(cm2)=$&half fall=$&fall
-  let tbefore = tcm2 - 3.05*tclk
-  let tafter = tcm2 + 0.95*tclk
+  let tsig = tsig - edge
+  let trst = trst - edge
+  let tbefore = tcm2 - 3*tclk - 2*edge
   meas tran cmsig find v(sumcm) at=$&tsig
   meas tran cmrst find v(sumcm) at=$&trst
   meas tran cmbefore find v(sumcm) at=$&tbefore
-  meas tran cmafter find v(sumcm) at=$&tafter
-  if tsig < 0 or trst < 0 or tcm2 < 0 or cmsig < 0 or cmrst < 0 or cmbefore < 0 or cmafter < 0
+  if tsig < 0 or trst < 0 or tcm2 < 0 or cmsig < 0 or cmrst < 0 or cmbefore < 0
     echo "cmsettle: row $row missed a sampling instant"
     quit 1
   end
   let cmsig_$row = cmsig
   let move_$row = (cmrst - cmsig)*1e6
-  let kick_$row = (cmafter - cmbefore)*1e3
+  let kick_$row = (cmsig - cmbefore)*1e3
 end
 
 * FIGURES
@@ -122,11 +124,14 @@ if abs(move_4) > abs(move_2)
 end
 let cm_residual_uv = (cmsig_2 - cmsig_4)*1e6
 let cm_offset_mv = (cmsig_2 - 1.65)*1e3
+if abs(cmsig_4 - 1.65) > abs(cmsig_2 - 1.65)
+  let cm_offset_mv = (cmsig_4 - 1.65)*1e3
+end
+* The refresh kick is the step across CM2 and the clock-5 reconnection, read once both have settled.
 let refresh_kick_mv = kick_2
 if abs(kick_4) > abs(kick_2)
   let refresh_kick_mv = kick_4
 end
-print move_2 move_4
 print cm_move_uv
 print cm_residual_uv
 print cm_offset_mv

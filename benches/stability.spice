@@ -99,12 +99,13 @@ xci vddh loop vinj=0 phase=0
 * CONFIGURATIONS
 * One run each, because the operating point of all sixteen copies at once does not converge.
 * azs is auto-zero with both sampling capacitors on the column (clocks 5 to 45), az the
-* same with them floating (clocks 1 to 4), the lightest load on the outputs.
-set azlist = ( 1 1 0 0 )
-set g1list = ( 0 0 1 0 )
-set samplelist = ( 0 1 0 0 )
+* same with them floating (clocks 1 to 4), the lightest load on the outputs. azs1 is azs with
+* Cf1 selected, the heaviest common-mode load and the slowest common-mode loop.
+set azlist = ( 1 1 1 0 0 )
+set g1list = ( 0 0 1 1 0 )
+set samplelist = ( 0 1 1 0 0 )
 let run = 0
-foreach cfg az azs x1 x4
+foreach cfg az azs azs1 x1 x4
   let run = run + 1
   alterparam az = $azlist[$&run]
   alterparam g1 = $g1list[$&run]
@@ -140,6 +141,7 @@ foreach cfg az azs x1 x4
   set pmd_{$cfg} = "$&phud"
   set pmc_{$cfg} = "$&phuc"
   set ugfd_{$cfg} = "$&ugfd"
+  set ugfc_{$cfg} = "$&ugfc"
   let lowest = magd[0]
   set a0_{$cfg} = "$&lowest"
 end
@@ -147,12 +149,16 @@ end
 * FIGURES
 let pmd_az = 180 + $pmd_az
 let pmd_azs = 180 + $pmd_azs
+let pmd_azs1 = 180 + $pmd_azs1
 let pmc_az = 180 + $pmc_az
 let pmc_azs = 180 + $pmc_azs
+let pmc_azs1 = 180 + $pmc_azs1
 let pm_diff_az_deg = 0.5*(pmd_az + pmd_azs - abs(pmd_az - pmd_azs))
+let pm_diff_az_deg = 0.5*(pm_diff_az_deg + pmd_azs1 - abs(pm_diff_az_deg - pmd_azs1))
 let pm_diff_x1_deg = 180 + $pmd_x1
 let pm_diff_x4_deg = 180 + $pmd_x4
 let pm_cm_az_deg = 0.5*(pmc_az + pmc_azs - abs(pmc_az - pmc_azs))
+let pm_cm_az_deg = 0.5*(pm_cm_az_deg + pmc_azs1 - abs(pm_cm_az_deg - pmc_azs1))
 let pm_cm_x1_deg = 180 + $pmc_x1
 let pm_cm_x4_deg = 180 + $pmc_x4
 let worse = 0.5*(pm_diff_x1_deg + pm_diff_x4_deg - abs(pm_diff_x1_deg - pm_diff_x4_deg))
@@ -160,12 +166,23 @@ let pm_diff_deg = 0.5*(pm_diff_az_deg + worse - abs(pm_diff_az_deg - worse))
 let worse = 0.5*(pm_cm_x1_deg + pm_cm_x4_deg - abs(pm_cm_x1_deg - pm_cm_x4_deg))
 let pm_cm_deg = 0.5*(pm_cm_az_deg + worse - abs(pm_cm_az_deg - worse))
 let ugf_x4_mhz = $ugfd_x4/1e6
+* common-mode settling time constant in auto-zero, 1/(2 pi fu) of the single-pole loop at its slowest
+let ugf_cm_az_mhz = $ugfc_azs1/1e6
+let tau_cm_ns = 1e3/(2*pi*ugf_cm_az_mhz)
 * the auto-zero loop closes the ota on itself, so its loop gain at 1 Hz is A0
 let a0_db = db($a0_az)
 print pm_diff_deg pm_cm_deg
 print pm_diff_az_deg pm_diff_x1_deg pm_diff_x4_deg
 print pm_cm_az_deg pm_cm_x1_deg pm_cm_x4_deg
 print a0_db ugf_x4_mhz
-rusage time
+print ugf_cm_az_mhz tau_cm_ns
+
+* CPU TIME
+* rusage reports wall time in this build, so the process's CPU ticks (100 per second) are read from /proc
+set pid = `cut -d" " -f4 /proc/self/stat | xargs -I% cut -d" " -f4 /proc/%/stat`
+set user_ticks = `cut -d" " -f14 /proc/$pid/stat`
+set system_ticks = `cut -d" " -f15 /proc/$pid/stat`
+let cpu_s = ($user_ticks + $system_ticks) / 100
+print cpu_s
 .endc
 .end

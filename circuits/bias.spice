@@ -23,9 +23,19 @@ xpdiodecas VBP VBPC PDIODEM VDDH sg13_hv_pmos w=1u l=1u
 xpdiode PDIODEM VBP VDDH VDDH sg13_hv_pmos w=1u l=4u
 
 * COMMON-MODE GATE
-* replica of the ota sink at its current density, so CMC settles near VBCM
+* Replica of the ota's CMC devices at their current density. A source unit (a sixth of the ota's)
+* feeds a diode as wide as the sink and half the CMC tail, scaled by 0.244/1.21 uA, so CMC settles near VBCM.
 xcmsource CMSRC VBP VDDH VDDH sg13_hv_pmos w=1u l=4u
 xcmsourcecas VBCM VBPC CMSRC VDDH sg13_hv_pmos w=1u l=1u
 xcmdiodecas VBCM VBNC CMMID VSS sg13_hv_nmos w=1u l=1u
 xcmdiode CMMID VBCM VSS VSS sg13_hv_nmos w=2.8u l=1u
+
+* DECOUPLING
+* Each line is bypassed to the rail its gates are referred to, 500 fF on the source and sink
+* gates and 200 fF on the cascode gates. The branches carry a quarter of a microamp, and without
+* these their thermal noise reaches the summing nodes as common mode over several MHz.
+xdecapvbn VBN VSS cap_cmim w=18.2u l=18.2u
+xdecapvbnc VBNC VSS cap_cmim w=11.5u l=11.5u
+xdecapvbp VDDH VBP cap_cmim w=18.2u l=18.2u
+xdecapvbpc VDDH VBPC cap_cmim w=11.5u l=11.5u
 .ends bias

@@ -36,19 +36,25 @@ def main(argv=None):
     if len(plain) < 2:
         raise MeasureError(f"{len(plain)} rows without a planted offset, at least 2 needed")
     residual = np.array([row.vout / args.gain - row.step for row in plain])
-    reference = np.mean([row.vout / args.gain for row in plain])
 
     # PLANTED OFFSETS
+    # The pixels' own steps differ (dark current grows from row to row), so
+    # each planted pixel is read against the plain ones after removing the
+    # part of its step that is not the planted offset.
     errors = []
+    recovered = []
     for pixel, offset in planted.items():
-        readings = [row.vout / args.gain for row in rows if row.pixel == pixel]
-        if not readings:
+        own = [row.vout / args.gain - (row.step - offset) for row in rows if row.pixel == pixel]
+        if not own:
             raise MeasureError(f"no judged row reads planted pixel {pixel}")
-        errors.append(abs(np.mean(readings) - reference - offset))
+        value = float(np.mean(own) - np.mean(residual))
+        recovered.append((pixel, value))
+        errors.append(abs(value - offset))
 
     figures = [(args.name, float(np.std(residual)) * 1e6)]
     if errors:
         figures.append((f"{args.prefix}planted_error_uv", max(errors) * 1e6))
+        figures += [(f"{args.prefix}planted_pixel{pixel}_uv", value * 1e6) for pixel, value in recovered]
     figures += [
         (f"{args.prefix}column_offset_uv", float(np.mean(residual)) * 1e6),
         (f"{args.prefix}rows", len(rows)),

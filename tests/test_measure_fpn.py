@@ -44,3 +44,16 @@ def test_bad_inputs_fail(tmp_path, capsys):
     done = command("fpn", path, "--gain", 1, "--planted", "4")
     assert done.returncode == 2
     assert "'4' is not KEY:VALUE" in done.stderr
+
+
+def test_planted_pixels_read_against_their_own_step(tmp_path, capsys):
+    # dark current: every row's step grows by 200 uV, which the column passes on exactly
+    drift = [200e-6 * row for row in range(len(PLANTED))]
+    vr = [DARK + planted for planted in PLANTED]
+    vs = [DARK - extra for extra in drift]
+    vout = [planted + extra + OFFSET for planted, extra in zip(PLANTED, drift)]
+    path = row_table(tmp_path / "t.txt", vr, vs, vout)
+    result = call(main, [path, "--gain", 1, "--planted", "4:100e-6,5:-100e-6"], capsys)
+    assert result["planted_error_uv"] == pytest.approx(0, abs=1e-3)
+    assert result["planted_pixel4_uv"] == pytest.approx(100, abs=1e-3)
+    assert result["fpn_x1_uv"] == pytest.approx(0, abs=1e-3)
