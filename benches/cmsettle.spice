@@ -79,8 +79,11 @@ xwire_vbp vbp 0 cparasitic c=20f
 bsumcm sumcm 0 v=0.5*(v(inp)+v(inn))
 
 .control
+* The CMFB plate nodes float between refreshes, and at reltol 1e-4 their charge drifted by a few
+* hundred microvolts of common mode from row to row. 1e-5 agreed with 1e-6 at tt for the same CPU time.
+option reltol=1e-5
 save sumcm ssig srst cm2 vddh
-tran 1n 33u
+tran 1n 33u 0 20n
 
 * SAMPLING INSTANTS
 * Each instant is found as the 50 % fall of its control in the row, and the common mode is

@@ -1,6 +1,6 @@
 .subckt cmfb OUTP OUTN CMC VCM VBCM CM1 CM1B CM2 CM2B VDDH VSS
 * HOLD CAPACITORS
-* about 100 fF each, twice the gate load of CMC, so the loop loses little gain to the divider
+* about 100 fF each against about 40 fF of gate load on CMC, so the divider keeps over 80 % of the loop gain
 xholdp CMC OUTP cap_cmim w=8.2u l=8.2u
 xholdn CMC OUTN cap_cmim w=8.2u l=8.2u
 
