@@ -15,7 +15,7 @@ fpn: dark rows at x1 in both sample orders, planted pixels and bright-to-dark le
 .include models/rig.spice
 
 .param vdd=3.3 vddl=1.2 vreset=2.6 tclk=100n hold=20
-.param trow={(78+hold)*tclk} trst=1.15u
+.param trow={(78+hold)*tclk} trst=3.15u
 
 * SUPPLIES AND REFERENCES
 vddh vddh 0 {vdd}
@@ -27,8 +27,9 @@ rcm vcm_source vcm 1k
 
 * CLOCK AND CONTROLS
 vclk clk 0 pulse(0 {vddl} 50n 2n 2n 48n 100n)
-* released between clock edges, so the first row starts on the edge at 1.15 us
-vrstn rst_n 0 pwl(0 0 0.9u 0 0.902u {vddl})
+* held 2.4 us past the supply ramp, longer than the bias start-up, so the CMFB preset sees
+* settled bias lines; released between clock edges, so the first row starts at 3.15 us
+vrstn rst_n 0 pwl(0 0 2.9u 0 2.902u {vddl})
 vfrst frst 0 pwl(0 {vddl} 0.8u {vddl} 0.802u 0)
 vconv conv 0 pwl(0 0 {trst+8.5*trow} {0*vddl} {trst+8.5*trow+2n} {1*vddl})
 * gain and order of a row are set half a row ahead, because the sequencer takes them at row start
@@ -58,7 +59,7 @@ xs12 col rs prst frst vddl vddh 0 pixel_slot row=12 signal=0
 xs13 col rs prst frst vddl vddh 0 pixel_slot row=13 signal=0.45
 xs14 col rs prst frst vddl vddh 0 pixel_slot row=14 signal=0
 
-.tran 5n {trst+15*trow+tclk/2} uic
+.tran 5n {trst+15*trow+tclk/2} 0 20n uic
 .control
 save v(outp) v(outn) v(ssig) v(srst) v(valid) v(xs0.pd) v(xs1.pd) v(xs2.pd) v(xs3.pd) v(xs4.pd) v(xs5.pd) v(xs6.pd) v(xs7.pd) v(xs8.pd) v(xs9.pd) v(xs10.pd) v(xs11.pd) v(xs12.pd) v(xs13.pd) v(xs14.pd)
 run

@@ -15,7 +15,7 @@ readout: five rows of the column at x1 and x4, sequencer co-simulated
 .include models/rig.spice
 
 .param vdd=3.3 vddl=1.2 vreset=2.6 tclk=100n hold=82
-.param trow={(78+hold)*tclk} trst=1.15u
+.param trow={(78+hold)*tclk} trst=3.15u
 
 * SUPPLIES AND REFERENCES
 vddh vddh 0 {vdd}
@@ -27,8 +27,9 @@ rcm vcm_source vcm 1k
 
 * CLOCK AND CONTROLS
 vclk clk 0 pulse(0 {vddl} 50n 2n 2n 48n 100n)
-* released between clock edges, so the first row starts on the edge at 1.15 us
-vrstn rst_n 0 pwl(0 0 0.9u 0 0.902u {vddl})
+* held 2.4 us past the supply ramp, longer than the bias start-up, so the CMFB preset sees
+* settled bias lines; released between clock edges, so the first row starts at 3.15 us
+vrstn rst_n 0 pwl(0 0 2.9u 0 2.902u {vddl})
 vfrst frst 0 pwl(0 {vddl} 0.8u {vddl} 0.802u 0)
 vconv conv 0 0
 * gain of a row is set half a row ahead, because the sequencer takes it at row start

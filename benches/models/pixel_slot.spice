@@ -1,13 +1,22 @@
 .subckt pixel_slot COL RS PRST FRST VDDL VDDH VSS params: row=0 signal=0 planted=0
 * ROW DRIVER
-* the sensor's row decoder: this pixel follows the sequencer's rs and prst during its own row
+* The sensor's row decoder, outside the column: this pixel follows the sequencer's rs and
+* prst during its own row. Digital gates and a 3.3 V driver with 2 ns edges behind 1 kohm
+* keep the bench fast, because every row would otherwise carry two transistor level shifters.
 vsel sel VSS pulse(0 {vddl} {trst+row*trow-tclk/2} 2n 2n {trow-4n} 1)
-xrs_and rs_row RS sel VDDL VSS sg13g2_and2_1
-* frame reset at the start of the run, so every photodiode starts from VRST
-xprst_and prst_row PRST sel FRST VDDL VSS sg13g2_a21o_1
-xrs_ls rs_row rsh rshb VDDL VDDH VSS level_shifter
-* the reset PMOS is active low, so its gate takes the complement output
-xprst_ls prst_row prsth prstb VDDL VDDH VSS level_shifter
+arow_in [%vd(RS VSS) %vd(PRST VSS) %vd(FRST VSS) %vd(sel VSS)] [rs_d prst_d frst_d sel_d] row_in
+.model row_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=20p fall_delay=20p
+ars [rs_d sel_d] rs_row_d row_and
+aprst_sel [prst_d sel_d] prst_sel_d row_and
+.model row_and d_and rise_delay=100p fall_delay=100p
+* frame reset at the start of the run, so every photodiode starts from VRST; the reset
+* PMOS is active low
+aprst [prst_sel_d frst_d] prstb_d row_nor
+.model row_nor d_nor rise_delay=100p fall_delay=100p
+arow_out [rs_row_d prstb_d] [rs_drive prstb_drive] row_out
+.model row_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+rrs rs_drive rsh 1k
+rprst prstb_drive prstb 1k
 
 * PIXEL
 * reset supply of this pixel; planted moves it after the frame reset, so VR - VS of this

@@ -1,0 +1,74 @@
+# mimcap-column-cds
+
+A column-parallel readout slice for a CMOS image sensor with 3T pixels, on
+IHP SG13G2. It takes a pixel column to a held differential voltage by
+correlated double sampling on two MIM capacitors, at a pin-selected gain of
+x1 (full well, 0.6 V pixel swing) or x4 (low light, 0.25 V), and it spends
+about 20 uW a column. Its main figure is the dark pixel-to-pixel fixed
+pattern noise after CDS.
+
+The sample order is parasitic-insensitive. Both capacitors are first
+connected to the column while it carries the pixel's signal level, so the
+coupling Cp between their column-side plates only sees this pixel's
+reset-to-signal step and never the previous row's level. A conventional
+order is kept in the sequencer as a test mode.
+
+```
+          VDDH
+           |                  s_sig     Csig 500f
+  PD --| SF 0.6/0.6      +----o/ o----||-----+------ INP --+---------+
+           |             |       xfer        |     Cf      |  folded |-- OUTP
+  RS --| RS 2/0.5        |       o/ o (Cp)   |    (x1/x4)  | cascode |
+           |             |    s_rst     Crst 500f          |  OTA    |-- OUTN
+           +---- COL ----+----o/ o----||-----+------ INN --+---------+
+                 |                                     SC CMFB to VCM, auto-zero
+             col_load 3 uA                 (all switches 3.3 V, gates from
+                                            1.2 V via level shifters)
+  cds_sequencer (1.2 V, 10 MHz): rs prst s_sig s_rst az xfer cm1 cm2 g1 valid
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| file | block |
+|---|---|
+| `circuits/pixel.spice` | source follower 0.6/0.6 um and row select 2/0.5 um (PD COL RS VDDH VSS) |
+| `circuits/col_load.spice` | cascoded column sink, 3 uA (COL VBN VBNC VSS) |
+| `circuits/tgate.spice` | CMOS switch used everywhere (A B EN ENB VDDH VSS) |
+| `circuits/cds_pair.spice` | Crst and Csig, sampling and crowbar switches, Cp (COL INP INN SRST SRSTB SSIG SSIGB XFER XFERB VDDH VSS) |
+| `circuits/ota.spice` | folded-cascode amplifier, 3 uA (INP INN OUTP OUTN CMC VBN VBNC VBP VBPC VDDH VSS) |
+| `circuits/cmfb.spice` | switched-capacitor common-mode feedback (OUTP OUTN CMC VCM VBCM CM1 CM1B CM2 CM2B VDDH VSS) |
+| `circuits/feedback.spice` | Cf4 for x4, Cf1 added for x1, auto-zero and gain switches (INP INN OUTP OUTN AZ AZB G1 G1B VCM VDDH VSS) |
+| `circuits/bias.spice` | bias mirror from a 0.5 uA reference (IREF VBN VBNC VBP VBPC VBCM VDDH VSS) |
+| `circuits/level_shifter.spice` | 1.2 V to 3.3 V shifter with true and complement outputs (IN OUT OUTB VDDL VDDH VSS) |
+| `circuits/column.spice` | the column: ports COL OUTP OUTN VCM IREF SRST SSIG AZ XFER CM1 CM2 G1 VDDL VDDH VSS |
+| `rtl/cds_sequencer.sv` | row sequencer, both sample orders, gain, order and hold length taken at row start |
+
+The row sequencer must hold rst_n low for at least 2.4 us after the
+supplies are up. In reset it keeps auto-zero, both sampling switches and
+both CMFB phases closed, which presets every capacitor; valid stays low for
+the first two rows.
+
+## Running it
+
+`signoff` is a tool this project needs: it runs every bench at every corner
+and holds each figure to the specification. Only a run whose last line is
+SIGNOFF PASS is signed off. ngspice 45 with the d_cosim Icarus library,
+Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT` must be installed.
+
+Read a column at typical and print the held outputs:
+
+    python3 -m pip install -r requirements.txt && make read
+
+Pass the tests (pytest, then the whole sign-off, then the pending list):
+
+    .ci/run
+
+Other targets: `make test`, `make signoff`, and `make bench-NAME CORNER=ss_hot`
+for one bench at one corner (readout, gain, linearity, settling, fpn, noise,
+power, stability, startup, levelshift, cmsettle). Open items stand in
+`signoff/pending`. Design notes are in `doc/design_notes.rst` and the plan's
+review in `doc/design_review.rst`.
