@@ -98,10 +98,19 @@ Stability and noise benches
   ss_hot. The auto-zero opening and the held output form a second double
   sample, and both are now weighted by it.
 
-Time step
----------
+Time step and bench cost
+------------------------
 
-- Row benches ran at 35 to 52 s of CPU a row with a 5 ns step limit.
-  With 20 ns they run about 1.6 times faster. A three-row comparison at tt
-  moved the x1 dark output by 0.26 mV and the x4 full-scale output by
-  0.1 %. The fpn bench keeps 5 ns.
+- Row benches ran at 35 to 75 s of CPU a row. Two causes: a 5 ns step
+  limit, and two transistor level shifters in every bench pixel's row
+  driver, which is the sensor's and not the column's. The row drivers are
+  now digital gates and a 3.3 V driver with 2 ns edges behind 1 kohm, and
+  the step limit is 20 ns. The readout at tt went from 37 to 17 s a row
+  with its error moving from 0.565 to 0.549 %FS.
+- The fpn bench was compared at one seed (nominal devices, tt) before the
+  step limit was raised. At 5 ns and reltol 1e-4, 20 ns and 1e-4, and
+  20 ns and 1e-5 it gave an FPN of 4.84, 5.20 and 5.25 uV, a worst planted
+  error of 2.58, 2.98 and 3.01 uV, and a bright-to-dark leak of 0.00056,
+  0.00054 and 0.00055 % in our order (-0.238 % in the conventional order
+  each time). We kept 20 ns and reltol 1e-4. The comparison at 1e-6 was
+  not run.
