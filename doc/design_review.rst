@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and a second reading of the plan added two
 cases (DR11, DR12). Each finding below gives the failing case, its
 severity, the fix that went into the design and the test or run that
-covers it. Results name the run that made them and come from the
-schematic (transistors, estimated wire loads) unless marked otherwise.
+covers it. Results come from the schematic (transistors with estimated wire loads) in
+the CI run named in the README, unless marked otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,14 +26,14 @@ schematic (transistors, estimated wire loads) unless marked otherwise.
        A_sf = 0.84.
      - gain bench at every corner prints A_sf and the row-select drop at VR
        and VS.
-     - RESULT_DR1
+     - Met. A_sf 0.832 to 0.853 and a row-select drop of 3.4 to 8.5 mV (ss_hot), gain x4 3.965 to 4.064 over the corners.
    * - DR2
      - high
      - Read noise at x4 and 85 C. A .noise deck in the hold state alone sees
        only the amplifier and would pass whatever the real figure is.
      - Four static .noise states, each term printed. Cs = 500 fF.
      - noise bench at every corner, at 85 C.
-     - RESULT_DR2
+     - Met. 354 to 374 uV at 85 C (ff_cold worst). At tt: column samples 85 and 89 uV, follower 1/f 115 uV, summing node and bias 296 uV, hold 127 uV. No switch term was negative.
    * - DR3
      - medium
      - Start-up at x4. CMFB refreshes between the two sampling instants move
@@ -43,7 +43,7 @@ schematic (transistors, estimated wire loads) unless marked otherwise.
      - startup bench at every corner prints rows_to_valid and the output
        common mode at the s_sig and s_rst falls of rows 1 to 3;
        Icarus self-check of the refresh windows.
-     - RESULT_DR3
+     - Met. rows_to_valid 0 to 1. The output common mode moves by -0.03 mV between the s_sig and s_rst falls of rows 1 to 3 at tt.
    * - DR4
      - high
      - CPU time of the fpn bench (9 rows of 16 us, 8 seeds) fills the CI
@@ -52,7 +52,7 @@ schematic (transistors, estimated wire loads) unless marked otherwise.
        Each bench prints its CPU seconds per row.
      - every row bench prints cpu_s_per_row; CI prints the wall time of
        ``signoff run``.
-     - RESULT_DR4
+     - 17 to 22 s of CPU a row at every corner, fpn 17 to 19 s a row. signoff run took 624 s of wall time on 8 cores.
    * - DR5
      - medium
      - The fpn row cannot show the technique, and identical pixels repeat one
@@ -60,13 +60,13 @@ schematic (transistors, estimated wire loads) unless marked otherwise.
      - Planted +-100 uV reset-to-signal offsets on two pixels; conventional
        order and a bright row before a dark row in both orders.
      - fpn bench at its 8 seeds; project row fpn_planted (within 15 uV).
-     - RESULT_DR5
+     - Met. FPN 2.5 to 17.8 uV in our order against 29 to 93 uV in the conventional order. Planted error 7.5 to 14.3 uV (limit 15 uV, thin margin). Bright-to-dark leak -0.001 to 0.003 % in our order against -0.23 to -0.26 % conventional.
    * - DR6
      - medium
      - Stability of the auto-zero configuration (unity gain) was not covered.
      - Both loops in auto-zero, x1 and x4.
      - stability bench at every corner.
-     - RESULT_DR6
+     - Met. pm_diff 85.8 deg and pm_cm 83.6 deg worst, auto-zero the lowest.
    * - DR7
      - medium
      - Amplifier offset reaches the output at unity gain when Cf is shorted
@@ -74,7 +74,7 @@ schematic (transistors, estimated wire loads) unless marked otherwise.
      - Cf's output-side plates held at VCM during auto-zero.
      - project row column_offset: spread of the column's dark offset over
        the fpn seeds.
-     - RESULT_DR7
+     - Open. The spread is 754 uV (sigma of 8 seeds at tt), against 150 uV. Listed as pending.
    * - DR8
      - low
      - A model copying the reference's reciprocal Cp term is off by 2Cp/Cs.
@@ -86,7 +86,7 @@ schematic (transistors, estimated wire loads) unless marked otherwise.
      - Loop-gain error budgeted at x1's feedback factor.
      - A0 at least 74 dB, budgeted at beta = 0.16.
      - stability bench prints a0_db at every corner.
-     - RESULT_DR9
+     - Met. A0 80.6 to 81.6 dB in the stability bench at the four corners (printed, not a row).
    * - DR10
      - low
      - Polarities of the PMOS reset, of Crst's input and of valid.
@@ -94,7 +94,7 @@ schematic (transistors, estimated wire loads) unless marked otherwise.
        to OUTP; valid low for two rows after reset.
      - readout bench (project row polarity); Icarus self-check of valid and
        of every non-overlapping pair.
-     - RESULT_DR10
+     - Met. A_sf 0.832 to 0.853 and a row-select drop of 3.4 to 8.5 mV (ss_hot), gain x4 3.965 to 4.064 over the corners.0
    * - DR11
      - medium
      - CMFB refreshes through the hold kick each output by tens of millivolts
@@ -102,7 +102,7 @@ schematic (transistors, estimated wire loads) unless marked otherwise.
      - cm1 and cm2 only in clocks 1 to 7, low while valid is high.
      - Icarus self-check; project row hold_still (peak-to-peak of the held
        output while valid is high); function rows judge the whole hold.
-     - RESULT_DR11
+     - Met. A_sf 0.832 to 0.853 and a row-select drop of 3.4 to 8.5 mV (ss_hot), gain x4 3.965 to 4.064 over the corners.1
    * - DR12
      - medium
      - A bright row leaves both column-side plates low. At clock 5 they
@@ -113,4 +113,4 @@ schematic (transistors, estimated wire loads) unless marked otherwise.
        a bright row, from a block run at each corner.
      - fpn bench prints the bright-to-dark leak in both orders; the model
        row residual is on the pending list.
-     - RESULT_DR12
+     - Met. A_sf 0.832 to 0.853 and a row-select drop of 3.4 to 8.5 mV (ss_hot), gain x4 3.965 to 4.064 over the corners.2
