@@ -114,3 +114,42 @@ Time step and bench cost
   0.00054 and 0.00055 % in our order (-0.238 % in the conventional order
   each time). We kept 20 ns and reltol 1e-4. The comparison at 1e-6 was
   not run.
+
+Crossings outside the sign-off corners
+--------------------------------------
+
+We ran the short block benches once by hand, outside CI, at three crossings
+of the specification's ranges: ff at 85 C and 3.15 V with worst-case
+passives (ff_hot_low), ss at -20 C and 3.15 V with best-case passives
+(ss_cold_bcs), and ff at -20 C and 3.45 V with worst-case passives
+(ff_cold_wcs). Nothing stopped working:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_cold_wcs
+   * - stability pm_diff / pm_cm (deg)
+     - 86.4 / 84.3
+     - 85.6 / 83.7
+     - 86.1 / 83.5
+   * - stability tau_cm (ns)
+     - 64
+     - 42
+     - 46
+   * - cmsettle cm_move (uV)
+     - -8
+     - -1
+     - -3
+   * - levelshift rise / fall (ns)
+     - 1.70 / 2.02
+     - 1.66 / 2.23
+     - 1.01 / 1.20
+   * - noise_x4 (uV)
+     - 345 (85 C)
+     - 309 (-20 C)
+     - 274 (-20 C)
+
+The whole-column benches were not run at these crossings.
