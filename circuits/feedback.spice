@@ -7,11 +7,16 @@ xazn INN OUTP AZ AZB VDDH VSS tgate
 * one 8.3 um unit (105 fF), Cs*A_sf/4 for x4 from the pixel node, top plate on the summing node
 xcf4p INP PLATEP cap_cmim w=8.3u l=8.3u
 xcf4n INN PLATEN cap_cmim w=8.3u l=8.3u
-xreturnp PLATEP OUTN AZB AZ VDDH VSS tgate
-xreturnn PLATEN OUTP AZB AZ VDDH VSS tgate
+* The hold opens on AZB, which the level shifter raises about 1 ns before AZ falls, and the return
+* NMOS waits for an inverter on AZ. Tgates on AZ and AZB let hold and return overlap while auto-zero
+* was still closed, which stored part of the amplifier offset on Cf.
+xdelayn AZDELAYED AZ VSS VSS sg13_hv_nmos w=1u l=0.45u
+xdelayp AZDELAYED AZ VDDH VDDH sg13_hv_pmos w=2u l=0.4u
+xreturnp PLATEP OUTN AZDELAYED AZ VDDH VSS tgate
+xreturnn PLATEN OUTP AZDELAYED AZ VDDH VSS tgate
 * plates held at VCM during auto-zero, so Cf stores the offset as well
-xholdp PLATEP VCM AZ AZB VDDH VSS tgate
-xholdn PLATEN VCM AZ AZB VDDH VSS tgate
+xholdp PLATEP AZB VCM VDDH sg13_hv_pmos w=1.5u l=0.4u
+xholdn PLATEN AZB VCM VDDH sg13_hv_pmos w=1.5u l=0.4u
 
 * CF1
 * three units a side, Cf4 + Cf1 = Cs*A_sf for x1

@@ -153,3 +153,24 @@ passives (ff_hot_low), ss at -20 C and 3.15 V with best-case passives
      - 274 (-20 C)
 
 The whole-column benches were not run at these crossings.
+
+Column offset after auto-zero
+-----------------------------
+
+- The first whole sign-off run gave a dark pixel FPN of 2.5 to 17.8 uV
+  but a column offset that moved from -1059 to +1305 uV over the eight
+  mismatch seeds (754 uV sigma). The offset followed each seed's auto-zero
+  output, about 0.11 of it at the pixel node.
+- With ideal complementary controls the same block stored a 2 mV input
+  offset to within 60 to 140 uV, so auto-zero itself worked. The level
+  shifter raises AZB about 1 ns before AZ falls (its OUTB comes straight
+  from the pull-down, OUT waits for the weak load). With tgates on AZ and
+  AZB the Cf return switch closed while the hold switch and the auto-zero
+  switch were still on, and for that nanosecond each Cf plate sat on a
+  divider between VCM and an output that carried the offset.
+- The hold is now a single PMOS on AZB, which opens on the early edge, and
+  the return tgate takes its NMOS gate from an inverter on AZ, so it closes
+  after auto-zero has opened. Over four seeds the spread fell to about
+  51 uV (hand and scratch runs at tt; the sign-off run is in the README).
+- A first try with a PMOS-only return removed the spread too but broke
+  settling at ss_cold, where the PMOS is nearly off near a 1.2 V output.
