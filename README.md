@@ -30,22 +30,23 @@ order is kept in the sequencer as a test mode.
 ## Results
 
 Figures from the schematic (transistors with estimated wire loads), from
-the sign-off run RUN_NAME. Nothing is drawn or extracted yet, and the
+the run of `.ci/run` on a fresh clone of commit 0d005f8 (`signoff run
+signoff/column.toml`, 576 s of wall time on 8 cores, SIGNOFF OPEN). Nothing is drawn or extracted yet, and the
 real-number model is not built, so its rows are open.
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt: readout error | at most 2 %FS | 0.549 %FS | tt | schematic | met |
-| function: readout error | at most 4 %FS | 1.54 %FS | ff_cold | schematic | met |
-| fpn_x1: dark FPN at x1 | at most 150 uV | 17.8 uV | tt, seed 7 of 8 | schematic | met (extracted run open) |
-| gain_x1 | 0.97 to 1.03 | 0.991 to 1.015 | ss_hot, ff_cold | schematic | met (extracted run open) |
+| function_tt: readout error | at most 2 %FS | 0.532 %FS | tt | schematic | met |
+| function: readout error | at most 4 %FS | 1.52 %FS | ff_cold | schematic | met |
+| fpn_x1: dark FPN at x1 | at most 150 uV | 8.0 uV | tt, seed 4 of 8 | schematic | met (extracted run open) |
+| gain_x1 | 0.97 to 1.03 | 0.991 to 1.014 | ss_hot, ff_cold | schematic | met (extracted run open) |
 | gain_x4 | 3.88 to 4.12 | 3.965 to 4.064 | ss_hot, ff_cold | schematic | met (extracted run open) |
-| inl_x1 | at most 1 %FS | 0.066 %FS | ff_cold | schematic | met (extracted run open) |
+| inl_x1 | at most 1 %FS | 0.064 %FS | ff_cold | schematic | met (extracted run open) |
 | settling_x4 | at most 3 us | 1.20 us | ss_hot | schematic | met (extracted run open) |
 | read_noise_x4 (85 C, .noise estimate) | at most 400 uV | 374 uV | ff_cold | schematic | met |
 | power | at most 70 uW | 20.1 uW | tt | schematic | met |
 | power_stretch | at most 40 uW | 20.1 uW | tt | schematic | met |
-| pm_diff | at least 60 deg | 85.8 deg | ff_cold | schematic | met |
+| pm_diff | at least 60 deg | 86.3 deg | ff_cold | schematic | met |
 | pm_cm | at least 45 deg | 83.6 deg | ss_cold | schematic | met |
 | startup | at most 2 rows | 1 row | tt, ss_hot, ss_cold | schematic | met |
 | residual | at most 0.05 % | not measured | | model | pending (model not built) |
@@ -59,15 +60,15 @@ Rows of the project's own:
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 |---|---|---|---|---|---|
 | polarity: bright pixel gives OUTP - OUTN > 0 | 1 | 1 | every corner | schematic | met |
-| fpn_planted: +-100 uV planted pixels recovered | at most 15 uV | 14.3 uV | tt, seed 7 of 8 | schematic | met |
-| hold_still: held output peak to peak while valid | at most 0.25 mV | 0.020 mV | ss_hot | schematic | met |
-| column_offset: column offset spread over seeds | at most 150 uV | 754 uV | tt, sigma of 8 | schematic | missed, pending |
+| fpn_planted: +-100 uV planted pixels recovered | at most 15 uV | 8.3 uV | tt, seed 5 of 8 | schematic | met |
+| hold_still: held output peak to peak while valid | at most 0.25 mV | 0.021 mV | ss_hot | schematic | met |
+| column_offset: column offset spread over seeds | at most 150 uV | 48 uV | tt, sigma of 8 | schematic | met |
 | cm_move: summing-node common mode between samples | -50 to 50 uV | -7 uV | ss_hot | schematic | met |
-| shift_rise, shift_fall: level shifter delay | at most 20 ns | 2.23 / 2.75 ns (hand run) | ss_hot | schematic | not yet in a sign-off run |
+| shift_rise, shift_fall: level shifter delay | at most 20 ns | 2.23 / 2.75 ns | ss_hot | schematic | met |
 
 In the same run the conventional sample order gave a dark FPN of 29 to
 93 uV and a bright-to-dark leak of -0.23 to -0.26 % of the step, against
-2.5 to 17.8 uV and under 0.003 % in the parasitic-insensitive order.
+1.6 to 8.0 uV and under 0.003 % in the parasitic-insensitive order.
 
 
 ## Blocks
