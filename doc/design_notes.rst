@@ -171,6 +171,7 @@ Column offset after auto-zero
 - The hold is now a single PMOS on AZB, which opens on the early edge, and
   the return tgate takes its NMOS gate from an inverter on AZ, so it closes
   after auto-zero has opened. Over four seeds the spread fell to about
-  51 uV (hand and scratch runs at tt; the sign-off run is in the README).
+  51 uV in hand runs, and to 48 uV over all eight in the sign-off run
+  (commit 0d005f8).
 - A first try with a PMOS-only return removed the spread too but broke
   settling at ss_cold, where the PMOS is nearly off near a 1.2 V output.

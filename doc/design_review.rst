@@ -6,7 +6,8 @@ requirements and the plan, and a second reading of the plan added two
 cases (DR11, DR12). Each finding below gives the failing case, its
 severity, the fix that went into the design and the test or run that
 covers it. Results come from the schematic (transistors with estimated wire loads) in
-the CI run named in the README, unless marked otherwise.
+the run of ``.ci/run`` on a fresh clone of commit 0d005f8, unless marked
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +34,7 @@ the CI run named in the README, unless marked otherwise.
        only the amplifier and would pass whatever the real figure is.
      - Four static .noise states, each term printed. Cs = 500 fF.
      - noise bench at every corner, at 85 C.
-     - Met. 354 to 374 uV at 85 C (ff_cold worst). At tt: column samples 85 and 89 uV, follower 1/f 115 uV, summing node and bias 296 uV, hold 127 uV. No switch term was negative.
+     - Met. 354 to 374 uV at 85 C (ff_cold worst). At tt: column samples 83 and 87 uV, follower 1/f 115 uV, summing node and bias 296 uV, hold 127 uV, total 362 uV. No switch term was negative.
    * - DR3
      - medium
      - Start-up at x4. CMFB refreshes between the two sampling instants move
@@ -43,7 +44,7 @@ the CI run named in the README, unless marked otherwise.
      - startup bench at every corner prints rows_to_valid and the output
        common mode at the s_sig and s_rst falls of rows 1 to 3;
        Icarus self-check of the refresh windows.
-     - Met. rows_to_valid 0 to 1. The output common mode moves by -0.03 mV between the s_sig and s_rst falls of rows 1 to 3 at tt.
+     - Met. rows_to_valid 0 to 1. The output common mode moves by -0.011 to -0.063 mV between the s_sig and s_rst falls of rows 1 to 3 over the corners.
    * - DR4
      - high
      - CPU time of the fpn bench (9 rows of 16 us, 8 seeds) fills the CI
@@ -52,7 +53,7 @@ the CI run named in the README, unless marked otherwise.
        Each bench prints its CPU seconds per row.
      - every row bench prints cpu_s_per_row; CI prints the wall time of
        ``signoff run``.
-     - 17 to 22 s of CPU a row at every corner, fpn 17 to 19 s a row. signoff run took 624 s of wall time on 8 cores.
+     - 13 to 20 s of CPU a row at every corner, fpn 16 to 17 s a row. signoff run took 576 s of wall time on 8 cores.
    * - DR5
      - medium
      - The fpn row cannot show the technique, and identical pixels repeat one
@@ -60,13 +61,13 @@ the CI run named in the README, unless marked otherwise.
      - Planted +-100 uV reset-to-signal offsets on two pixels; conventional
        order and a bright row before a dark row in both orders.
      - fpn bench at its 8 seeds; project row fpn_planted (within 15 uV).
-     - Met. FPN 2.5 to 17.8 uV in our order against 29 to 93 uV in the conventional order. Planted error 7.5 to 14.3 uV (limit 15 uV, thin margin). Bright-to-dark leak -0.001 to 0.003 % in our order against -0.23 to -0.26 % conventional.
+     - Met. FPN 1.6 to 8.0 uV in our order against 29 to 93 uV in the conventional order. Planted error 4.5 to 8.3 uV. Bright-to-dark leak -0.001 to 0.002 % in our order against -0.23 to -0.26 % conventional.
    * - DR6
      - medium
      - Stability of the auto-zero configuration (unity gain) was not covered.
      - Both loops in auto-zero, x1 and x4.
      - stability bench at every corner.
-     - Met. pm_diff 85.8 deg and pm_cm 83.6 deg worst, auto-zero the lowest.
+     - Met. pm_diff 86.3 deg and pm_cm 83.5 deg worst, auto-zero the lowest.
    * - DR7
      - medium
      - Amplifier offset reaches the output at unity gain when Cf is shorted
@@ -74,7 +75,7 @@ the CI run named in the README, unless marked otherwise.
      - Cf's output-side plates held at VCM during auto-zero.
      - project row column_offset: spread of the column's dark offset over
        the fpn seeds.
-     - Open. The spread is 754 uV (sigma of 8 seeds at tt), against 150 uV. Listed as pending.
+     - Met after a fix. A first run gave 754 uV (sigma of 8 seeds), from the level shifter edge order in the Cf switches (design notes). Now 48 uV against 150 uV. The block bench with an offset at the amplifier input was run by hand only.
    * - DR8
      - low
      - A model copying the reference's reciprocal Cp term is off by 2Cp/Cs.
@@ -94,7 +95,7 @@ the CI run named in the README, unless marked otherwise.
        to OUTP; valid low for two rows after reset.
      - readout bench (project row polarity); Icarus self-check of valid and
        of every non-overlapping pair.
-     - Met. A_sf 0.832 to 0.853 and a row-select drop of 3.4 to 8.5 mV (ss_hot), gain x4 3.965 to 4.064 over the corners.0
+     - Met. A bright pixel gives a positive output at every corner. The Icarus self-check passes.
    * - DR11
      - medium
      - CMFB refreshes through the hold kick each output by tens of millivolts
@@ -102,7 +103,7 @@ the CI run named in the README, unless marked otherwise.
      - cm1 and cm2 only in clocks 1 to 7, low while valid is high.
      - Icarus self-check; project row hold_still (peak-to-peak of the held
        output while valid is high); function rows judge the whole hold.
-     - Met. A_sf 0.832 to 0.853 and a row-select drop of 3.4 to 8.5 mV (ss_hot), gain x4 3.965 to 4.064 over the corners.1
+     - Met. Hold wander 5 to 21 uV peak to peak at every corner.
    * - DR12
      - medium
      - A bright row leaves both column-side plates low. At clock 5 they
@@ -113,4 +114,4 @@ the CI run named in the README, unless marked otherwise.
        a bright row, from a block run at each corner.
      - fpn bench prints the bright-to-dark leak in both orders; the model
        row residual is on the pending list.
-     - Met. A_sf 0.832 to 0.853 and a row-select drop of 3.4 to 8.5 mV (ss_hot), gain x4 3.965 to 4.064 over the corners.2
+     - Held for the plan. The block bench cmsettle prints the common mode left at clock 20 after a bright row (cm_residual_uv) and the move between the samples (cm_move -2 to -8 uV). The leak in our order is under 0.003 % on transistors. The model is not built.
