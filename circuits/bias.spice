@@ -3,20 +3,23 @@
 * cascoded diode, 0.25 uA per um of width at l=4u
 xrefcas IREF VBNC REFMID VSS sg13_hv_nmos w=2u l=1u
 xref REFMID IREF VSS VSS sg13_hv_nmos w=2u l=4u
+* short silicided link, VBN leaves the diode as a line of its own for the layout
 xlink IREF VBN VSS rsil w=1u l=0.5u
 
 * PMOS CASCODE GATE
-* plain sink so that this branch starts from VBN alone
+* one 0.25 uA unit, a plain sink so that this branch starts from VBN alone
 xpcsink VBPC VBN VSS VSS sg13_hv_nmos w=1u l=4u
 * long device in strong inversion, about 0.4 V across the PMOS sources
 xpcdiode VBPC VBPC VDDH VDDH sg13_hv_pmos w=0.5u l=12u
 
 * NMOS CASCODE GATE
+* copy of the PMOS cascode diode
 xnccopy VBNC VBPC VDDH VDDH sg13_hv_pmos w=0.5u l=12u
 * long device in strong inversion, about 0.3 V across the NMOS sinks
 xncdiode VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=14u
 
 * PMOS SOURCE GATE
+* one 0.25 uA unit of the reference mirrored into a PMOS diode that matches the ota sources
 xpsinkcas VBP VBNC PSINKS VSS sg13_hv_nmos w=1u l=1u
 xpsink PSINKS VBN VSS VSS sg13_hv_nmos w=1u l=4u
 xpdiodecas VBP VBPC PDIODEM VDDH sg13_hv_pmos w=1u l=1u

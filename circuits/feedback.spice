@@ -10,11 +10,13 @@ xcf4n INN PLATEN cap_cmim w=8.3u l=8.3u
 * The hold opens on AZB, which the level shifter raises about 1 ns before AZ falls, and the return
 * NMOS waits for an inverter on AZ. Tgates on AZ and AZB let hold and return overlap while auto-zero
 * was still closed, which stored part of the amplifier offset on Cf.
+* minimum-size inverter, it only has to switch two tgate NMOS gates after AZ
 xdelayn AZDELAYED AZ VSS VSS sg13_hv_nmos w=1u l=0.45u
 xdelayp AZDELAYED AZ VDDH VDDH sg13_hv_pmos w=2u l=0.4u
 xreturnp PLATEP OUTN AZDELAYED AZ VDDH VSS tgate
 xreturnn PLATEN OUTP AZDELAYED AZ VDDH VSS tgate
-* plates held at VCM during auto-zero, so Cf stores the offset as well
+* plates held at VCM during auto-zero, so Cf stores the offset as well; the PMOS is the
+* tgate's own size and passes 1.65 V at every corner
 xholdp PLATEP AZB VCM VDDH sg13_hv_pmos w=1.5u l=0.4u
 xholdn PLATEN AZB VCM VDDH sg13_hv_pmos w=1.5u l=0.4u
 

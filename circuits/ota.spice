@@ -14,6 +14,7 @@ xtailcm TAIL CMC VSS VSS sg13_hv_nmos w=12u l=1u ng=6
 * 1u fingers, as in the bias mirror, to keep narrow-width effects out of the current ratio
 xsourcen FOLDN VBP VDDH VDDH sg13_hv_pmos w=6u l=4u ng=6
 xsourcep FOLDP VBP VDDH VDDH sg13_hv_pmos w=6u l=4u ng=6
+* cascodes at l=1u for output resistance with little capacitance on the fold nodes
 xpcasn OUTN VBPC FOLDN VDDH sg13_hv_pmos w=3u l=1u
 xpcasp OUTP VBPC FOLDP VDDH sg13_hv_pmos w=3u l=1u
 

@@ -2,7 +2,10 @@ Design notes
 ============
 
 Failures met while building the first column, each with its cause and the
-fix that went in. Figures name the run that gave them.
+fix that went in. Every figure here is from the schematic. Unless a commit
+is named, it comes from a hand run or a ``signoff sim`` run at the corner
+named, made while the design was still changing, so it describes the
+failure and not the current design. The current figures are in the README.
 
 Photodiode junction
 -------------------
@@ -41,6 +44,46 @@ Summing-node common mode between the two samples
   5 to 7). The readout run at tt then gave 0.43 %FS and the gain run at tt
   gave 1.0003 and 4.024.
 
+Common-mode loop and CMFB charge injection
+------------------------------------------
+
+- Moving the refresh was not enough at every corner. The common-mode
+  loop in auto-zero settled with a time constant near 1 us, because the
+  50 fF hold capacitors were divided by the gates of the 3u/4u CMC sinks
+  (gm/Id about 11), and each refresh kicked the output common mode by
+  about 75 mV. Repeated refreshes left it 110 to 128 mV above VCM, since
+  tgate injection into 15 fF switched capacitors does not cancel.
+- The sinks now run in weak inversion (8u/1u), two thirds of the tail
+  current hangs on CMC, the hold capacitors are 100 fF and the switched
+  capacitors 50 fF on one shared plate node, with NMOS switches and
+  half-size dummies. The stability deck gives a common-mode time constant
+  of 42 to 65 ns over the corners, and the block bench cmsettle a
+  refresh kick under 1 mV and a common-mode move between the samples of
+  a few microvolts (hand runs, then the sign-off run of commit 0d005f8).
+
+Read noise from the bias lines
+------------------------------
+
+- The first noise run gave 766 uV at x4 and 85 C against 400 uV. Nearly
+  all of it was thermal noise of the 0.25 uA bias branches on 20 fF lines,
+  reaching the summing nodes as common mode through the slow loop.
+- The faster common-mode loop alone brought it to 453 uV. Decoupling
+  capacitors of 500 fF on VBN and VBP and 200 fF on the cascode gates,
+  each to the rail its gates are referred to, brought it to 363 uV at tt
+  (hand runs). They take about 930 um2, more than the plan's area estimate.
+
+Preset before the bias has settled
+----------------------------------
+
+- With rst_n released 0.4 us after the supplies, the start-up bench showed
+  the output common mode at 1.15 V in row 1 and still 1.43 V in row 3. The
+  decoupling capacitors make VBN take about 1.4 us to settle, so the CMFB
+  preset captured a wrong VBCM, and a single refresh a row then corrects
+  only a third of the error.
+- rst_n is now held 2.4 us past the supply ramp in every bench, and the
+  README gives that as a requirement on the sensor. The start-up run at tt
+  then read 1.671, 1.667 and 1.664 V in rows 1 to 3.
+
 Row numbering in the measurements
 ---------------------------------
 
@@ -71,6 +114,14 @@ Co-simulation hazards
   edges, so a frozen sequencer fails the run.
 - ``rusage`` prints wall time in this ngspice build, so the benches read
   the process's CPU ticks from /proc for their CPU time per row.
+- The sequencer's own testbench compared the length of one row between rs
+  rises, which breaks after a row with a hold of zero clocks. It now sums
+  the rows in between.
+- The first cmsettle deck sampled the summing-node common mode at the
+  half-swing crossing of each switch control and read the sampling
+  switch's own gate feedthrough as a 1.2 mV move. It now samples one edge
+  time before the crossing, and it exits with an error when a sampling
+  instant is missing.
 
 Bias mirror ratios
 ------------------
