@@ -3,6 +3,7 @@ from .rows import find_row, load_rows
 from .table import MeasureError
 
 BRIGHT_STEP = 10e-3    # least bright-row step, V
+GAIN_TOLERANCE = 0.25  # fitted gain may differ from nominal by this share
 
 
 def main(argv=None):
@@ -20,19 +21,29 @@ def main(argv=None):
         raise MeasureError("--gain must be positive")
     if args.dark_row <= args.bright_row:
         raise MeasureError("--dark-row must come after --bright-row")
+    if args.ref_row >= args.bright_row:
+        raise MeasureError("--ref-row must come before --bright-row")
 
     _, rows = load_rows(args.table, args.signal)
     bright = find_row(rows, args.bright_row)
     dark = find_row(rows, args.dark_row)
     reference = find_row(rows, args.ref_row)
-    if abs(bright.step) < BRIGHT_STEP:
-        raise MeasureError(f"bright row {bright.index} steps only {bright.step * 1e3:.3f} mV")
+    if abs(bright.step - reference.step) < BRIGHT_STEP:
+        raise MeasureError(f"bright row {bright.index} steps only "
+                           f"{(bright.step - reference.step) * 1e3:.3f} mV above the reference row")
 
-    def residual(row):
-        return row.vout / args.gain - row.step
+    # GAIN AND OFFSET
+    # Both come from the reference and bright rows, which follow rows of the same kind, so a
+    # gain error times the difference of two dark steps is never read as leak.
+    gain = (bright.vout - reference.vout) / (bright.step - reference.step)
+    if abs(gain / args.gain - 1) > GAIN_TOLERANCE:
+        raise MeasureError(f"fitted gain {gain:.4f} is far from the nominal {args.gain}")
+    offset = reference.vout - gain * reference.step
 
-    leak = (residual(dark) - residual(reference)) / bright.step * 100
-    return [(args.name, leak), (f"{args.prefix}bright_step_v", bright.step)]
+    residual = dark.vout - offset - gain * dark.step
+    leak = residual / (gain * bright.step) * 100
+    return [(args.name, leak), (f"{args.prefix}bright_step_v", bright.step),
+            (f"{args.prefix}leak_gain", gain)]
 
 
 if __name__ == "__main__":

@@ -108,7 +108,13 @@ module cds_sequencer (
 
     // OUTPUT REGISTERS
     // In reset both CMFB phases preset its capacitors, and auto-zero with both
-    // sampling switches closed leaves no summing node or plate floating.
+    // sampling switches closed leaves no summing node or plate floating. The
+    // preset is held through the rows in which valid is low, so the CMFB
+    // capacitors take VCM - VBCM only once the decoupled bias lines have settled.
+    logic presetting;
+
+    assign presetting = rows_next != ROWS_TO_VALID;
+
     always_ff @(posedge clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
             rs    <= 1'b0;
@@ -128,8 +134,8 @@ module cds_sequencer (
             s_sig <= in_window(count_next, SAMPLE_ON, SIG_OFF);
             az    <= in_window(count_next, AZ_ON, AZ_OFF);
             xfer  <= in_window(count_next, XFER_ON, HOLD_START);
-            cm1   <= in_window(count_next, CM1_ON, CM1_OFF);
-            cm2   <= in_window(count_next, CM2_ON, CM2_OFF);
+            cm1   <= presetting || in_window(count_next, CM1_ON, CM1_OFF);
+            cm2   <= presetting || in_window(count_next, CM2_ON, CM2_OFF);
             g1    <= !gain_x4_next;
             valid <= count_next >= HOLD_START && rows_next == ROWS_TO_VALID;
         end

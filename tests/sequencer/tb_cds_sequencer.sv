@@ -112,8 +112,8 @@ module tb_cds_sequencer;
         value[S_RST] = ref_conventional ? (clock >= 31 && clock <= 45) : (clock >= 5 && clock <= 45);
         value[PRST]  = clock >= 21 && clock <= 30;
         value[XFER]  = clock >= 48 && clock <= 77;
-        value[CM1]   = clock >= 1 && clock <= 3;
-        value[CM2]   = clock >= 5 && clock <= 7;
+        value[CM1]   = ref_rows <= 2 || (clock >= 1 && clock <= 3);
+        value[CM2]   = ref_rows <= 2 || (clock >= 5 && clock <= 7);
         value[G1]    = !ref_gain_x4;
         value[VALID] = clock >= HOLD_START && ref_rows > 2;
         return value;
@@ -156,9 +156,11 @@ module tb_cds_sequencer;
             check_pair(XFER, S_SIG);
             check_pair(XFER, S_RST);
             check_pair(PRST, S_SIG);
-            check_pair(CM1, CM2);
-
-            check(!((cm1 || cm2) && ref_clock >= 19 && ref_clock <= 47), "CMFB refresh between clocks 19 and 47");
+            // the CMFB preset holds both phases through the first two rows
+            if (ref_rows > 2) begin
+                check_pair(CM1, CM2);
+                check(!((cm1 || cm2) && ref_clock >= 19 && ref_clock <= 47), "CMFB refresh between clocks 19 and 47");
+            end
             check(!((cm1 || cm2) && valid), "CMFB refresh while valid is high");
             if (ref_rows <= 2)
                 check(!valid, "valid within the first two rows after reset");
