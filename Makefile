@@ -1,7 +1,7 @@
 CONFIG  := signoff/column.toml
 CORNER  ?= tt
 BUILD   := build
-BENCHES := readout gain linearity settling fpn noise power stability startup levelshift cmsettle
+BENCHES := readout gain linearity settling fpn dark noise power stability startup levelshift cmsettle
 
 .PHONY: all build test signoff check read pending clean $(addprefix bench-,$(BENCHES))
 

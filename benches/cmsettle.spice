@@ -6,6 +6,7 @@ cmsettle: summing-node common mode between the two sampling instants, four rows 
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice
 .include ../circuits/feedback.spice
+.include ../circuits/core.spice
 .include ../circuits/bias.spice
 
 * TIMING
@@ -61,22 +62,19 @@ rfollower follower col 10k
 xwire_col col 0 cparasitic c=1p
 
 * SAMPLING PAIR AND AMPLIFIER
-xcds col inp inn srst srstb ssig ssigb xfer xferb vddh 0 cds_pair
-xota inp inn outp outn cmc vbn vbnc vbp vbpc vddh 0 ota
-xcmfb outp outn cmc vcm vbcm cm1 cm1b cm2 cm2b vddh 0 cmfb
-xfb inp inn outp outn az azb g1 g1b vcm vddh 0 feedback
+xcore col outp outn vcm vbn vbnc vbp vbpc vbcm srst srstb ssig ssigb xfer xferb
++ az azb g1 g1b cm1 cm1b cm2 cm2b vddh 0 core
 
 * LOADS AS IN THE COLUMN
 cnextp outp 0 200f
 cnextn outn 0 200f
 xwire_outp outp 0 cparasitic c=20f
 xwire_outn outn 0 cparasitic c=20f
-xwire_cmc cmc 0 cparasitic c=2f
 xwire_vbn vbn 0 cparasitic c=20f
 xwire_vbp vbp 0 cparasitic c=20f
 
 * PROBES
-bsumcm sumcm 0 v=0.5*(v(inp)+v(inn))
+bsumcm sumcm 0 v=0.5*(v(xcore.inp)+v(xcore.inn))
 
 .control
 * The CMFB plate nodes float between refreshes, and at reltol 1e-4 their charge drifted by a few

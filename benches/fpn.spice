@@ -6,6 +6,7 @@ fpn: dark rows at x1 in both sample orders, planted pixels and bright-to-dark le
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice
 .include ../circuits/feedback.spice
+.include ../circuits/core.spice
 .include ../circuits/bias.spice
 .include ../circuits/level_shifter.spice
 .include ../circuits/column.spice

@@ -6,6 +6,7 @@ gain: x1 and x4 slopes from the pixel node, follower slope and row-select drop
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice
 .include ../circuits/feedback.spice
+.include ../circuits/core.spice
 .include ../circuits/bias.spice
 .include ../circuits/level_shifter.spice
 .include ../circuits/column.spice

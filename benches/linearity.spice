@@ -6,6 +6,7 @@ linearity: eight x1 rows over the 0 to 0.6 V pixel swing
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice
 .include ../circuits/feedback.spice
+.include ../circuits/core.spice
 .include ../circuits/bias.spice
 .include ../circuits/level_shifter.spice
 .include ../circuits/column.spice

@@ -6,6 +6,7 @@ noise: read noise at x4 referred to the pixel node, from .noise in four static s
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice
 .include ../circuits/feedback.spice
+.include ../circuits/core.spice
 .include ../circuits/bias.spice
 
 .param vdd=3.3 vddl=1.2
@@ -51,10 +52,8 @@ vcm2 cm2 0 0
 vcm2b cm2b 0 {vdd}
 
 * SAMPLING PAIR AND AMPLIFIER
-xcds col inp inn srst srstb ssig ssigb xfer xferb vddh 0 cds_pair
-xota inp inn outp outn cmc vbn vbnc vbp vbpc vddh 0 ota
-xcmfb outp outn cmc vcm vbcm cm1 cm1b cm2 cm2b vddh 0 cmfb
-xfb inp inn outp outn az azb g1 g1b vcm vddh 0 feedback
+xcore col outp outn vcm vbn vbnc vbp vbpc vbcm srst srstb ssig ssigb xfer xferb
++ az azb g1 g1b cm1 cm1b cm2 cm2b vddh 0 core
 xwire_outp outp 0 cparasitic c=20f
 xwire_outn outn 0 cparasitic c=20f
 * converter input, 200 fF each side
@@ -65,18 +64,18 @@ xnextn outn 0 cap_cmim w=11.4u l=11.4u
 * Open at every frequency of interest and noiseless. CMC takes the level that the switched
 * capacitors give it on average, the summing nodes their hold level.
 bcmc cmcdc 0 v=0.5*(v(outp)+v(outn))-v(vcm)+v(vbcm)
-lcmc cmc cmcdc 1e12
-lsump inp outn 1e12
-lsumn inn outp 1e12
+lcmc xcore.cmc cmcdc 1e12
+lsump xcore.inp outn 1e12
+lsumn xcore.inn outp 1e12
 * column-side plates once their sampling switch is open
 bplate plate 0 v=v(col)
-lplatesig xcds.csig_col plate 1e12
-lplaterst xcds.crst_col plate 1e12
+lplatesig xcore.xcds.csig_col plate 1e12
+lplaterst xcore.xcds.crst_col plate 1e12
 
 * PROBES
 * voltage across each Cf4, for the auto-zero sample
-ecfp cfp 0 inp xfb.platep 1
-ecfn cfn 0 inn xfb.platen 1
+ecfp cfp 0 xcore.inp xcore.xfb.platep 1
+ecfn cfn 0 xcore.inn xcore.xfb.platen 1
 
 .control
 let t0 = 2.6e-6
@@ -86,20 +85,19 @@ let thold = 11.3e-6
 
 * STATE A, CSIG SAMPLES THE COLUMN
 * The charge on Csig is frozen when s_sig opens, so the output is the voltage across Csig.
+* Devices inside the drawn core are renumbered by extraction, so the column terms name only
+* the pixel and the load. The sampling switches' own noise goes with the summing-node term,
+* under the same weight, and the total is the whole .noise either way.
 * Each sample takes half of the double-sampling weight, which keeps white noise whole and
 * cancels what the two samples share (bias and load 1/f). The follower 1/f takes the whole weight.
 * Above 10 GHz only the gate noise of the kit's models still rises, and no switch edge samples it.
-noise v(xcds.csig_col, inp) vpd dec 20 1 10g 1
+noise v(xcore.xcds.csig_col, xcore.inp) vpd dec 20 1 10g 1
 setplot noise1
 let asf = onoise_spectrum[60] / inoise_spectrum[60]
 let half = 2 * sin(pi * frequency * t0)^2
 let fl = onoise_n.xpix.xsf.nsg13_hv_nmos_flicker^2
 let col = onoise_n.xpix.xsf.nsg13_hv_nmos^2 + onoise_n.xpix.xsel.nsg13_hv_nmos^2
 let col = col + onoise_n.xload.xsink.nsg13_hv_nmos^2 + onoise_n.xload.xcas.nsg13_hv_nmos^2
-let col = col + onoise_n.xcds.xssig.xn.nsg13_hv_nmos^2 + onoise_n.xcds.xssig.xp.nsg13_hv_pmos^2
-let col = col + onoise_n.xcds.xsrst.xn.nsg13_hv_nmos^2 + onoise_n.xcds.xsrst.xp.nsg13_hv_pmos^2
-let col = col + onoise_n.xcds.xxfer.xn.nsg13_hv_nmos^2 + onoise_n.xcds.xxfer.xp.nsg13_hv_pmos^2
-let col = col + onoise_r.xcds.xcsig.r1^2 + onoise_r.xcds.xcrst.r1^2
 let column = integ((col - fl) * half)
 let rest = integ((onoise_spectrum^2 - col) * half)
 let flicker = integ(fl * 2 * half)
@@ -110,16 +108,12 @@ let flicker2 = flicker[last]
 
 * STATE B, CRST SAMPLES THE COLUMN
 alter vkssig dc=0
-noise v(xcds.crst_col, inn) vpd dec 20 1 10g 1
+noise v(xcore.xcds.crst_col, xcore.inn) vpd dec 20 1 10g 1
 setplot noise3
 let half = 2 * sin(pi * frequency * t0)^2
 let fl = onoise_n.xpix.xsf.nsg13_hv_nmos_flicker^2
 let col = onoise_n.xpix.xsf.nsg13_hv_nmos^2 + onoise_n.xpix.xsel.nsg13_hv_nmos^2
 let col = col + onoise_n.xload.xsink.nsg13_hv_nmos^2 + onoise_n.xload.xcas.nsg13_hv_nmos^2
-let col = col + onoise_n.xcds.xssig.xn.nsg13_hv_nmos^2 + onoise_n.xcds.xssig.xp.nsg13_hv_pmos^2
-let col = col + onoise_n.xcds.xsrst.xn.nsg13_hv_nmos^2 + onoise_n.xcds.xsrst.xp.nsg13_hv_pmos^2
-let col = col + onoise_n.xcds.xxfer.xn.nsg13_hv_nmos^2 + onoise_n.xcds.xxfer.xp.nsg13_hv_pmos^2
-let col = col + onoise_r.xcds.xcsig.r1^2 + onoise_r.xcds.xcrst.r1^2
 let column = integ((col - fl) * half)
 let rest = integ((onoise_spectrum^2 - col) * half)
 let last = length(frequency) - 1

@@ -6,6 +6,7 @@ power: one row of the column from every supply at 3.3 V and 27 C
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice
 .include ../circuits/feedback.spice
+.include ../circuits/core.spice
 .include ../circuits/bias.spice
 .include ../circuits/level_shifter.spice
 .include ../circuits/column.spice

@@ -6,6 +6,7 @@ settling: a full-scale x4 row after dark rows, full hold
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice
 .include ../circuits/feedback.spice
+.include ../circuits/core.spice
 .include ../circuits/bias.spice
 .include ../circuits/level_shifter.spice
 .include ../circuits/column.spice

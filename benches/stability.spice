@@ -1,16 +1,10 @@
 Amplifier loop gain and phase margin in auto-zero, x1 and x4, differential and common-mode loops
 
-.param vdd=3.3 vddl=1.2
 .param az=1 g1=0 sample=0
-.include ../circuits/tgate.spice
-.include ../circuits/ota.spice
-.include ../circuits/cmfb.spice
-.include ../circuits/feedback.spice
-.include ../circuits/bias.spice
 
-* The CMFB switched capacitors float in the hold with no DC path but switch leakage, which
-* stops the operating point. 10 Gohm from every node gives them a level. It is open above
-* 100 Hz and lowers the printed A0 by under 1 dB, which errs on the safe side.
+* The CMFB switched capacitors and the column-side plates float with no DC path but switch
+* leakage, which stops the operating point. 10 Gohm from every node gives them a level. It is
+* open above 100 Hz and lowers the printed A0 by under 1 dB, which errs on the safe side.
 .option rshunt=1e10
 
 * LOOP CELL
@@ -39,24 +33,10 @@ vcm2 cm2 0 0
 vcm2b cm2b 0 {vdd}
 
 * amplifier
-xota inp inn drivep driven cmc vbn vbnc vbp vbpc VDDH 0 ota
-xfeedback inp inn outp outn az azb g1 g1b vcm VDDH 0 feedback
-xcmfb outp outn cmc vcm vbcm cm1 cm1b cm2 cm2b VDDH 0 cmfb
-
-* sampling capacitors, switches and wire loads as in the CDS pair
-* The column-side plates float in x1, x4 and clocks 1 to 4, so each has its DC level through an inductor.
-xcsig inp csigplate cap_cmim w=18.2u l=18.2u
-xcrst inn crstplate cap_cmim w=18.2u l=18.2u
-xssig column csigplate sample sampleb VDDH 0 tgate
-xsrst column crstplate sample sampleb VDDH 0 tgate
-xxfer crstplate csigplate xfer xferb VDDH 0 tgate
-xcp crstplate csigplate cparasitic c=2.5f
-xbpsig csigplate 0 cparasitic c=4f
-xbprst crstplate 0 cparasitic c=4f
-xtpsig inp 0 cparasitic c=1.5f
-xtprst inn 0 cparasitic c=1.5f
-lcsig csigplate columnlevel 1e12
-lcrst crstplate columnlevel 1e12
+* core_open is the core with the amplifier's output cascodes moved onto AOUTP and AOUTN, the
+* break point of the loop. Everything else in the core, its wiring included, stays as it is.
+xcore column outp outn vcm vbn vbnc vbp vbpc vbcm sample sampleb sample sampleb xfer xferb
++ az azb g1 g1b cm1 cm1b cm2 cm2b VDDH 0 drivep driven core_open
 
 * column line, the follower's output resistance and the line capacitance
 vcolumn columnlevel 0 1.2
@@ -68,7 +48,6 @@ cnextp outp 0 200f
 cnextn outn 0 200f
 xwire_outp outp 0 cparasitic c=20f
 xwire_outn outn 0 cparasitic c=20f
-xwire_cmc cmc 0 cparasitic c=2f
 xwire_vbn vbn 0 cparasitic c=20f
 xwire_vbp vbp 0 cparasitic c=20f
 
@@ -82,10 +61,10 @@ ixn 0 driven dc 0 ac {1-vinj} {phase}
 * In the hold CMC keeps the level left by the refreshes, at which every CMFB capacitor
 * carries VCM - VBCM. The source holds CMC there at DC, through the inductor.
 bcmc cmcdc 0 v = 0.5*(v(outp)+v(outn)) - v(vcm) + v(vbcm)
-lcmc cmc cmcdc 1e12
+lcmc xcore.cmc cmcdc 1e12
 * The summing nodes keep the charge of the last auto-zero, where each sat on the opposite output.
-lsump inp driven 1e12
-lsumn inn drivep 1e12
+lsump xcore.inp driven 1e12
+lsumn xcore.inn drivep 1e12
 .ends loop
 
 vsupply vddh 0 {vdd}

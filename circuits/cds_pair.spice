@@ -10,14 +10,4 @@ xsrst COL crst_col SRST SRSTB VDDH VSS tgate
 xssig COL csig_col SSIG SSIGB VDDH VSS tgate
 * crowbar, both plates move by half the step in opposite directions
 xxfer crst_col csig_col XFER XFERB VDDH VSS tgate
-
-* ESTIMATED WIRE LOADS
-* Cp, the coupling between the two column-side routes, 0.5 % of Cs
-xcp crst_col csig_col cparasitic c=2.5f
-* Metal5 bottom plate to substrate, 330 um2, plus the switch route
-xbp_rst crst_col VSS cparasitic c=4f
-xbp_sig csig_col VSS cparasitic c=4f
-* top-plate route to the amplifier input
-xtp_rst INN VSS cparasitic c=1.5f
-xtp_sig INP VSS cparasitic c=1.5f
 .ends cds_pair

@@ -4,10 +4,8 @@ xbias IREF vbn vbnc vbp vbpc vbcm VDDH VSS bias
 xload COL vbn vbnc VSS col_load
 
 * SAMPLING AND AMPLIFIER
-xcds COL inp inn srst_h srst_hb ssig_h ssig_hb xfer_h xfer_hb VDDH VSS cds_pair
-xota inp inn OUTP OUTN cmc vbn vbnc vbp vbpc VDDH VSS ota
-xcmfb OUTP OUTN cmc VCM vbcm cm1_h cm1_hb cm2_h cm2_hb VDDH VSS cmfb
-xfb inp inn OUTP OUTN az_h az_hb g1_h g1_hb VCM VDDH VSS feedback
+xcore COL OUTP OUTN VCM vbn vbnc vbp vbpc vbcm srst_h srst_hb ssig_h ssig_hb xfer_h xfer_hb
++ az_h az_hb g1_h g1_hb cm1_h cm1_hb cm2_h cm2_hb VDDH VSS core
 
 * SWITCH GATE LEVEL SHIFTERS
 xls_srst SRST srst_h srst_hb VDDL VDDH VSS level_shifter
@@ -24,7 +22,6 @@ xwire_col COL VSS cparasitic c=1p
 * bias lines along the 200 um column height
 xwire_vbn vbn VSS cparasitic c=20f
 xwire_vbp vbp VSS cparasitic c=20f
-xwire_cmc cmc VSS cparasitic c=2f
 * outputs to the converter, 200 um of Metal3
 xwire_outp OUTP VSS cparasitic c=20f
 xwire_outn OUTN VSS cparasitic c=20f

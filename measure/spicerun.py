@@ -1,0 +1,80 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .cli import Parser, run
+from .table import MeasureError
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+FAILURE = re.compile(r"error|aborted|timestep too small", re.IGNORECASE)
+
+
+def spiceinit(folder):
+    """Device models that the kit compiles for ngspice, one thread a run."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set")
+    models = sorted((Path(root) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not models:
+        raise MeasureError(f"no compiled device models under {root}/ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {model}" for model in models]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = Parser(prog="python3 -m measure.spicerun")
+    parser.add_argument("deck")
+    parser.add_argument("--dir", required=True)
+    parser.add_argument("--include", action="append", default=[])
+    parser.add_argument("--expect", required=True)
+    args = parser.parse_args(argv)
+
+    deck = Path(args.deck)
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise MeasureError(f"{deck}: cannot read ({error})") from None
+    folder = Path(args.dir)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such folder")
+    includes = []
+    for name in args.include:
+        path = Path(name).resolve()
+        if not path.is_file():
+            raise MeasureError(f"{name}: no such file")
+        includes.append(f".include {path}")
+
+    # DECK
+    # The title line stays first, the included netlists follow it.
+    title, _, body = text.partition("\n")
+    run_deck = folder / deck.name
+    run_deck.write_text("\n".join([title, *includes, body]))
+    spiceinit(folder)
+
+    # SIMULATION
+    result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / (deck.stem + ".log")).write_text(log)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {folder / (deck.stem + '.log')}")
+    failed = [line for line in log.splitlines() if FAILURE.search(line)]
+    if failed:
+        raise MeasureError(f"ngspice reported: {failed[0].strip()}")
+
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"garbled figure line {line.strip()!r}") from None
+    missing = [name for name in args.expect.split(",") if name not in figures]
+    if missing:
+        raise MeasureError(f"ngspice printed no {', '.join(missing)}")
+    return list(figures.items())
+
+
+if __name__ == "__main__":
+    run(main)
