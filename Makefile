@@ -1,9 +1,10 @@
 CONFIG  := signoff/column.toml
+CONFIGS := signoff/core.toml signoff/column.toml
 CORNER  ?= tt
 BUILD   := build
 BENCHES := readout gain linearity settling fpn dark noise power stability startup levelshift cmsettle
 
-.PHONY: all build test signoff check read pending clean $(addprefix bench-,$(BENCHES))
+.PHONY: all build layout test signoff check read pending clean $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -11,7 +12,21 @@ all: build
 SEQUENCER_SOURCES := rtl/cds_sequencer.sv benches/models/sequencer_cosim.sv
 SEQUENCER_MODELS  := $(BUILD)/sequencer/sequencer_cosim.vvp $(BUILD)/sequencer/sequencer_cosim_short.vvp
 
-build: $(SEQUENCER_MODELS)
+build: $(SEQUENCER_MODELS) layout
+
+# LAYOUT
+# Magic draws the core from the kit's device generators; the GDS is never committed.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT  := $(BUILD)/layout/core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.tcl
+	@test -f $(MAGICRC) || { echo "no Magic setup for the kit at $(MAGICRC)" >&2; exit 1; }
+	rm -rf $(dir $@)
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(BUILD)/magic.log 2>&1 || { tail -5 $(BUILD)/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
 
 $(BUILD)/sequencer/sequencer_cosim.vvp:       HOLD := 82
 $(BUILD)/sequencer/sequencer_cosim_short.vvp: HOLD := 20
@@ -26,9 +41,12 @@ test: build
 
 # SIGN-OFF
 signoff: build
-	@start=$$(date +%s); \
-	signoff run $(CONFIG); status=$$?; \
-	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
+	@status=0; \
+	for config in $(CONFIGS); do \
+		start=$$(date +%s); \
+		signoff run $$config || status=1; \
+		echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s"; \
+	done; \
 	exit $$status
 
 pending:
