@@ -333,8 +333,8 @@ proc draw_feedback {} {
         xcf1p3 xcf1n3 33.15
     }
     foreach {left right y} $caps {
-        feedback_device feedback_$left cap_cmim 4.75 $y w 8.3 l 8.3 doports 0
-        feedback_device feedback_$right cap_cmim 15.25 $y w 8.3 l 8.3 doports 0
+        feedback_device feedback_$left cap_cmim 4.75 $y w 8.23 l 8.23 doports 0
+        feedback_device feedback_$right cap_cmim 15.25 $y w 8.23 l 8.23 doports 0
     }
 
     # bottom plates
@@ -344,7 +344,7 @@ proc draw_feedback {} {
     }
 
     # Cf4 top plate down to the summing-node corridor
-    feedback_pair metal6 7.0 49.5 8.64 51.5
+    feedback_pair metal6 7.0 49.5 8.64 51.7
     feedback_pair metal5 7.69 49.83 9.25 50.45
     feedback_via via5 8.0 50.14
     feedback_via via4 9.0 50.14
@@ -353,11 +353,11 @@ proc draw_feedback {} {
     # X1INP runs down the gap between the two columns on metal3. A metal4 strap under the
     # Cf1 bottom plates extracted at about three times the X1INP to X1PLATEP coupling, which
     # adds to Cf1 in x1 and not to Cf4, so it moved the x1/x4 ratio.
-    feedback_pair metal6 7.06 37.1 8.7 39.9
-    feedback_pair metal6 7.06 69.5 8.7 71.5
+    feedback_pair metal6 7.025 37.0 8.665 40.0
+    feedback_pair metal6 7.025 69.4 8.665 71.5
     foreach y {38.5 70.86} {
-        feedback_pair metal5 7.76 [expr {$y - 0.31}] 9.85 [expr {$y + 0.31}]
-        feedback_via via5 8.07 $y
+        feedback_pair metal5 7.725 [expr {$y - 0.31}] 9.85 [expr {$y + 0.31}]
+        feedback_via via5 8.035 $y
         feedback_pair metal4 9.55 [expr {$y - 0.25}] 9.85 [expr {$y + 0.25}]
         feedback_via via4 9.7 $y
         feedback_via via3 9.7 $y
