@@ -62,3 +62,8 @@ read: bench-readout
 
 clean:
 	rm -rf $(BUILD)
+
+# PLOTS
+# The committed picture of the drawn core is made here, never by hand.
+doc/core.png: layout/core_png.py $(LAYOUT)
+	klayout -zz -r layout/core_png.py
