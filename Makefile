@@ -4,7 +4,7 @@ CORNER  ?= tt
 BUILD   := build
 BENCHES := readout gain linearity settling fpn dark noise power stability startup levelshift cmsettle
 
-.PHONY: all build layout test signoff check read pending clean $(addprefix bench-,$(BENCHES))
+.PHONY: all build layout test signoff check read pending crossings clean $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -59,6 +59,14 @@ $(addprefix bench-,$(BENCHES)): bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 read: bench-readout
+
+# CROSSINGS
+# The short block benches on the extracted core at the crossings of the specification's ranges,
+# run by hand and recorded in the design notes.
+CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
+
+crossings: build
+	signoff sim benches/crossings.toml stability cmsettle levelshift noise gain --corner $(CROSSINGS) --out $(BUILD)/signoff/crossings
 
 clean:
 	rm -rf $(BUILD)
