@@ -1,10 +1,18 @@
-proc cds_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
+# SHARED SHAPES
+# Coordinates are in um in the cell being drawn, rounded to the grid's nanometre.
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
     paint $layer
 }
 
-proc cds_via {layer x y} {
-    cds_rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# A shape and its mirror image about the column axis
+proc mirror_rect {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {20.0 - $x2}] $y1 [expr {20.0 - $x1}] $y2
 }
 
 proc cds_place {name device params x y} {
@@ -22,20 +30,20 @@ proc cds_gate {x y side stub} {
     set inner [expr {$y + $side * $stub}]
     set via [expr {$y + $side * ($stub + 0.5)}]
     set outer [expr {$y + $side * ($stub + 0.75)}]
-    cds_rect m2 [expr {$x - 0.115}] [expr {min($inner, $outer)}] [expr {$x + 0.115}] [expr {max($inner, $outer)}]
-    cds_via via2 $x $via
-    cds_rect m3 [expr {$x - 0.15}] [expr {$via - 0.25}] [expr {$x + 0.15}] [expr {$via + 0.25}]
-    cds_via via3 $x $via
-    cds_rect m4 [expr {$x - 0.3}] [expr {$via - 0.3}] [expr {$x + 0.3}] [expr {$via + 0.3}]
+    rect m2 [expr {$x - 0.115}] [expr {min($inner, $outer)}] [expr {$x + 0.115}] [expr {max($inner, $outer)}]
+    via via2 $x $via
+    rect m3 [expr {$x - 0.15}] [expr {$via - 0.25}] [expr {$x + 0.15}] [expr {$via + 0.25}]
+    via via3 $x $via
+    rect m4 [expr {$x - 0.3}] [expr {$via - 0.3}] [expr {$x + 0.3}] [expr {$via + 0.3}]
     return [list [expr {$x - 0.3}] [expr {$via - 0.3}] [expr {$x + 0.3}] [expr {$via + 0.3}]]
 }
 
 # Metal3 up to a Metal5 strip through a Metal4 pad
 proc cds_up5 {x y} {
-    cds_rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    cds_via via3 $x $y
-    cds_rect m4 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
-    cds_via via4 $x $y
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via3 $x $y
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+    via via4 $x $y
 }
 
 # Top plate out past the bottom plate to a Metal4 corridor: TopMetal1 tab, TopVia1 onto a Metal5
@@ -43,14 +51,14 @@ proc cds_up5 {x y} {
 proc cds_top_exit {x plate_edge side} {
     set near [expr {$plate_edge + $side * 0.6}]
     set far [expr {$plate_edge + $side * 2.7}]
-    cds_rect m5 [expr {$x - 0.5}] [expr {min($near, $far)}] [expr {$x + 0.5}] [expr {max($near, $far)}]
+    rect m5 [expr {$x - 0.5}] [expr {min($near, $far)}] [expr {$x + 0.5}] [expr {max($near, $far)}]
     set cut [expr {$plate_edge + $side * 2.1}]
-    cds_rect via5 [expr {$x - 0.31}] [expr {$cut - 0.31}] [expr {$x + 0.31}] [expr {$cut + 0.31}]
+    rect via5 [expr {$x - 0.31}] [expr {$cut - 0.31}] [expr {$x + 0.31}] [expr {$cut + 0.31}]
     set drop [expr {$plate_edge + $side * 1.1}]
-    cds_via via4 $x $drop
+    via via4 $x $drop
     set tab [expr {$plate_edge + $side * 3.0}]
     set plate [expr {$plate_edge - $side * 1.2}]
-    cds_rect m6 [expr {$x - 0.82}] [expr {min($tab, $plate)}] [expr {$x + 0.82}] [expr {max($tab, $plate)}]
+    rect m6 [expr {$x - 0.82}] [expr {min($tab, $plate)}] [expr {$x + 0.82}] [expr {max($tab, $plate)}]
 }
 
 proc draw_cds_pair {} {
@@ -82,28 +90,28 @@ proc draw_cds_pair {} {
     foreach x {5.0 10.0 15.0} {
         foreach side {-1 1} {
             set column [expr {$x + $side * 0.405}]
-            cds_rect m3 [expr {$column - 0.115}] [expr {$nrow - 0.25}] [expr {$column + 0.115}] [expr {$prow + 0.25}]
-            cds_via via2 [expr {$x + $side * 0.415}] $nrow
-            cds_via via2 [expr {$x + $side * 0.39}] $prow
+            rect m3 [expr {$column - 0.115}] [expr {$nrow - 0.25}] [expr {$column + 0.115}] [expr {$prow + 0.25}]
+            via via2 [expr {$x + $side * 0.415}] $nrow
+            via via2 [expr {$x + $side * 0.39}] $prow
         }
     }
 
     # COLUMN-SIDE PLATES
     set link 27.55
-    cds_rect m3 5.3 [expr {$link - 0.1}] 9.7 [expr {$link + 0.1}]
-    cds_rect m3 10.3 [expr {$link - 0.1}] 14.7 [expr {$link + 0.1}]
+    rect m3 5.3 [expr {$link - 0.1}] 9.7 [expr {$link + 0.1}]
+    rect m3 10.3 [expr {$link - 0.1}] 14.7 [expr {$link + 0.1}]
     cds_up5 7.5 $link
     cds_up5 12.5 $link
-    cds_rect m5 7.25 23.0 7.75 [expr {$link + 0.3}]
-    cds_rect m5 12.25 [expr {$link - 0.3}] 12.75 34.0
+    rect m5 7.25 23.0 7.75 [expr {$link + 0.3}]
+    rect m5 12.25 [expr {$link - 0.3}] 12.75 34.0
 
     # COLUMN
-    cds_rect m2 2.2 28.15 15.6 28.45
-    foreach x {4.595 15.405} {cds_via via2 $x 28.3}
-    cds_via via2 2.5 28.3
-    cds_rect m3 2.35 28.05 2.65 28.55
-    cds_via via3 2.5 28.3
-    cds_rect m4 2.2 28.0 2.8 28.6
+    rect m2 2.2 28.15 15.6 28.45
+    foreach x {4.595 15.405} {via via2 $x 28.3}
+    via via2 2.5 28.3
+    rect m3 2.35 28.05 2.65 28.55
+    via via3 2.5 28.3
+    rect m4 2.2 28.0 2.8 28.6
 
     # GATES
     set pads {}
@@ -117,23 +125,23 @@ proc draw_cds_pair {} {
     # UNUSED GATE STUBS
     # lengthened for the Metal2 area rule
     foreach x {5.0 10.0 15.0} {
-        cds_rect m2 [expr {$x - 0.115}] [expr {$nrow + 0.575}] [expr {$x + 0.115}] [expr {$nrow + 1.25}]
-        cds_rect m2 [expr {$x - 0.13}] [expr {$prow - 1.55}] [expr {$x + 0.13}] [expr {$prow - 0.825}]
+        rect m2 [expr {$x - 0.115}] [expr {$nrow + 0.575}] [expr {$x + 0.115}] [expr {$nrow + 1.25}]
+        rect m2 [expr {$x - 0.13}] [expr {$prow - 1.55}] [expr {$x + 0.13}] [expr {$prow - 0.825}]
     }
 
     # SUBSTRATE AND WELL TIES
     # along the outer edge of each guard ring, clear of the device contacts
     set nring [expr {$nrow - 1.09}]
     set pring [expr {$prow + 1.34}]
-    cds_rect m1 0.6 [expr {$nring - 0.08}] 16.0 [expr {$nring + 0.08}]
-    cds_rect m1 4.0 [expr {$pring - 0.08}] 19.4 [expr {$pring + 0.08}]
+    rect m1 0.6 [expr {$nring - 0.08}] 16.0 [expr {$nring + 0.08}]
+    rect m1 4.0 [expr {$pring - 0.08}] 19.4 [expr {$pring + 0.08}]
     foreach {x y} [list 0.9 $nring 19.1 $pring] {
-        cds_rect m1 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
-        cds_via via1 $x $y
-        cds_rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-        cds_rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-        cds_via via2 $x $y
-        cds_via via3 $x $y
+        rect m1 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+        via via1 $x $y
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        via via2 $x $y
+        via via3 $x $y
     }
 
     # SUMMING NODES
@@ -142,7 +150,7 @@ proc draw_cds_pair {} {
 
     # CORRIDORS
     foreach {net x1 x2} {VSS 0.4 1.4  INP 8.75 9.25  INN 10.75 11.25  VDDH 18.6 19.6} {
-        cds_rect m4 $x1 0 $x2 $top
+        rect m4 $x1 0 $x2 $top
         lappend pads $net $x1 0 $x2 $top
     }
 
@@ -158,22 +166,11 @@ proc draw_cds_pair {} {
     box values 0 0 0 0
 }
 
-proc feedback_paint {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint a shape on the INP side and its mirror on the INN side
-proc feedback_pair {layer x1 y1 x2 y2} {
-    feedback_paint $layer $x1 $y1 $x2 $y2
-    feedback_paint $layer [expr {20.0 - $x2}] $y1 [expr {20.0 - $x1}] $y2
-}
-
 proc feedback_via {layer x y {mirror 1}} {
     set half [expr {$layer eq "via5" ? 0.31 : 0.1}]
-    feedback_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     if {$mirror} {
-        feedback_paint $layer [expr {20.0 - $x - $half}] [expr {$y - $half}] [expr {20.0 - $x + $half}] [expr {$y + $half}]
+        rect $layer [expr {20.0 - $x - $half}] [expr {$y - $half}] [expr {20.0 - $x + $half}] [expr {$y + $half}]
     }
 }
 
@@ -192,7 +189,7 @@ proc feedback_device {name generator x y args} {
 }
 
 proc feedback_port {name index layer x1 y1 x2 y2} {
-    feedback_paint $layer $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }
@@ -230,21 +227,21 @@ proc draw_feedback {} {
         foreach {dy strap} [list 0.4 $upper -0.4 $lower] {
             set x1 [expr {min($xn - 0.15, $strap - 0.15)}]
             set x2 [expr {max($xp - 0.315, $strap + 0.15)}]
-            feedback_pair metal3 $x1 [expr {$y + $dy - 0.15}] $x2 [expr {$y + $dy + 0.15}]
+            mirror_rect metal3 $x1 [expr {$y + $dy - 0.15}] $x2 [expr {$y + $dy + 0.15}]
             feedback_via via2 $xn [expr {$y + ($dy > 0 ? 0.415 : -0.415)}]
             feedback_via via2 [expr {$xp - 0.465}] [expr {$y + ($dy > 0 ? 0.39 : -0.39)}]
             feedback_via via3 $strap [expr {$y + $dy}]
         }
 
         # gate stubs, the outer ones only lengthened for area
-        feedback_pair metal2 [expr {$xn + 0.575}] [expr {$y - 0.115}] 3.0 [expr {$y + 0.115}]
-        feedback_pair metal2 0.495 [expr {$y - 0.115}] [expr {$xn - 0.575}] [expr {$y + 0.115}]
-        feedback_pair metal2 4.3 [expr {$y - 0.13}] [expr {$xp - 0.825}] [expr {$y + 0.13}]
-        feedback_pair metal2 [expr {$xp + 0.825}] [expr {$y - 0.13}] 7.255 [expr {$y + 0.13}]
+        mirror_rect metal2 [expr {$xn + 0.575}] [expr {$y - 0.115}] 3.0 [expr {$y + 0.115}]
+        mirror_rect metal2 0.495 [expr {$y - 0.115}] [expr {$xn - 0.575}] [expr {$y + 0.115}]
+        mirror_rect metal2 4.3 [expr {$y - 0.13}] [expr {$xp - 0.825}] [expr {$y + 0.13}]
+        mirror_rect metal2 [expr {$xp + 0.825}] [expr {$y - 0.13}] 7.255 [expr {$y + 0.13}]
 
         # rings to the supply rails
-        feedback_pair metal1 [expr {$xn - 0.3}] [expr {$y - 1.3}] [expr {$xn + 0.3}] [expr {$y - 0.9}]
-        feedback_pair metal1 [expr {$xp - 0.3}] [expr {$y + 0.9}] [expr {$xp + 0.3}] [expr {$y + 1.3}]
+        mirror_rect metal1 [expr {$xn - 0.3}] [expr {$y - 1.3}] [expr {$xn + 0.3}] [expr {$y - 0.9}]
+        mirror_rect metal1 [expr {$xp - 0.3}] [expr {$y + 0.9}] [expr {$xp + 0.3}] [expr {$y + 1.3}]
     }
 
     # HOLD AND DELAY ROW
@@ -252,40 +249,40 @@ proc draw_feedback {} {
     foreach {side x} {xholdp 2.5 xholdn 17.5} {
         feedback_device feedback_${side} sg13_hv_pmos $x $y {*}$pmos
     }
-    feedback_pair metal3 2.55 [expr {$y + 0.25}] 4.05 [expr {$y + 0.55}]
-    feedback_pair metal3 2.55 [expr {$y - 0.55}] 6.05 [expr {$y - 0.25}]
+    mirror_rect metal3 2.55 [expr {$y + 0.25}] 4.05 [expr {$y + 0.55}]
+    mirror_rect metal3 2.55 [expr {$y - 0.55}] 6.05 [expr {$y - 0.25}]
     feedback_via via2 2.7 [expr {$y + 0.39}]
     feedback_via via2 2.7 [expr {$y - 0.39}]
     feedback_via via3 3.9 [expr {$y + 0.4}]
     feedback_via via3 5.9 [expr {$y - 0.4}]
-    feedback_pair metal2 3.325 [expr {$y - 0.13}] 4.0 [expr {$y + 0.13}]
-    feedback_pair metal2 1.045 [expr {$y - 0.13}] 1.675 [expr {$y + 0.13}]
-    feedback_pair metal1 2.2 [expr {$y + 0.9}] 2.8 [expr {$y + 1.3}]
+    mirror_rect metal2 3.325 [expr {$y - 0.13}] 4.0 [expr {$y + 0.13}]
+    mirror_rect metal2 1.045 [expr {$y - 0.13}] 1.675 [expr {$y + 0.13}]
+    mirror_rect metal1 2.2 [expr {$y + 0.9}] 2.8 [expr {$y + 1.3}]
 
     # The inverter straddles the axis, so its gate and output cross INP and INN alike.
     feedback_device feedback_xdelayn sg13_hv_nmos 7.9 $y {*}$nmos
     feedback_device feedback_xdelayp sg13_hv_pmos 12.3 $y w 2.0 l 0.4 nf 1 m 1 guard 1 doports 0
-    feedback_paint metal3 7.33 [expr {$y + 0.25}] 13.265 [expr {$y + 0.55}]
+    rect metal3 7.33 [expr {$y + 0.25}] 13.265 [expr {$y + 0.55}]
     feedback_via via2 7.9 [expr {$y + 0.415}] 0
     feedback_via via2 12.3 [expr {$y + 0.39}] 0
-    feedback_paint metal2 8.475 [expr {$y - 0.115}] 11.225 [expr {$y + 0.115}]
-    feedback_paint metal2 6.695 [expr {$y - 0.115}] 7.325 [expr {$y + 0.115}]
-    feedback_paint metal2 13.375 [expr {$y - 0.13}] 13.975 [expr {$y + 0.13}]
-    feedback_paint metal1 7.6 [expr {$y - 0.9}] 8.2 [expr {$y - 0.5}]
-    feedback_paint metal1 12.0 [expr {$y - 0.9}] 12.6 [expr {$y - 0.45}]
-    feedback_paint metal1 7.6 [expr {$y - 1.3}] 8.2 [expr {$y - 0.9}]
-    feedback_paint metal1 12.0 [expr {$y + 0.9}] 12.6 [expr {$y + 1.3}]
-    feedback_paint metal2 9.85 [expr {$y - 0.115}] 10.15 24.35
+    rect metal2 8.475 [expr {$y - 0.115}] 11.225 [expr {$y + 0.115}]
+    rect metal2 6.695 [expr {$y - 0.115}] 7.325 [expr {$y + 0.115}]
+    rect metal2 13.375 [expr {$y - 0.13}] 13.975 [expr {$y + 0.13}]
+    rect metal1 7.6 [expr {$y - 0.9}] 8.2 [expr {$y - 0.5}]
+    rect metal1 12.0 [expr {$y - 0.9}] 12.6 [expr {$y - 0.45}]
+    rect metal1 7.6 [expr {$y - 1.3}] 8.2 [expr {$y - 0.9}]
+    rect metal1 12.0 [expr {$y + 0.9}] 12.6 [expr {$y + 1.3}]
+    rect metal2 9.85 [expr {$y - 0.115}] 10.15 24.35
     feedback_via via2 10.0 24.2 0
-    feedback_paint metal3 9.85 [expr {$y + 0.25}] 10.15 23.5
+    rect metal3 9.85 [expr {$y + 0.25}] 10.15 23.5
 
     # SUPPLY RAILS
     foreach y {26.2 22.2 18.2 14.2 10.2 6.2 2.2} {
-        feedback_paint metal1 0.6 [expr {$y - 1.55}] 19.4 [expr {$y - 1.25}]
-        feedback_paint metal1 0.6 [expr {$y + 1.25}] 19.4 [expr {$y + 1.55}]
+        rect metal1 0.6 [expr {$y - 1.55}] 19.4 [expr {$y - 1.25}]
+        rect metal1 0.6 [expr {$y + 1.25}] 19.4 [expr {$y + 1.55}]
         foreach {x dy} {0.9 -1.4 19.1 1.4} {
-            feedback_paint metal2 [expr {$x - 0.2}] [expr {$y + $dy - 0.2}] [expr {$x + 0.2}] [expr {$y + $dy + 0.2}]
-            feedback_paint metal3 [expr {$x - 0.2}] [expr {$y + $dy - 0.2}] [expr {$x + 0.2}] [expr {$y + $dy + 0.2}]
+            rect metal2 [expr {$x - 0.2}] [expr {$y + $dy - 0.2}] [expr {$x + 0.2}] [expr {$y + $dy + 0.2}]
+            rect metal3 [expr {$x - 0.2}] [expr {$y + $dy - 0.2}] [expr {$x + 0.2}] [expr {$y + $dy + 0.2}]
             foreach layer {via1 via2 via3} {
                 feedback_via $layer $x [expr {$y + $dy}] 0
             }
@@ -304,7 +301,7 @@ proc draw_feedback {} {
         G1  3.775 {4.45}
     }
     foreach {net y taps} $lines {
-        feedback_paint metal3 2.6 [expr {$y - 0.15}] 17.4 [expr {$y + 0.15}]
+        rect metal3 2.6 [expr {$y - 0.15}] 17.4 [expr {$y + 0.15}]
         foreach x $taps {
             feedback_via via2 $x $y
         }
@@ -317,12 +314,12 @@ proc draw_feedback {} {
         2.85 2.085 6.315    4.45 2.07 6.33
     }
     foreach {x y1 y2} $verticals {
-        feedback_pair metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        mirror_rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
     }
-    feedback_paint metal2 9.85 3.625 10.15 12.775
+    rect metal2 9.85 3.625 10.15 12.775
     feedback_via via2 10.0 3.775 0
     feedback_via via2 10.0 12.625 0
-    feedback_paint metal3 9.85 4.625 10.15 11.775
+    rect metal3 9.85 4.625 10.15 11.775
 
     # FEEDBACK CAPACITORS
     # Cf1, Cf4, Cf1, Cf1 from the top, each side in its own column
@@ -344,8 +341,8 @@ proc draw_feedback {} {
     }
 
     # Cf4 top plate down to the summing-node corridor
-    feedback_pair metal6 7.0 49.5 8.64 51.7
-    feedback_pair metal5 7.69 49.83 9.25 50.45
+    mirror_rect metal6 7.0 49.5 8.64 51.7
+    mirror_rect metal5 7.69 49.83 9.25 50.45
     feedback_via via5 8.0 50.14
     feedback_via via4 9.0 50.14
 
@@ -353,25 +350,25 @@ proc draw_feedback {} {
     # X1INP runs down the gap between the two columns on metal3. A metal4 strap under the
     # Cf1 bottom plates extracted at about three times the X1INP to X1PLATEP coupling, which
     # adds to Cf1 in x1 and not to Cf4, so it moved the x1/x4 ratio.
-    feedback_pair metal6 7.025 37.0 8.665 40.0
-    feedback_pair metal6 7.025 69.4 8.665 71.5
+    mirror_rect metal6 7.025 37.0 8.665 40.0
+    mirror_rect metal6 7.025 69.4 8.665 71.5
     foreach y {38.5 70.86} {
-        feedback_pair metal5 7.725 [expr {$y - 0.31}] 9.85 [expr {$y + 0.31}]
+        mirror_rect metal5 7.725 [expr {$y - 0.31}] 9.85 [expr {$y + 0.31}]
         feedback_via via5 8.035 $y
-        feedback_pair metal4 9.55 [expr {$y - 0.25}] 9.85 [expr {$y + 0.25}]
+        mirror_rect metal4 9.55 [expr {$y - 0.25}] 9.85 [expr {$y + 0.25}]
         feedback_via via4 9.7 $y
         feedback_via via3 9.7 $y
     }
-    feedback_pair metal3 9.55 27.6 9.85 71.01
-    feedback_pair metal3 6.75 27.6 9.85 27.9
+    mirror_rect metal3 9.55 27.6 9.85 71.01
+    mirror_rect metal3 6.75 27.6 9.85 27.9
     feedback_via via3 6.9 27.75
 
     # LOCAL STRAPS
-    feedback_pair metal4 1.7 2.4 2.5 61.3
-    feedback_pair metal4 3.6 9.6 4.2 51.3
-    feedback_pair metal4 5.6 0.6 6.2 27.3
-    feedback_pair metal4 6.6 6.4 7.2 27.9
-    feedback_paint metal3 4.9 0.6 15.1 0.9
+    mirror_rect metal4 1.7 2.4 2.5 61.3
+    mirror_rect metal4 3.6 9.6 4.2 51.3
+    mirror_rect metal4 5.6 0.6 6.2 27.3
+    mirror_rect metal4 6.6 6.4 7.2 27.9
+    rect metal3 4.9 0.6 15.1 0.9
     foreach x {5.05 5.9 14.1 14.95} {
         feedback_via via3 $x 0.75 0
     }
@@ -380,10 +377,10 @@ proc draw_feedback {} {
     # VCM is drawn in the CMC range as well, between the pads, so that the summing nodes and
     # plates of the two sides see the same metal4 neighbours and extract alike.
     foreach {y1 y2} {0.6 11.175  13.225 23.6  25.65 71.6} {
-        feedback_paint metal4 4.8 $y1 5.3 $y2
+        rect metal4 4.8 $y1 5.3 $y2
     }
     feedback_via via3 5.05 17.8 0
-    feedback_paint metal3 4.95 27.0 6.05 27.3
+    rect metal3 4.95 27.0 6.05 27.3
     feedback_via via3 5.05 27.15 0
     feedback_via via3 5.9 27.15 0
 
@@ -402,42 +399,33 @@ proc draw_feedback {} {
     }
 }
 
-proc ota_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc ota_via {layer x y} {
-    ota_rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # Via1 to via3 on one spot, with pads large enough for the minimum-area rules
 proc ota_stack {x y} {
-    ota_via via1 $x $y
-    ota_rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    ota_rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    ota_via via2 $x $y
-    ota_via via3 $x $y
+    via via1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via2 $x $y
+    via via3 $x $y
 }
 
 # Via3 with a Metal3 pad, onto Metal4 that is already drawn
 proc ota_up {x y} {
-    ota_rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    ota_via via3 $x $y
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via3 $x $y
 }
 
 # Gate tap on a Metal1 gate strip, up to Metal3. The strip is only 0.16 wide, so the
 # Metal1 pad is widened across it and the Metal2 pad is lengthened for the area rule.
 proc ota_gate_tap {x y strip} {
     if {$strip eq "horizontal"} {
-        ota_rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-        ota_rect m2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+        rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
     } else {
-        ota_rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-        ota_rect m2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+        rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+        rect m2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
     }
-    ota_via via1 $x $y
-    ota_via via2 $x $y
+    via via1 $x $y
+    via via2 $x $y
 }
 
 proc ota_place {name device params x y orient} {
@@ -453,15 +441,9 @@ proc ota_place {name device params x y orient} {
     select clear
 }
 
-# Paint a rectangle and its mirror image about the column axis
-proc ota_mirror_rect {layer x1 y1 x2 y2} {
-    ota_rect $layer $x1 $y1 $x2 $y2
-    ota_rect $layer [expr {20 - $x2}] $y1 [expr {20 - $x1}] $y2
-}
-
 proc ota_mirror_via {layer x y} {
-    ota_via $layer $x $y
-    ota_via $layer [expr {20 - $x}] $y
+    via $layer $x $y
+    via $layer [expr {20 - $x}] $y
 }
 
 proc draw_ota {} {
@@ -495,110 +477,110 @@ proc draw_ota {} {
     # CORRIDOR STRAPS
     foreach {net x1 x2} {VSS 0.4 1.4  OUTN 2.8 3.3  CMC 4.8 5.3  INP 8.75 9.25 \
                          INN 10.75 11.25  OUTP 16.7 17.2  VDDH 18.6 19.6} {
-        ota_rect m4 $x1 0 $x2 $top
+        rect m4 $x1 0 $x2 $top
     }
 
     # BIAS PADS
-    ota_rect m4 11.7 6.18 12.4 6.88
-    ota_rect m4 7.0 9.12 7.7 9.82
-    ota_rect m4 12.3 28.65 13.0 29.35
-    ota_rect m4 7.2 27.13 7.9 27.83
+    rect m4 11.7 6.18 12.4 6.88
+    rect m4 7.0 9.12 7.7 9.82
+    rect m4 12.3 28.65 13.0 29.35
+    rect m4 7.2 27.13 7.9 27.83
 
     # SUBSTRATE TIES
     # The Metal1 spine starts at x = 0 so that the cell's box starts there too.
-    ota_rect m1 0.0 0.5 1.3 21.7
+    rect m1 0.0 0.5 1.3 21.7
     foreach y {2.55 7.75 12.95 18.65} {ota_stack 0.9 $y}
-    ota_rect m1 1.2 2.4 2.6 2.7
-    ota_rect m1 9.1 2.4 10.9 2.7
-    ota_rect m1 1.2 7.6 3.6 7.9
-    ota_rect m1 5.95 7.6 7.3 7.9
-    ota_rect m1 12.25 7.55 14.05 7.95
-    ota_rect m1 1.2 12.8 5.35 13.1
-    ota_rect m1 1.2 18.5 4.1 18.8
+    rect m1 1.2 2.4 2.6 2.7
+    rect m1 9.1 2.4 10.9 2.7
+    rect m1 1.2 7.6 3.6 7.9
+    rect m1 5.95 7.6 7.3 7.9
+    rect m1 12.25 7.55 14.05 7.95
+    rect m1 1.2 12.8 5.35 13.1
+    rect m1 1.2 18.5 4.1 18.8
 
     # WELL TIES
-    ota_rect m1 18.7 22.9 19.5 45.8
+    rect m1 18.7 22.9 19.5 45.8
     foreach y {25.76 37.95 44.0} {ota_stack 19.1 $y}
-    ota_rect m1 6.15 25.61 13.85 25.91
-    ota_rect m1 16.15 25.61 18.75 25.91
+    rect m1 6.15 25.61 13.85 25.91
+    rect m1 16.15 25.61 18.75 25.91
     foreach {x1 x2} {5.45 7.1  9.15 10.85  12.9 14.55  16.6 18.75} {
-        ota_rect m1 $x1 37.8 $x2 38.1
+        rect m1 $x1 37.8 $x2 38.1
     }
 
     # SINKS
-    ota_rect m3 0.5 1.85 15.66 2.05
-    foreach x {4.49 7.25 12.75 15.51} {ota_via via2 $x 1.95}
-    ota_via via3 0.9 1.95
-    ota_mirror_rect m3 2.96 3.05 8.78 3.25
+    rect m3 0.5 1.85 15.66 2.05
+    foreach x {4.49 7.25 12.75 15.51} {via via2 $x 1.95}
+    via via3 0.9 1.95
+    mirror_rect m3 2.96 3.05 8.78 3.25
     foreach x {3.11 5.87 8.63} {ota_mirror_via via2 $x 3.15}
     ota_mirror_via via3 6.3 3.15
-    ota_mirror_rect m4 6.1 2.9 6.5 7.2
+    mirror_rect m4 6.1 2.9 6.5 7.2
     ota_gate_tap 6.56 3.77 horizontal
     ota_gate_tap 13.44 3.77 horizontal
-    ota_rect m3 4.8 3.67 13.59 3.87
-    ota_via via3 5.05 3.77
+    rect m3 4.8 3.67 13.59 3.87
+    via via3 5.05 3.77
 
     # NMOS CASCODES AND TAIL
-    ota_mirror_rect m3 2.8 8.45 4.24 8.65
+    mirror_rect m3 2.8 8.45 4.24 8.65
     ota_mirror_via via2 4.09 8.55
     ota_mirror_via via3 3.05 8.55
-    ota_mirror_rect m3 5.32 6.85 6.55 7.05
+    mirror_rect m3 5.32 6.85 6.55 7.05
     ota_mirror_via via2 5.47 6.95
     ota_mirror_via via3 6.3 6.95
-    ota_rect m3 4.63 9.37 15.37 9.57
+    rect m3 4.63 9.37 15.37 9.57
     ota_mirror_via via2 4.78 9.47
-    ota_via via3 7.35 9.47
-    ota_rect m3 7.66 8.15 10.2 8.35
-    ota_via via2 7.81 8.25
-    ota_via via3 10.0 8.25
-    ota_rect m4 9.8 8.05 10.2 18.1
-    ota_rect m3 10.85 6.43 12.55 6.63
-    ota_via via2 11.0 6.53
-    ota_via via3 12.05 6.53
+    via via3 7.35 9.47
+    rect m3 7.66 8.15 10.2 8.35
+    via via2 7.81 8.25
+    via via3 10.0 8.25
+    rect m4 9.8 8.05 10.2 18.1
+    rect m3 10.85 6.43 12.55 6.63
+    via via2 11.0 6.53
+    via via3 12.05 6.53
 
     # TAIL CURRENT SOURCE
-    ota_rect m3 0.5 12.25 12.91 12.45
-    foreach x {7.24 10.0 12.76} {ota_via via2 $x 12.35}
-    ota_via via3 0.9 12.35
-    ota_rect m3 5.71 13.45 14.29 13.65
-    foreach x {5.86 8.62 11.38 14.14} {ota_via via2 $x 13.55}
-    ota_via via3 10.0 13.55
+    rect m3 0.5 12.25 12.91 12.45
+    foreach x {7.24 10.0 12.76} {via via2 $x 12.35}
+    via via3 0.9 12.35
+    rect m3 5.71 13.45 14.29 13.65
+    foreach x {5.86 8.62 11.38 14.14} {via via2 $x 13.55}
+    via via3 10.0 13.55
     ota_gate_tap 6.55 14.17 horizontal
-    ota_rect m3 4.8 14.07 6.7 14.27
-    ota_via via3 5.05 14.17
+    rect m3 4.8 14.07 6.7 14.27
+    via via3 5.05 14.17
 
     # INPUT PAIR
     # Fingers from left: dummy, INP, INN, INN, INP, dummy
-    ota_rect m3 6.25 19.95 12.3 20.15
-    foreach x {7.855 12.145} {ota_via via2 $x 20.05}
-    ota_via via3 6.4 20.05
-    ota_rect m3 7.7 19.25 13.75 19.45
-    foreach x {8.365 11.635} {ota_via via2 $x 19.35}
-    ota_via via3 13.6 19.35
-    ota_rect m3 6.325 17.85 13.675 18.05
-    foreach x {6.475 9.745 10.255 13.525} {ota_via via2 $x 17.95}
-    ota_via via3 10.0 17.95
-    ota_rect m3 7.0 20.77 13.0 20.97
-    foreach x {7.165 12.835} {ota_via via2 $x 20.87}
-    ota_via via3 9.0 20.87
-    ota_rect m3 8.9 16.33 11.35 16.53
-    foreach x {9.055 10.7} {ota_via via2 $x 16.43}
-    ota_via via3 11.1 16.43
-    ota_mirror_rect m2 4.485 20.15 6.065 21.015
-    ota_mirror_rect m1 4.1 18.35 4.5 18.95
-    ota_rect m4 6.2 19.85 6.6 29.75
-    ota_rect m4 13.4 19.15 13.8 29.75
+    rect m3 6.25 19.95 12.3 20.15
+    foreach x {7.855 12.145} {via via2 $x 20.05}
+    via via3 6.4 20.05
+    rect m3 7.7 19.25 13.75 19.45
+    foreach x {8.365 11.635} {via via2 $x 19.35}
+    via via3 13.6 19.35
+    rect m3 6.325 17.85 13.675 18.05
+    foreach x {6.475 9.745 10.255 13.525} {via via2 $x 17.95}
+    via via3 10.0 17.95
+    rect m3 7.0 20.77 13.0 20.97
+    foreach x {7.165 12.835} {via via2 $x 20.87}
+    via via3 9.0 20.87
+    rect m3 8.9 16.33 11.35 16.53
+    foreach x {9.055 10.7} {via via2 $x 16.43}
+    via via3 11.1 16.43
+    mirror_rect m2 4.485 20.15 6.065 21.015
+    mirror_rect m1 4.1 18.35 4.5 18.95
+    rect m4 6.2 19.85 6.6 29.75
+    rect m4 13.4 19.15 13.8 29.75
 
     # PMOS CASCODES
-    ota_mirror_rect m3 2.8 26.46 4.46 26.66
+    mirror_rect m3 2.8 26.46 4.46 26.66
     ota_mirror_via via2 4.31 26.56
     ota_mirror_via via3 3.05 26.56
-    ota_mirror_rect m3 5.54 24.86 6.6 25.06
+    mirror_rect m3 5.54 24.86 6.6 25.06
     ota_mirror_via via2 5.69 24.96
     ota_mirror_via via3 6.4 24.96
-    ota_rect m3 4.7 27.38 15.3 27.58
+    rect m3 4.7 27.38 15.3 27.58
     ota_mirror_via via2 5.0 27.48
-    ota_via via3 7.55 27.48
+    via via3 7.55 27.48
 
     # PMOS SOURCES
     # Drain, source and gate columns sit 0.27, 0.27 and 0.72 from each device's axis.
@@ -606,24 +588,24 @@ proc draw_ota {} {
         set drain [expr {$x - 0.27 * $side}]
         set supply [expr {$x + 0.27 * $side}]
         set gate [expr {$x + 0.72 * $side}]
-        ota_rect m3 [expr {$drain - 0.1}] 29.35 [expr {$drain + 0.1}] 44.67
-        foreach y {44.52 35.76 29.5} {ota_via via2 $drain $y}
-        ota_rect m3 [expr {$supply - 0.1}] 31.23 [expr {$supply + 0.1}] 46.2
-        foreach y {40.14 31.38} {ota_via via2 $supply $y}
+        rect m3 [expr {$drain - 0.1}] 29.35 [expr {$drain + 0.1}] 44.67
+        foreach y {44.52 35.76 29.5} {via via2 $drain $y}
+        rect m3 [expr {$supply - 0.1}] 31.23 [expr {$supply + 0.1}] 46.2
+        foreach y {40.14 31.38} {via via2 $supply $y}
         ota_gate_tap $gate 37.95 vertical
-        ota_rect m3 [expr {$gate - 0.1}] 28.85 [expr {$gate + 0.1}] 38.1
-        ota_via via2 $gate 29.0
+        rect m3 [expr {$gate - 0.1}] 28.85 [expr {$gate + 0.1}] 38.1
+        via via2 $gate 29.0
     }
-    ota_mirror_rect m2 4.0 29.4 8.02 29.6
+    mirror_rect m2 4.0 29.4 8.02 29.6
     foreach x {6.4 13.6} {
-        ota_via via2 $x 29.5
+        via via2 $x 29.5
         ota_up $x 29.5
     }
-    ota_rect m2 4.99 28.9 15.01 29.1
-    ota_via via2 12.65 29.0
+    rect m2 4.99 28.9 15.01 29.1
+    via via2 12.65 29.0
     ota_up 12.65 29.0
-    ota_rect m3 4.59 46.0 19.6 46.2
-    ota_via via3 19.1 46.1
+    rect m3 4.59 46.0 19.6 46.2
+    via via3 19.1 46.1
 
     # PORTS
     foreach {net x1 y1 x2 y2} [list \
@@ -641,13 +623,8 @@ proc draw_ota {} {
     box values 0 0 0 0
 }
 
-proc cmfb_paint {layer x1 y1 x2 y2} {
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    paint $layer
-}
-
 proc cmfb_square {layer x y half} {
-    cmfb_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # A cut with optional pads on the metal below and above (0 leaves that metal to the stub)
@@ -660,11 +637,11 @@ proc cmfb_via {cut x y {below 0.2} {above 0.2}} {
 }
 
 proc cmfb_vline {layer x y1 y2 {half 0.1}} {
-    cmfb_paint $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
 }
 
 proc cmfb_hline {layer y x1 x2} {
-    cmfb_paint $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
 }
 
 proc cmfb_place {name cx cy flip} {
@@ -721,17 +698,17 @@ proc draw_cmfb {} {
         set y $cy($name)
         set g $gate($name)
         if {$type eq "pmos"} {
-            cmfb_paint metal2 [expr {$x - 0.13}] [expr {$y + $g - 0.145}] [expr {$x + 0.13}] [expr {$y + $g + 0.43}]
+            rect metal2 [expr {$x - 0.13}] [expr {$y + $g - 0.145}] [expr {$x + 0.13}] [expr {$y + $g + 0.43}]
             continue
         }
         foreach sign {1 -1} {
-            cmfb_paint metal2 [expr {$x - 0.115}] [expr {$y + $sign * ($g - 0.145)}] [expr {$x + 0.115}] [expr {$y + $sign * ($g + 0.505)}]
+            rect metal2 [expr {$x - 0.115}] [expr {$y + $sign * ($g - 0.145)}] [expr {$x + 0.115}] [expr {$y + $sign * ($g + 0.505)}]
             if {$w < 1} {
                 set reach [expr {$g - 0.215}]
-                cmfb_paint metal2 [expr {$x + $sign * 0.315}] [expr {$y - $reach}] [expr {$x + $sign * 0.665}] [expr {$y + $reach}]
+                rect metal2 [expr {$x + $sign * 0.315}] [expr {$y - $reach}] [expr {$x + $sign * 0.665}] [expr {$y + $reach}]
             }
             if {$w < 0.5} {
-                cmfb_paint metal1 [expr {$x + $sign * 0.265}] [expr {$y - 0.12}] [expr {$x + $sign * 0.665}] [expr {$y + 0.12}]
+                rect metal1 [expr {$x + $sign * 0.265}] [expr {$y - 0.12}] [expr {$x + $sign * 0.665}] [expr {$y + 0.12}]
             }
         }
     }
@@ -800,7 +777,7 @@ proc draw_cmfb {} {
     foreach name {xs2tn_p xd2b xs2tp_p} {
         set half [expr {[string match *_p $name] ? 0.13 : 0.115}]
         set stub_y [expr {$cy($name) - $gate($name) + 0.145}]
-        cmfb_paint metal2 [expr {$cx($name) - $half}] [expr {$bus(CM2B) - 0.15}] [expr {$cx($name) + $half}] $stub_y
+        rect metal2 [expr {$cx($name) - $half}] [expr {$bus(CM2B) - 0.15}] [expr {$cx($name) + $half}] $stub_y
     }
 
     # OUTPUT SWITCHES TO CORRIDORS
@@ -809,7 +786,7 @@ proc draw_cmfb {} {
         set x [expr {$cx($name) + $sign * $stub($name)}]
         set y $cy($name)
         cmfb_via via2 $x $y 0 0
-        cmfb_paint metal3 [expr {min($x, $corridor) - 0.1}] [expr {$y - 0.2}] [expr {max($x, $corridor) + 0.1}] [expr {$y + 0.2}]
+        rect metal3 [expr {min($x, $corridor) - 0.1}] [expr {$y - 0.2}] [expr {max($x, $corridor) + 0.1}] [expr {$y + 0.2}]
         cmfb_via via3 $corridor $y 0 0
     }
 
@@ -823,11 +800,11 @@ proc draw_cmfb {} {
     set previous ""
     foreach name {xs2tn_n xs1tn xd1tn xd1tp xs1tp xs2tp_n} {
         if {$previous ne ""} {
-            cmfb_paint metal1 [expr {$cx($previous) + 0.9}] [expr {$row1 - 0.2}] [expr {$cx($name) - 0.9}] [expr {$row1 + 0.2}]
+            rect metal1 [expr {$cx($previous) + 0.9}] [expr {$row1 - 0.2}] [expr {$cx($name) - 0.9}] [expr {$row1 + 0.2}]
         }
         set previous $name
     }
-    cmfb_paint metal1 0.7 [expr {$row1 - 0.2}] [expr {$cx(xs2tn_n) - 0.9}] [expr {$row1 + 0.2}]
+    rect metal1 0.7 [expr {$row1 - 0.2}] [expr {$cx(xs2tn_n) - 0.9}] [expr {$row1 + 0.2}]
     cmfb_via via1 0.9 $row1 0.2 0.2
     cmfb_via via2 0.9 $row1 0 0.2
     cmfb_via via3 0.9 $row1 0 0
@@ -835,12 +812,12 @@ proc draw_cmfb {} {
         set x [expr {$cx($lower) + 0.5}]
         set y1 [expr {$row1 + $ring($lower) - 0.1}]
         set y2 [expr {$row2 - $ring($upper) + 0.1}]
-        cmfb_paint metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
     }
 
     # WELL TAPS
     foreach name {xs2tn_p xs2tp_p} {
-        cmfb_paint metal1 [expr {$cx($name) - 0.15}] [expr {$row2 + 1.3}] [expr {$cx($name) + 0.15}] $bus(vddh)
+        rect metal1 [expr {$cx($name) - 0.15}] [expr {$row2 + 1.3}] [expr {$cx($name) + 0.15}] $bus(vddh)
     }
     cmfb_hline metal1 $bus(vddh) 2.1 19.1
     cmfb_via via1 19.1 $bus(vddh) 0 0.2
@@ -848,26 +825,26 @@ proc draw_cmfb {} {
     cmfb_via via3 19.1 $bus(vddh) 0 0
 
     # HOLD CAPACITORS
-    cmfb_paint metal6 8.5 5.6 11.5 7.4
-    cmfb_paint metal6 4.23 0.54 5.87 3.0
+    rect metal6 8.5 5.6 11.5 7.4
+    rect metal6 4.23 0.54 5.87 3.0
     cmfb_square via5 5.05 1.17 0.31
     cmfb_square via4 5.05 1.17 0.1
     foreach x {3.05 16.95} {
-        cmfb_paint metal5 [expr {$x - 0.25}] 1.1 [expr {$x + 0.25}] 1.9
+        rect metal5 [expr {$x - 0.25}] 1.1 [expr {$x + 0.25}] 1.9
         cmfb_square via4 $x 1.3 0.1
     }
 
     # SWITCHED CAPACITORS
-    cmfb_paint metal6 8.3 16.0 11.7 20.1
+    rect metal6 8.3 16.0 11.7 20.1
     cmfb_square via5 10.0 19.36 0.31
     cmfb_square via4 10.0 19.36 0.1
-    cmfb_paint metal4 9.7 19.05 10.3 [expr {$bus(top) + 0.25}]
+    rect metal4 9.7 19.05 10.3 [expr {$bus(top) + 0.25}]
     cmfb_via via3 10.0 $bus(top) 0 0
     cmfb_via via2 10.0 $bus(top) 0 0.2
     foreach x {7.0 13.0} {
-        cmfb_paint metal5 [expr {$x - 0.25}] 18.7 [expr {$x + 0.25}] 19.35
+        rect metal5 [expr {$x - 0.25}] 18.7 [expr {$x + 0.25}] 19.35
         cmfb_square via4 $x 19.15 0.1
-        cmfb_paint metal4 [expr {$x - 0.15}] 18.95 [expr {$x + 0.15}] 19.9
+        rect metal4 [expr {$x - 0.15}] 18.95 [expr {$x + 0.15}] 19.9
         cmfb_via via3 $x $bus(sw) 0.2 0
         cmfb_via via2 $x $bus(sw) 0 0
     }
@@ -875,12 +852,12 @@ proc draw_cmfb {} {
     # BIAS INPUT
     cmfb_vline metal3 [expr {$cx(xs1b) + $stub(xs1b)}] $row2 30.9
     cmfb_via via2 [expr {$cx(xs1b) + $stub(xs1b)}] $row2 0 0
-    cmfb_paint metal3 12.5 30.75 14.55 31.05
+    rect metal3 12.5 30.75 14.55 31.05
 
     # PORTS
     set port_index 0
     foreach {name x1 x2} {OUTP 16.7 17.2 OUTN 2.8 3.3 CMC 4.8 5.3 VCM 14.7 15.2} {
-        cmfb_paint metal4 $x1 0 $x2 $top
+        rect metal4 $x1 0 $x2 $top
         label $name c metal4
         port make [incr port_index]
     }
@@ -894,7 +871,7 @@ proc draw_cmfb {} {
         port make [incr port_index]
     }
     foreach {name x1 x2} {VDDH 18.6 19.6 VSS 0.4 1.4} {
-        cmfb_paint metal4 $x1 0 $x2 $top
+        rect metal4 $x1 0 $x2 $top
         label $name c metal4
         port make [incr port_index]
     }
@@ -905,13 +882,8 @@ proc draw_cmfb {} {
     box values 0 0 0 0
 }
 
-proc core_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 proc core_port {net x1 y1 x2 y2} {
-    core_rect metal4 $x1 $y1 $x2 $y2
+    rect metal4 $x1 $y1 $x2 $y2
     box values $x1 $y1 $x2 $y2
     label $net c metal4
     select area label
@@ -950,7 +922,7 @@ proc draw_core {} {
         VCM 14.7 15.2 0 $end(feedback)  CMC 4.8 5.3 0 $end(ota) \
         INP 8.75 9.25 $base(ota) $top  INN 10.75 11.25 $base(ota) $top \
     ] {
-        core_rect metal4 $x1 $from $x2 $to
+        rect metal4 $x1 $from $x2 $to
     }
 
     # PORTS
