@@ -1,11 +1,14 @@
 Design notes
 ============
 
-Failures met while building the first column, each with its cause and the
-fix that went in. Every figure here is from the schematic. Unless a commit
-is named, it comes from a hand run or a ``signoff sim`` run at the corner
-named, made while the design was still changing, so it describes the
-failure and not the current design. The current figures are in the README.
+Failures met while building the column, each with its cause and the fix
+that went in. Up to the section on the drawn core every figure is from the
+schematic, and from there on every figure is from the extracted core with
+the rest of the column on its schematic, unless marked. Unless a commit is
+named, a figure comes from a hand run or a ``signoff sim`` run at the
+corner named, made while the design was still changing, so it describes
+the failure and not the current design. The current figures are in the
+README.
 
 Photodiode junction
 -------------------
@@ -13,8 +16,22 @@ Photodiode junction
 - The kit's ``dantenna`` diode of 16 um² leaked 0.2 nA at 27 C even at
   0.1 V reverse bias. That discharges a 10 fF node at 13 mV/us, so a dark
   pixel read as bright.
-- The bench photodiode is now the drain of an off ``sg13_hv_nmos``
-  (w=25u l=2u ng=2), about 10 fF at 2.3 V with 6 pA of leakage at 85 C.
+- The bench photodiode then became the drain of an off ``sg13_hv_nmos``
+  (w=25u l=2u ng=2), about 10 fF at 2.3 V. Its channel leakage at 85 C
+  was far above the 6 pA we had estimated: a hand run with the reset PMOS
+  off gave a droop of 60 mV at ss, 145 mV at tt and 376 mV at ff over
+  100 us. Dark rows at fast-hot conditions stepped 0.1 to 0.4 V, and the
+  x4 full-scale row of the readout stepped 254 mV at ss_hot, over the
+  250 mV swing.
+- The junction is now a 2.5 um cap_cmim (about 10 fF, no leakage) with a
+  dark current of its own, 10 fA at 85 C doubling every 7 C. With the
+  reset PMOS the same hand run drooped by -0.4 mV over 100 us at each
+  process corner, the junction leakage of the PMOS drain, against the
+  1 mV a whole bench allows.
+- The bright-to-dark leak measure divided by the nominal gain, so a gain
+  error times the difference of two dark steps read as leak. It now fits
+  gain and offset to the reference and bright rows, and a test plants a
+  0.4 % gain error with dark steps of 0.1 and 0.3 V.
 
 Operating point under co-simulation
 -----------------------------------
@@ -205,6 +222,57 @@ passives (ff_hot_low), ss at -20 C and 3.15 V with best-case passives
 
 The whole-column benches were not run at these crossings.
 
+We ran the same benches once more, with ``make crossings``, on the extracted
+core at four crossings: ss at -20 C and 3.45 V with worst-case passives
+(ss_cold_high), ff at 85 C and 3.15 V with best-case passives (ff_hot_low),
+ss at 85 C and 3.15 V with best-case passives (ss_hot_bcs) and ff at -20 C
+and 3.45 V with worst-case passives (ff_cold_wcs). The gain, stability,
+cmsettle and levelshift figures come from the run before the bias
+decoupling was doubled, the noise from the run after it. Nothing stopped
+working and every row held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - gain x1 / x4
+     - 1.005 / 4.021
+     - 0.999 / 3.990
+     - 0.986 / 3.941
+     - 1.017 / 4.067
+   * - stability pm_diff / pm_cm (deg)
+     - 84.9 / 83.5
+     - 84.3 / 84.4
+     - 84.2 / 84.4
+     - 84.6 / 83.4
+   * - stability tau_cm (ns)
+     - 53
+     - 69
+     - 69
+     - 53
+   * - cmsettle cm_move (uV)
+     - -8
+     - -8
+     - -8
+     - -7
+   * - levelshift rise / fall (ns)
+     - 1.24 / 1.52
+     - 1.70 / 2.02
+     - 2.23 / 2.75
+     - 1.01 / 1.20
+   * - noise_x4 at 85 C (uV)
+     - 321.0
+     - 345.9
+     - 354.2
+     - 313.0
+
+Before the decoupling change the noise read 350.2, 376.5, 385.6 and
+341.6 uV at the same crossings.
+
 Column offset after auto-zero
 -----------------------------
 
@@ -226,3 +294,93 @@ Column offset after auto-zero
   (commit 0d005f8).
 - A first try with a PMOS-only return removed the spread too but broke
   settling at ss_cold, where the PMOS is nearly off near a 1.2 V output.
+
+Drawing the core
+----------------
+
+- The first draw of the CDS pair tied the NMOS guard rings to VSS with a
+  Metal1 line through the middle of the devices, across their drain and
+  source contacts, and LVS found COL shorted to VSS and VDDH. The ties
+  now run along the outer edge of each ring. The unused gate stubs broke
+  the Metal2 area rule (M2.d) and are lengthened.
+- The cells were first placed by Magic's bounding box. The CMFB's and the
+  CDS pair's boxes start at their capacitor plates, 0.3 um right of the
+  cell origin, so both landed 0.3 um to the left: the core was 20.3 um
+  wide and the CDS pair's summing-node corridors sat beside the core's
+  own, which broke Metal4 spacing (M4.b). Cells are now placed by their
+  origin.
+- In the feedback cell, X1INP first ran on Metal4 under the Cf1 bottom
+  plates. That extracted at 12.4 fF from X1INP to X1PLATEP, which adds to
+  Cf1 in x1 and not to Cf4, and would have moved the x1/x4 ratio by about
+  2.6 %. It now runs on Metal3 in the gap between the two capacitor
+  columns (hand extraction of the cell alone).
+- The half-width charge-cancelling dummies of the CMFB (w = 0.3 um) come
+  out of the generator with the poly contact 0.17 um from the drain and
+  source Metal1 (M1.b). They are generated with ``gate_to_polycont 0.28``.
+- Every summing-node corridor runs under the bottom plate of the other
+  sampling capacitor, because a 19.4 um plate covers the whole pitch. The
+  extraction gives 2.3 fF from INP to Crst's plate and from INN to Csig's,
+  equal within 0.02 fF. They are a gain term of about 0.5 % and no
+  offset, because they match.
+
+Gain on the extracted core
+--------------------------
+
+- With the feedback units at 8.3 um, the first gain runs on the extracted
+  core gave 3.898 (x4) and 0.975 (x1) at ss_hot, 3.944 and 0.986 at tt
+  and 3.975 and 0.993 at ff_cold, about 1.7 % below the schematic's. The
+  drawn wiring adds about 2.6 fF to each Cf4 (INP to PLATEP and OUTN) and
+  about 10 fF to each x1 feedback side, and the cross-coupling above takes
+  a little off Cs.
+- Every feedback unit is now 8.23 um, which re-centres both gains. The
+  same runs then gave 3.964 to 4.043 (x4) and 0.992 to 1.011 (x1) at
+  ss_hot, ss_cold and ff_cold.
+- Shrinking the units first broke TopMetal1 width (TM1.a), where a top
+  plate tab stood 0.035 um past its plate, and then the TopVia1 enclosure
+  (TV1.d). The tabs end at the plate edge and the two TopVia1 cuts moved
+  0.035 um inward.
+
+Stability on the drawn core
+---------------------------
+
+- The stability deck opened the loop between separate amplifier,
+  feedback and CMFB instances, with its own copies of the sampling
+  capacitors. In the drawn core the amplifier outputs and their routes
+  are one extracted net, so the loop cannot be broken from the deck.
+- A command now copies the extracted core, moves the drain terminals of
+  the four output cascodes (gates on VBPC and VBNC, drains on OUTP and
+  OUTN) onto two new ports, and runs the same double injection there.
+  Every wire capacitance of the output nets stays on the feedback side of
+  the break. The column-side plates take their DC level from the deck's
+  10 Gohm shunts, since they are no longer reachable by name. At tt this
+  gave 84.5 deg (differential) and 83.9 deg (common mode).
+
+Read noise on the drawn core
+----------------------------
+
+- The extracted core read 353 to 373 uV at the four corners at 85 C, but
+  the crossing of ss transistors with best-case capacitors read 385.6 uV,
+  above 380 uV, where a design attempt on the summing-node term is due.
+  That term was 327 uV of it.
+- A second 500 fF decoupling unit on VBN alone gave 371.1 uV at that
+  crossing, on VBP alone 367.0 uV, and on both 354.2 uV (hand runs). Both
+  are in: the sign-off corners then read 324 to 343 uV (ff_cold worst).
+  VBN now settles in about 3 us, so the CMFB preset is held through the
+  two rows in which valid is low, and start-up no longer depends on when
+  rst_n is released.
+- The per-device column terms of the noise deck named devices inside the
+  CDS pair, which extraction renumbers. The column terms now name only
+  the pixel and the load, the sampling switches go with the summing-node
+  term under the same weight, and the total is the whole .noise as
+  before. At tt and 85 C the column-sample terms read 62 and 69 uV on the
+  extracted core against 83 and 87 uV on the schematic, and the total
+  361.9 uV against 362 uV, before the decoupling above.
+
+Planted faults
+--------------
+
+- The first circuit fault drew the level shifter's latch loads at
+  2/0.4 um. The latch then never flipped at ss_cold, the bench's measures
+  found no edge, and signoff voids such a run instead of failing the row,
+  which does not count as a catch. The fault draws them at 0.6/0.4 um,
+  which gave 20.4 ns rising and 26.6 ns falling at ss_cold against 20 ns.
