@@ -355,6 +355,29 @@ Stability on the drawn core
   10 Gohm shunts, since they are no longer reachable by name. At tt this
   gave 84.5 deg (differential) and 83.9 deg (common mode).
 
+Crowbar opening in the hold
+---------------------------
+
+- The first whole sign-off run on the extracted core (commit 8083d3c)
+  failed settling_x4 at ss_cold. The x4 output had settled to within
+  1 mV by about 1.5 us, but when xfer opened at clock 78 it stepped by
+  another 0.97 to 1.05 mV at every corner, so at ss_cold it was still
+  1.05 mV from its held value when the transfer ended.
+- The cause is the drawn CDS pair. XFER couples 0.062 fF to Crst's
+  column-side net and 0.036 fF to Csig's, and XFERB 0.047 and 0.066 fF
+  (extracted), because the NMOS gate sits on the Crst side of the switch
+  row and the PMOS gate on the Csig side. The two edges are complementary,
+  so their differences add to about 0.15 fC on the floating plates,
+  which the amplifier moves onto Cf4.
+- The sequencer now keeps xfer high through the hold and opens the
+  crowbar at the next row start, with one clock before auto-zero closes.
+  The step then falls where valid is low. The same runs gave 1.05 us
+  (ss_cold) and 1.10 us (tt), and the readout at tt an error of
+  0.139 %FS with 33 uV of hold wander.
+- The settling measure ended the transfer at the xfer fall. It now ends it
+  20 ns before the hold starts (or before an earlier xfer fall), so a step
+  at that edge is never read as settled. A test plants a 2 mV step there.
+
 Read noise on the drawn core
 ----------------------------
 

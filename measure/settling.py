@@ -1,8 +1,10 @@
 import numpy as np
 
 from .cli import Parser, number, run
-from .rows import END_FRACTION, HOLD_SKIP, logic_edges, sample_falls, row_number, segment, valid_windows, window_mean
+from .rows import END_FRACTION, logic_edges, sample_falls, row_number, segment, valid_windows, window_mean
 from .table import MeasureError, load
+
+EDGE_GUARD = 20e-9     # transfer phase ends this long before the hold edge, s
 
 
 def settling_time(time, values, start, stop, final, tolerance):
@@ -61,13 +63,14 @@ def main(argv=None):
         raise MeasureError(f"no rising edge of {start_column} before the valid rise at {rise * 1e6:.3f} us")
     start = float(edges[-1])
 
-    # The transfer phase ends where xfer falls. What the output does after
-    # that belongs to the hold, which the readout judges.
+    # The transfer phase ends where the hold starts, or earlier where xfer
+    # falls. What the output does after that belongs to the hold, which the
+    # readout judges.
+    # The phase is cut one guard time before that edge, so a step at the edge
+    # itself is never read as settled.
     falls = logic_edges(table, start_column, rising=False)
-    falls = falls[(falls > start) & (falls <= rise + HOLD_SKIP)]
-    if not falls.size:
-        raise MeasureError(f"{start_column} does not fall between {start * 1e6:.3f} us and the valid rise")
-    stop = float(falls[0])
+    falls = falls[(falls > start) & (falls <= rise)]
+    stop = (float(falls[0]) if falls.size else float(rise)) - EDGE_GUARD
 
     values = table[signal]
     final = window_mean(time, values, fall - END_FRACTION * (fall - rise), fall)

@@ -27,6 +27,8 @@ module cds_sequencer (
     localparam logic [8:0] PRST_ON    = 9'd21;
     localparam logic [8:0] PRST_OFF   = 9'd31;
     localparam logic [8:0] RST_OFF    = 9'd46;
+    // The crowbar stays closed through the hold and opens at the next row
+    // start, so its charge injection never reaches a held output.
     localparam logic [8:0] XFER_ON    = 9'd48;
     localparam logic [8:0] HOLD_START = 9'd78;
     // The CMFB refresh ends at clock 8, so its kick has settled before s_sig
@@ -133,7 +135,7 @@ module cds_sequencer (
             s_rst <= sample_rst_next;
             s_sig <= in_window(count_next, SAMPLE_ON, SIG_OFF);
             az    <= in_window(count_next, AZ_ON, AZ_OFF);
-            xfer  <= in_window(count_next, XFER_ON, HOLD_START);
+            xfer  <= count_next >= XFER_ON;
             cm1   <= presetting || in_window(count_next, CM1_ON, CM1_OFF);
             cm2   <= presetting || in_window(count_next, CM2_ON, CM2_OFF);
             g1    <= !gain_x4_next;

@@ -66,11 +66,13 @@ def pulse(time, on, off):
     return LOGIC * (ramp(time, on) - ramp(time, off))
 
 
-def row_columns(vr, vs, vout, hold=20, pixels=None, tau=0.15e-6, bumps=(), tail=0, drop=None):
+def row_columns(vr, vs, vout, hold=20, pixels=None, tau=0.15e-6, bumps=(), tail=0, drop=None,
+                crowbar_in_hold=False):
     """One row a pixel step. bumps holds (row, delay after valid rise, width, volts).
 
     The column follows the selected pixel node as A_SF * pd - VGS and falls to 0 between rows.
     drop = (d0, d1) adds columns midN at col + d0 + d1 * col while pixel N is selected.
+    crowbar_in_hold keeps xfer high until the next row starts.
     """
     count = len(vr)
     pixels = pixels or count
@@ -93,7 +95,7 @@ def row_columns(vr, vs, vout, hold=20, pixels=None, tau=0.15e-6, bumps=(), tail=
         start = row * length
         columns["ssig"] += pulse(time, start + 5 * CLOCK, start + 20 * CLOCK)
         columns["srst"] += pulse(time, start + 5 * CLOCK, start + 46 * CLOCK)
-        columns["xfer"] += pulse(time, start + 48 * CLOCK, start + 78 * CLOCK)
+        columns["xfer"] += pulse(time, start + 48 * CLOCK, start + (length if crowbar_in_hold else 78 * CLOCK))
         columns["valid"] += pulse(time, start + 78 * CLOCK, start + length)
 
         inside = (time >= start) & (time < start + length)

@@ -43,3 +43,16 @@ def test_hold_glitch_after_the_transfer_is_not_settling(tmp_path, capsys):
     path = row_table(tmp_path / "t.txt", VR, VS, VOUT, tau=TAU, bumps=[(2, 20e-9, 30e-9, 5e-3)])
     result = call(main, [path], capsys)
     assert result["settle_x4_us"] == pytest.approx(TAU * math.log(0.4 / 1e-3) * 1e6, abs=2e-3)
+
+
+def test_crowbar_held_through_the_hold_ends_the_transfer_at_the_valid_rise(tmp_path, capsys):
+    path = row_table(tmp_path / "t.txt", VR, VS, VOUT, tau=TAU, crowbar_in_hold=True)
+    result = call(main, [path], capsys)
+    assert result["settle_x4_us"] == pytest.approx(TAU * math.log(0.4 / 1e-3) * 1e6, abs=2e-3)
+
+    # a 2 mV step where the hold starts leaves the transfer outside the final value
+    columns = row_columns(VR, VS, VOUT, tau=TAU, crowbar_in_hold=True)
+    held = columns["time"] >= 2 * 98 * CLOCK + 78 * CLOCK
+    columns["vdiff"][held] += 2e-3
+    stepped = write_table(tmp_path / "stepped.txt", columns)
+    assert "still outside" in fails(main, [stepped], capsys)

@@ -111,7 +111,7 @@ module tb_cds_sequencer;
         value[S_SIG] = clock >= 5 && clock <= 19;
         value[S_RST] = ref_conventional ? (clock >= 31 && clock <= 45) : (clock >= 5 && clock <= 45);
         value[PRST]  = clock >= 21 && clock <= 30;
-        value[XFER]  = clock >= 48 && clock <= 77;
+        value[XFER]  = clock >= 48;
         value[CM1]   = ref_rows <= 2 || (clock >= 1 && clock <= 3);
         value[CM2]   = ref_rows <= 2 || (clock >= 5 && clock <= 7);
         value[G1]    = !ref_gain_x4;
