@@ -29,7 +29,7 @@ vsigrow sigrow 0 pulse(0 1 {tstart+5*tclk} {edge} {edge} {15*tclk-edge} {trow})
 vrstrow rstrow 0 pulse(0 1 {tstart+5*tclk} {edge} {edge} {41*tclk-edge} {trow})
 vcm1row cm1row 0 pulse(0 1 {tstart+1*tclk} {edge} {edge} {3*tclk-edge} {trow})
 vcm2row cm2row 0 pulse(0 1 {tstart+5*tclk} {edge} {edge} {3*tclk-edge} {trow})
-vxferrow xferrow 0 pulse(0 1 {tstart+48*tclk} {edge} {edge} {30*tclk-edge} {trow})
+vxferrow xferrow 0 pulse(0 1 {tstart+48*tclk} {edge} {edge} {32*tclk-edge} {trow})
 baz az 0 v={vdd}*max(v(azrow), v(reset))
 bazb azb 0 v={vdd}*(1 - max(v(azrow), v(reset)))
 bssig ssig 0 v={vdd}*max(v(sigrow), v(reset))

@@ -377,6 +377,16 @@ Crowbar opening in the hold
 - The settling measure ended the transfer at the xfer fall. It now ends it
   20 ns before the hold starts (or before an earlier xfer fall), so a step
   at that edge is never read as settled. A test plants a 2 mV step there.
+- The start-up measure read each row's held output between the xfer fall
+  and the next az rise, which is now one clock long, and the second
+  sign-off run (commit ed61560) stopped there. It now reads the end of the
+  span from the xfer rise to whichever of the crowbar opening and the next
+  az rise comes first.
+- The cmsettle block bench keeps its own control timing, and its xfer now
+  stays high through its 2-clock hold as well. Its common-mode move
+  between the two samples went from -7 to -8 uV to -16 to -32 uV over the
+  four corners (ss_hot worst), against 50 uV. We have not traced why the
+  later crowbar opening moves it.
 
 Read noise on the drawn core
 ----------------------------

@@ -4,22 +4,26 @@ from .cli import Parser, number, number_list, run
 from .rows import END_FRACTION, logic_edges, sample_falls, window_mean
 from .table import MeasureError, load
 
-AZ_MARGIN = 50e-9     # end of a hold window before the next az rise
+AZ_MARGIN = 50e-9     # end of a hold window before the crowbar opens or az rises
 
 
 def held_outputs(table, signal):
-    """Held output of every row, from the xfer fall to the next az rise."""
+    """Held output of every row, at the end of its transfer and hold.
+
+    A row's hold ends where the crowbar opens or auto-zero starts, whichever
+    comes first after its xfer rise, and the last share of that span is read.
+    """
     time = table["time"]
-    falls = logic_edges(table, "xfer", rising=False)
-    rises = logic_edges(table, "az", rising=True)
+    rises = logic_edges(table, "xfer", rising=True)
+    ends = [logic_edges(table, "xfer", rising=False), logic_edges(table, "az", rising=True)]
     held = []
-    for fall in falls:
-        later = rises[rises > fall]
-        # stop short of the next auto-zero edge, which pulls the outputs together
-        stop = (later[0] if later.size else time[-1]) - AZ_MARGIN
-        if stop - fall < 200e-9:
-            raise MeasureError(f"hold after {fall * 1e6:.3f} us lasts only {(stop - fall) * 1e9:.0f} ns")
-        held.append(window_mean(time, table[signal], stop - END_FRACTION * (stop - fall), stop))
+    for rise in rises:
+        later = [edges[edges > rise][0] for edges in ends if np.any(edges > rise)]
+        # stop short of either edge, which pulls the outputs together
+        stop = (min(later) if later else time[-1]) - AZ_MARGIN
+        if stop - rise < 200e-9:
+            raise MeasureError(f"transfer and hold after {rise * 1e6:.3f} us last only {(stop - rise) * 1e9:.0f} ns")
+        held.append(window_mean(time, table[signal], stop - END_FRACTION * (stop - rise), stop))
     if len(held) < 3:
         raise MeasureError(f"{len(held)} complete rows, at least 3 needed")
     return np.array(held)

@@ -26,7 +26,8 @@ def startup_table(path, held, common_sig, common_rst, steps=None):
     columns["ssig"] = logic(time, [(s + 5 * CLOCK, s + 20 * CLOCK) for s in starts])
     columns["srst"] = logic(time, [(s + 5 * CLOCK, s + 46 * CLOCK) for s in starts])
     columns["az"] = logic(time, [(s + CLOCK, s + 47 * CLOCK) for s in starts])
-    columns["xfer"] = logic(time, [(s + 48 * CLOCK, s + 78 * CLOCK) for s in starts])
+    # the crowbar closes at clock 48 and opens at the next row start
+    columns["xfer"] = logic(time, [(s + 48 * CLOCK, s + ROW * CLOCK) for s in starts])
     vdiff = np.zeros_like(time)
     outcm = np.full_like(time, 1.65)
     for row, start in enumerate(starts):
@@ -102,4 +103,34 @@ def test_missing_pixel_column_fails(tmp_path):
     keep = [i for i, name in enumerate(names) if name != "pd3"]
     path.write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in text) + "\n")
     with pytest.raises(MeasureError, match="missing column pd3"):
+        figures(path)
+
+
+def test_settling_early_in_the_hold_is_not_read(tmp_path):
+    # every row first overshoots by 5 mV in its transfer, then holds its own level
+    path = startup_table(tmp_path / "s.txt", [0.1] * 4, [1.65] * 4, [1.65] * 4)
+    text = path.read_text().splitlines()
+    names = text[0].split()
+    rows = np.loadtxt(path, skiprows=1)
+    time = rows[:, names.index("time")]
+    phase = np.mod(time, ROW * CLOCK)
+    rows[(phase >= 48 * CLOCK) & (phase < 60 * CLOCK), names.index("vdiff")] += 5e-3
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.10e")
+    result = figures(path)
+    assert result["rows_to_valid"] == 0
+    assert result["deviation_row1_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_short_transfer_fails(tmp_path):
+    path = startup_table(tmp_path / "s.txt", [0.1] * 4, [1.65] * 4, [1.65] * 4)
+    names = path.read_text().splitlines()[0].split()
+    rows = np.loadtxt(path, skiprows=1)
+    phase = np.mod(rows[:, names.index("time")], ROW * CLOCK)
+    rows[:, names.index("xfer")] = np.where((phase >= 48 * CLOCK) & (phase < 49 * CLOCK), 1.2, 0.0)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.10e")
+    with pytest.raises(MeasureError, match="last only"):
         figures(path)
