@@ -29,47 +29,67 @@ order is kept in the sequencer as a test mode.
 
 ## Results
 
-Figures from the schematic (transistors with estimated wire loads), from
-the run of `.ci/run` on a fresh clone of commit 0d005f8 (`signoff run
-signoff/column.toml`, 576 s of wall time on 8 cores, SIGNOFF OPEN). Nothing is drawn or extracted yet, and the
-real-number model is not built, so its rows are open.
+The CDS pair, the feedback network, the amplifier and its CMFB are drawn as
+one block, `core` (20 um wide, 210 um tall, 4202 um2). It passes the kit's
+DRC and LVS, and every transistor row below simulates its extracted netlist
+(wiring capacitance from Magic), with the pixel, column load, bias and level
+shifters on their schematics. Figures are from the run of `.ci/run` on a
+fresh clone of commit 32231dd: `signoff run signoff/core.toml` ended
+SIGNOFF PASS in 8 s, and `signoff run signoff/column.toml` ended SIGNOFF
+OPEN in 736 s of wall time on 8 cores, open only on the rows of the
+real-number model, the sequencer bench and the flow, which are not built.
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt: readout error | at most 2 %FS | 0.532 %FS | tt | schematic | met |
-| function: readout error | at most 4 %FS | 1.52 %FS | ff_cold | schematic | met |
-| fpn_x1: dark FPN at x1 | at most 150 uV | 8.0 uV | tt, seed 4 of 8 | schematic | met (extracted run open) |
-| gain_x1 | 0.97 to 1.03 | 0.991 to 1.014 | ss_hot, ff_cold | schematic | met (extracted run open) |
-| gain_x4 | 3.88 to 4.12 | 3.965 to 4.064 | ss_hot, ff_cold | schematic | met (extracted run open) |
-| inl_x1 | at most 1 %FS | 0.064 %FS | ff_cold | schematic | met (extracted run open) |
-| settling_x4 | at most 3 us | 1.20 us | ss_hot | schematic | met (extracted run open) |
-| read_noise_x4 (85 C, .noise estimate) | at most 400 uV | 374 uV | ff_cold | schematic | met |
-| power | at most 70 uW | 20.1 uW | tt | schematic | met |
-| power_stretch | at most 40 uW | 20.1 uW | tt | schematic | met |
-| pm_diff | at least 60 deg | 86.3 deg | ff_cold | schematic | met |
-| pm_cm | at least 45 deg | 83.6 deg | ss_cold | schematic | met |
-| startup | at most 2 rows | 1 row | tt, ss_hot, ss_cold | schematic | met |
+| function_tt: readout error | at most 2 %FS | 0.139 %FS | tt | extracted core | met |
+| function: readout error | at most 4 %FS | 0.918 %FS | ss_hot | extracted core | met |
+| fpn_x1: dark FPN at x1 | at most 150 uV | 10.4 uV | tt, seed 6 of 8 | extracted core | met |
+| gain_x1 | 0.97 to 1.03 | 0.992 to 1.011 | ss_hot, ff_cold | extracted core | met |
+| gain_x4 | 3.88 to 4.12 | 3.964 to 4.043 | ss_hot, ff_cold | extracted core | met |
+| inl_x1 | at most 1 %FS | 0.073 %FS | ff_cold | extracted core | met |
+| settling_x4 | at most 3 us | 1.36 us | ss_hot | extracted core | met |
+| read_noise_x4 (85 C, .noise estimate) | at most 400 uV | 343 uV | ff_cold | extracted core | met |
+| power | at most 70 uW | 20.2 uW | tt | extracted core | met |
+| power_stretch | at most 40 uW | 20.2 uW | tt | extracted core | met |
+| pm_diff | at least 60 deg | 84.0 deg | ff_cold | extracted core | met |
+| pm_cm | at least 45 deg | 83.4 deg | ss_cold | extracted core | met |
+| startup | at most 2 rows | 2 rows | every corner | extracted core | met |
+| core pitch: drawn width | at most 20 um | 20 um | | layout | met |
 | residual | at most 0.05 % | not measured | | model | pending (model not built) |
 | model_gain_x4 | at most 1 % | not measured | | model | pending (model not built) |
 | fpn_ratio (stretch) | at least 3 | not measured | | model | model not built |
 | logic_bench, logic_checks, logic_reset | 0, at least 64, 0 | not measured | | | pending (bench around the model not built) |
 | flow_violations, slack_slow, slack_fast, flow_derate | 0, 0 ns, 0 ns, 5 % | not measured | | | pending (flow not built) |
 
+Start-up takes two rows by design: the CMFB preset is held through the two
+rows in which valid is low, and the third row's output is within 0.57 mV
+of its steady value at every corner.
+
 Rows of the project's own:
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 |---|---|---|---|---|---|
-| polarity: bright pixel gives OUTP - OUTN > 0 | 1 | 1 | every corner | schematic | met |
-| fpn_planted: +-100 uV planted pixels recovered | at most 15 uV | 8.3 uV | tt, seed 5 of 8 | schematic | met |
-| hold_still: held output peak to peak while valid | at most 0.25 mV | 0.021 mV | ss_hot | schematic | met |
-| column_offset: column offset spread over seeds | at most 150 uV | 48 uV | tt, sigma of 8 | schematic | met |
-| cm_move: summing-node common mode between samples | -50 to 50 uV | -7 uV | ss_hot | schematic | met |
+| plate_coupling: Cp between the column-side plates | 0.5 to 5 fF | 0.758 fF | | extracted core | met |
+| polarity: bright pixel gives OUTP - OUTN > 0 | 1 | 1 | every corner | extracted core | met |
+| fpn_planted: +-100 uV planted pixels recovered | at most 15 uV | 13.6 uV | tt, seed 7 of 8 | extracted core | met |
+| hold_still: held output peak to peak while valid | at most 0.25 mV | 0.042 mV | ff_cold | extracted core | met |
+| column_offset: column offset spread over seeds | at most 150 uV | 42 uV | tt, sigma of 8 | extracted core | met |
+| fpn_x1_extremes: dark FPN at the extreme corners | at most 150 uV | 9.7 uV | ss_hot, seed 3 of 4 | extracted core | met |
+| column_offset_extremes: offset spread at the extreme corners | at most 150 uV | 60 uV | ss_hot, sigma of 4 | extracted core | met |
+| cm_move: summing-node common mode between samples | -50 to 50 uV | -32 uV | ss_hot | extracted core | met |
 | shift_rise, shift_fall: level shifter delay | at most 20 ns | 2.23 / 2.75 ns | ss_hot | schematic | met |
 
-In the same run the conventional sample order gave a dark FPN of 29 to
-93 uV and a bright-to-dark leak of -0.23 to -0.26 % of the step, against
-1.6 to 8.0 uV and under 0.003 % in the parasitic-insensitive order.
+On the same extracted netlist the conventional sample order gave a dark
+FPN of 13.0 to 39.5 uV and a bright-to-dark leak of -0.057 to -0.087 % of
+the step over the 8 seeds at tt, against 1.6 to 10.4 uV and -0.004 to
++0.0015 % in the parasitic-insensitive order. The extracted Cp is
+0.758 fF, so the conventional leak is close to Cp/(2 Cs) = 0.076 %.
 
+Both planted faults are caught in that run: a missing via in the layout
+script fails the core's LVS, and level-shifter latch loads drawn at
+0.6/0.4 um fail shift_fall at ss_cold.
+
+![drawn core](doc/core.png)
 
 ## Blocks
 
@@ -78,19 +98,24 @@ In the same run the conventional sample order gave a dark FPN of 29 to
 | `circuits/pixel.spice` | source follower 0.6/0.6 um and row select 2/0.5 um (PD COL RS VDDH VSS) |
 | `circuits/col_load.spice` | cascoded column sink, 3 uA (COL VBN VBNC VSS) |
 | `circuits/tgate.spice` | CMOS switch used everywhere (A B EN ENB VDDH VSS) |
-| `circuits/cds_pair.spice` | Crst and Csig, sampling and crowbar switches, Cp (COL INP INN SRST SRSTB SSIG SSIGB XFER XFERB VDDH VSS) |
+| `circuits/cds_pair.spice` | Crst and Csig, sampling and crowbar switches (COL INP INN SRST SRSTB SSIG SSIGB XFER XFERB VDDH VSS) |
 | `circuits/ota.spice` | folded-cascode amplifier, 3 uA (INP INN OUTP OUTN CMC VBN VBNC VBP VBPC VDDH VSS) |
 | `circuits/cmfb.spice` | switched-capacitor common-mode feedback (OUTP OUTN CMC VCM VBCM CM1 CM1B CM2 CM2B VDDH VSS) |
 | `circuits/feedback.spice` | Cf4 for x4, Cf1 added for x1, auto-zero and gain switches (INP INN OUTP OUTN AZ AZB G1 G1B VCM VDDH VSS) |
 | `circuits/bias.spice` | bias mirror from a 0.5 uA reference (IREF VBN VBNC VBP VBPC VBCM VDDH VSS) |
 | `circuits/level_shifter.spice` | 1.2 V to 3.3 V shifter with true and complement outputs (IN OUT OUTB VDDL VDDH VSS) |
+| `circuits/core.spice` | the drawn block: CDS pair, feedback, amplifier and CMFB (COL OUTP OUTN VCM VBN VBNC VBP VBPC VBCM, the switch controls and their complements, VDDH VSS) |
 | `circuits/column.spice` | the column: ports COL OUTP OUTN VCM IREF SRST SSIG AZ XFER CM1 CM2 G1 VDDL VDDH VSS |
+| `layout/core.tcl` | Magic script that draws the four cells from the kit's device generators and stacks them into `core` |
 | `rtl/cds_sequencer.sv` | row sequencer, both sample orders, gain, order and hold length taken at row start |
 
 The row sequencer must hold rst_n low for at least 2.4 us after the
 supplies are up. In reset it keeps auto-zero, both sampling switches and
-both CMFB phases closed, which presets every capacitor; valid stays low for
-the first two rows.
+both CMFB phases closed, which presets every capacitor. The CMFB preset is
+held through the first two rows, in which valid stays low. The crowbar
+closes at clock 48 and stays closed through the hold, and it opens on the
+clock edge that starts the next row, where valid falls. A converter must
+therefore take the held output before valid falls.
 
 ## Running it
 
@@ -107,8 +132,11 @@ Pass the tests (pytest, then the whole sign-off, then the pending list):
 
     .ci/run
 
-Other targets: `make test`, `make signoff`, and `make bench-NAME CORNER=ss_hot`
-for one bench at one corner (readout, gain, linearity, settling, fpn, noise,
-power, stability, startup, levelshift, cmsettle). Open items stand in
+Other targets: `make test`, `make signoff`, `make layout` (the core's GDS
+under build/layout), `make crossings` (the short block benches at the
+crossings of the specification's ranges) and `make bench-NAME CORNER=ss_hot`
+for one bench at one corner (readout, gain, linearity, settling, fpn, dark,
+noise, power, stability, startup, levelshift, cmsettle). Magic draws the
+core, so it must be installed too. Open items stand in
 `signoff/pending`. Design notes are in `doc/design_notes.rst` and the plan's
 review in `doc/design_review.rst`.
