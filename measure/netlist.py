@@ -1,16 +1,8 @@
-from pathlib import Path
-
-from .table import MeasureError
+from .table import MeasureError, read_text
 
 
 def read_netlist(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    text = read_text(path)
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:

@@ -7,14 +7,19 @@ class MeasureError(Exception):
     pass
 
 
-def load(path, required_names=(), min_rows=2):
+def read_text(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read ({error})") from None
+
+
+def load(path, required_names=(), min_rows=2):
+    path = Path(path)
+    text = read_text(path)
 
     lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
