@@ -273,6 +273,12 @@ working and every row held:
 Before the decoupling change the noise read 350.2, 376.5, 385.6 and
 341.6 uV at the same crossings.
 
+The fpn bench ran once at ff_hot_low with nominal devices (no mismatch
+seed), after the crowbar change: dark FPN 2.7 uV, worst planted error
+1.9 uV, and a bright-to-dark leak of -0.0008 % in our order against
+-0.078 % in the conventional order, with a bright step of 0.58 V. No dark
+row stepped by more than the dark current allows.
+
 Column offset after auto-zero
 -----------------------------
 
