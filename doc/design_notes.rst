@@ -278,9 +278,10 @@ seed), after the crowbar change: dark FPN 2.7 uV, worst planted error
 1.9 uV, and a bright-to-dark leak of -0.0008 % in our order against
 -0.078 % in the conventional order, with a bright step of 0.58 V. Its dark
 rows in our order stepped 25.09 to 25.34 mV over about 50 us (19.7 to
-19.9 mV at tt in the same bench). That step is the difference between the
-reset feedthrough of the frame reset and of the row reset, and it does not
-grow from row to row, so the dark current moved it by under 0.3 mV.
+19.9 mV at tt in the same bench). The step does not grow from row to row,
+so the dark current moved it by under 0.3 mV. We take the fixed part to be
+the difference between the reset feedthrough of the frame reset and of the
+row reset, and have not traced it further.
 
 Column offset after auto-zero
 -----------------------------
