@@ -91,6 +91,8 @@ script fails the core's LVS, and level-shifter latch loads drawn at
 
 ![drawn core](doc/core.png)
 
+The picture is made from the built GDS by `make doc/core.png` (layout/core_png.py).
+
 ## Blocks
 
 | file | block |
