@@ -427,3 +427,21 @@ Planted faults
   found no edge, and signoff voids such a run instead of failing the row,
   which does not count as a catch. The fault draws them at 0.6/0.4 um,
   which gave 20.4 ns rising and 26.6 ns falling at ss_cold against 20 ns.
+
+Sequencer flow
+--------------
+
+- The sequencer takes 180 cells after synthesis (35 flip-flops) and 230
+  after the flow, on a die of 101 x 101 um. A core utilisation of 80 or
+  85 % failed legalisation (DPL-0036) once the clock tree and the hold
+  buffers were in, so the flow runs at 75 %.
+- The platform's routing tracks miss the cells' grid. With tracks of
+  0.48 um (x) and 0.42 um (y) on Metal1 to Metal5 and a global-routing
+  layer adjustment of 0.3, detailed routing took 33 s instead of 71 s.
+- ``signoff sim`` of the flow bench (after commit 32231dd) gave no routing
+  violation, a worst slack of 0.382 ns at the slow corner and 0.147 ns at
+  the fast one, both hold, and a derate of 5 % read back from the final
+  SDC. Setup slack is about 95 ns of the 100 ns period.
+- Not done: the port delays are plain delays against the clock and are not
+  budgeted from the mean clock arrival, and rst_n is timed like any other
+  input.
