@@ -2,7 +2,7 @@ CONFIG  := signoff/column.toml
 CONFIGS := signoff/core.toml signoff/column.toml
 CORNER  ?= tt
 BUILD   := build
-BENCHES := readout gain linearity settling fpn dark noise power stability startup levelshift cmsettle flow
+BENCHES := readout gain linearity settling fpn dark noise power stability startup levelshift cmsettle sequencer flow
 
 .PHONY: all build layout test signoff check read pending crossings clean $(addprefix bench-,$(BENCHES))
 

@@ -445,3 +445,15 @@ Sequencer flow
 - Not done: the port delays are plain delays against the clock and are not
   budgeted from the mean clock arrival, and rst_n is timed like any other
   input.
+
+Sequencer reset test
+--------------------
+
+- The Icarus reset test drives every input to a known value, asserts
+  rst_n between clock edges, and reads the ten outputs in reset and three
+  clocks after the release. ``signoff sim`` of the sequencer bench gave
+  0 unknown of 30 read. A hand run with the xfer register left out of the
+  reset branch (not committed) gave 2 unknown, so the test sees a
+  register that reset does not set.
+- The self-checking bench around the model is not built, so logic_bench
+  and logic_checks stay on the pending list.

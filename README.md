@@ -38,8 +38,8 @@ fresh clone of commit 32231dd: `signoff run signoff/core.toml` ended
 SIGNOFF PASS in 8 s, and `signoff run signoff/column.toml` ended SIGNOFF
 OPEN in 736 s of wall time on 8 cores, open only on the rows of the
 real-number model, the sequencer bench and the flow, which were not built
-then. The flow rows come from a later `signoff sim` run of the flow bench
-alone (below).
+then. The flow rows and logic_reset come from later `signoff sim` runs of
+the flow and sequencer benches alone (below).
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -60,7 +60,8 @@ alone (below).
 | residual | at most 0.05 % | not measured | | model | pending (model not built) |
 | model_gain_x4 | at most 1 % | not measured | | model | pending (model not built) |
 | fpn_ratio (stretch) | at least 3 | not measured | | model | model not built |
-| logic_bench, logic_checks, logic_reset | 0, at least 64, 0 | not measured | | | pending (bench around the model not built) |
+| logic_bench, logic_checks | 0, at least 64 | not measured | | | pending (bench around the model not built) |
+| logic_reset: outputs unknown after reset | 0 | 0 of 30 read | | Icarus | met |
 | flow_violations, slack_slow, slack_fast, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 0.382 ns, 0.147 ns, 5 % | slow and fast cell corners | OpenROAD flow | met (hold the worst check at both) |
 
 Start-up takes two rows by design: the CMFB preset is held through the two
@@ -112,6 +113,7 @@ The picture is made from the built GDS by `make doc/core.png` (layout/core_png.p
 | `circuits/column.spice` | the column: ports COL OUTP OUTN VCM IREF SRST SSIG AZ XFER CM1 CM2 G1 VDDL VDDH VSS |
 | `layout/core.tcl` | Magic script that draws the four cells from the kit's device generators and stacks them into `core` |
 | `rtl/cds_sequencer.sv` | row sequencer, both sample orders, gain, order and hold length taken at row start |
+| `benches/sequencer_reset.sv` | Icarus reset test of the sequencer: every input known, reset, no output x or z |
 | `flow/` | the sequencer through the stock OpenROAD flow on the SG13G2 cells: config.mk, constraint.sdc, and flow.py, which runs it and reads the routing violations and each corner's slack |
 
 The row sequencer must hold rst_n low for at least 2.4 us after the
