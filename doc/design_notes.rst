@@ -438,7 +438,7 @@ Sequencer flow
 - The platform's routing tracks miss the cells' grid. With tracks of
   0.48 um (x) and 0.42 um (y) on Metal1 to Metal5 and a global-routing
   layer adjustment of 0.3, detailed routing took 33 s instead of 71 s.
-- ``signoff sim`` of the flow bench (after commit 32231dd) gave no routing
+- The flow bench in the sign-off run of commit 41efc25 gave no routing
   violation, a worst slack of 0.382 ns at the slow corner and 0.147 ns at
   the fast one, both hold, and a derate of 5 % read back from the final
   SDC. Setup slack is about 95 ns of the 100 ns period.
@@ -451,7 +451,7 @@ Sequencer reset test
 
 - The Icarus reset test drives every input to a known value, asserts
   rst_n between clock edges, and reads the ten outputs in reset and three
-  clocks after the release. ``signoff sim`` of the sequencer bench gave
+  clocks after the release. The sign-off run of commit 41efc25 gave
   0 unknown of 30 read. A hand run with the xfer register left out of the
   reset branch (not committed) gave 2 unknown, so the test sees a
   register that reset does not set.

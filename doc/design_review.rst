@@ -10,7 +10,7 @@ reader who had only the specification, the plan, the sequencer and the
 netlists, working by hand (DR20 to DR23). Each finding below gives the
 failing case, its severity, the fix that went into the design and the
 test or run that covers it. Results come from the run of ``.ci/run`` on a
-fresh clone of commit 32231dd, with the core extracted and the rest of the
+fresh clone of commit 41efc25, with the core extracted and the rest of the
 column on its schematic, unless marked otherwise.
 
 .. list-table::
@@ -57,7 +57,7 @@ column on its schematic, unless marked otherwise.
        Each bench prints its CPU seconds per row.
      - every row bench prints cpu_s_per_row; CI prints the wall time of
        ``signoff run``.
-     - 14 to 20 s of CPU a row at every corner, fpn 16.5 to 17.4 s a row. signoff run took 736 s of wall time on 8 cores for the column and 8 s for the core.
+     - 14 to 20 s of CPU a row at every corner, fpn 16.5 to 17.4 s a row. signoff run took 805 s of wall time on 8 cores for the column, the flow included, and 9 s for the core.
    * - DR5
      - medium
      - The fpn row cannot show the technique, and identical pixels repeat one

@@ -34,12 +34,11 @@ one block, `core` (20 um wide, 210 um tall, 4202 um2). It passes the kit's
 DRC and LVS, and every transistor row below simulates its extracted netlist
 (wiring capacitance from Magic), with the pixel, column load, bias and level
 shifters on their schematics. Figures are from the run of `.ci/run` on a
-fresh clone of commit 32231dd: `signoff run signoff/core.toml` ended
-SIGNOFF PASS in 8 s, and `signoff run signoff/column.toml` ended SIGNOFF
-OPEN in 736 s of wall time on 8 cores, open only on the rows of the
-real-number model, the sequencer bench and the flow, which were not built
-then. The flow rows and logic_reset come from later `signoff sim` runs of
-the flow and sequencer benches alone (below).
+fresh clone of commit 41efc25: `signoff run signoff/core.toml` ended
+SIGNOFF PASS in 9 s, and `signoff run signoff/column.toml` ended SIGNOFF
+OPEN in 805 s of wall time on 8 cores, open only on the rows of the
+real-number model and of the sequencer bench around it, which are not
+built.
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 |---|---|---|---|---|---|
