@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -33,6 +34,28 @@ def number_map(text):
             raise argparse.ArgumentTypeError(f"{item!r} is not KEY:VALUE")
         mapping[number(key)] = number(value)
     return mapping
+
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+
+
+def printed_figures(log, expect, convert, tool, unique=False):
+    """Figures a simulator printed as 'name = value', every expected one present."""
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        if unique and match.group(1) in figures:
+            raise MeasureError(f"{match.group(1)} printed twice")
+        try:
+            figures[match.group(1)] = convert(match.group(2))
+        except ValueError:
+            raise MeasureError(f"garbled figure line {line.strip()!r}") from None
+    missing = [name for name in expect.split(",") if name not in figures]
+    if missing:
+        raise MeasureError(f"{tool} printed no {', '.join(missing)}")
+    return list(figures.items())
 
 
 def label(gain):

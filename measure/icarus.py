@@ -1,12 +1,9 @@
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
-from .cli import Parser, run
+from .cli import Parser, printed_figures, run
 from .table import MeasureError
-
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
 def main(argv=None):
@@ -41,22 +38,7 @@ def main(argv=None):
     if result.returncode != 0:
         raise MeasureError(f"vvp exited with {result.returncode}, see {folder / (args.top + '.log')}")
 
-    # FIGURES
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            if match.group(1) in figures:
-                raise MeasureError(f"{match.group(1)} printed twice")
-            try:
-                figures[match.group(1)] = int(match.group(2))
-            except ValueError:
-                raise MeasureError(f"garbled figure line {line.strip()!r}") from None
-    missing = [name for name in args.expect.split(",") if name not in figures]
-    if missing:
-        raise MeasureError(f"the bench printed no {', '.join(missing)}")
-    return list(figures.items())
-
+    return printed_figures(log, args.expect, int, "the bench", unique=True)
 
 if __name__ == "__main__":
     run(main)

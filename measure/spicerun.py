@@ -3,10 +3,9 @@ import re
 import subprocess
 from pathlib import Path
 
-from .cli import Parser, run
+from .cli import Parser, printed_figures, run
 from .table import MeasureError
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 FAILURE = re.compile(r"error|aborted|timestep too small", re.IGNORECASE)
 
 
@@ -62,19 +61,7 @@ def main(argv=None):
     if failed:
         raise MeasureError(f"ngspice reported: {failed[0].strip()}")
 
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"garbled figure line {line.strip()!r}") from None
-    missing = [name for name in args.expect.split(",") if name not in figures]
-    if missing:
-        raise MeasureError(f"ngspice printed no {', '.join(missing)}")
-    return list(figures.items())
-
+    return printed_figures(log, args.expect, float, "ngspice")
 
 if __name__ == "__main__":
     run(main)
