@@ -37,8 +37,9 @@ xcmdiode CMMID VBCM VSS VSS sg13_hv_nmos w=2.8u l=1u
 * Each line is bypassed to the rail its gates are referred to, 1 pF on the source and sink
 * gates and 200 fF on the cascode gates. The branches carry a quarter of a microamp, and without
 * these their thermal noise reaches the summing nodes as common mode over several MHz. The
-* second 500 fF unit on VBN and VBP took 30 uV off the read noise of the drawn core; VBN then
-* settles in about 3 us, which the CMFB preset through the first two rows covers.
+* second 500 fF unit on VBN and VBP is for read-noise margin on the drawn core. The bias lines
+* then take several microseconds to settle after power-up, which the CMFB preset through the
+* first two rows covers.
 xdecapvbn1 VBN VSS cap_cmim w=18.2u l=18.2u
 xdecapvbn2 VBN VSS cap_cmim w=18.2u l=18.2u
 xdecapvbnc VBNC VSS cap_cmim w=11.5u l=11.5u

@@ -408,9 +408,10 @@ Read noise on the drawn core
 - A second 500 fF decoupling unit on VBN alone gave 371.1 uV at that
   crossing, on VBP alone 367.0 uV, and on both 354.2 uV (hand runs). Both
   are in: the sign-off corners then read 324 to 343 uV (ff_cold worst).
-  VBN now settles in about 3 us, so the CMFB preset is held through the
-  two rows in which valid is low, and start-up no longer depends on when
-  rst_n is released.
+  The bias lines now take several microseconds to settle (a hand estimate
+  puts VBP about 5 us behind VBN at ss_cold), so the CMFB preset is held
+  through the two rows in which valid is low, and start-up no longer
+  depends on when rst_n is released.
 - The per-device column terms of the noise deck named devices inside the
   CDS pair, which extraction renumbers. The column terms now name only
   the pixel and the load, the sampling switches go with the summing-node
