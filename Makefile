@@ -2,9 +2,9 @@ CONFIG  := signoff/column.toml
 CONFIGS := signoff/core.toml signoff/column.toml
 CORNER  ?= tt
 BUILD   := build
-BENCHES := readout gain linearity settling fpn dark noise power stability startup levelshift cmsettle sequencer flow
+BENCHES := readout gain linearity settling fpn dark noise power stability startup levelshift cmsettle model sequencer flow
 
-.PHONY: all build layout test signoff check read pending crossings clean $(addprefix bench-,$(BENCHES))
+.PHONY: all build layout test signoff check read pending crossings clean plots $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -72,6 +72,12 @@ clean:
 	rm -rf $(BUILD)
 
 # PLOTS
-# The committed picture of the drawn core is made here, never by hand.
+# The committed pictures are made here, never by hand. The datasheet's curves come from the
+# column's last sign-off run, which RUN_NAME names in each footnote.
+RUN_NAME ?= $(BUILD)/signoff/column
+
 doc/core.png: layout/core_png.py $(LAYOUT)
 	klayout -zz -r layout/core_png.py
+
+plots:
+	python3 doc/plots.py --run $(BUILD)/signoff/column --out doc --name "$(RUN_NAME)"

@@ -155,6 +155,10 @@ print pm_diff_az_deg pm_diff_x1_deg pm_diff_x4_deg
 print pm_cm_az_deg pm_cm_x1_deg pm_cm_x4_deg
 print a0_db ugf_x4_mhz
 print ugf_cm_az_mhz tau_cm_ns
+* transfer and auto-zero bandwidths for the model
+let ugf_x1_mhz = $ugfd_x1/1e6
+let ugf_az_mhz = $ugfd_azs/1e6
+print ugf_x1_mhz ugf_az_mhz
 
 * CPU TIME
 * rusage reports wall time in this build, so the process's CPU ticks (100 per second) are read from /proc

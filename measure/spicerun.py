@@ -6,7 +6,7 @@ from pathlib import Path
 from .cli import Parser, printed_figures, run
 from .table import MeasureError
 
-FAILURE = re.compile(r"error|aborted|timestep too small", re.IGNORECASE)
+FAILURE = re.compile(r"error|aborted|timestep too small|unable to open|mismatched XSPICE", re.IGNORECASE)
 
 
 def spiceinit(folder):
@@ -17,8 +17,25 @@ def spiceinit(folder):
     models = sorted((Path(root) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     if not models:
         raise MeasureError(f"no compiled device models under {root}/ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {model}" for model in models]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {model}" for model in models]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(text, folder, stem):
+    """Run one deck in folder as STEM.spice, its log kept as STEM.log."""
+    folder = Path(folder)
+    run_deck = folder / f"{stem}.spice"
+    run_deck.write_text(text)
+    spiceinit(folder)
+    result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{stem}.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {folder / (stem + '.log')}")
+    failed = [line for line in log.splitlines() if FAILURE.search(line)]
+    if failed:
+        raise MeasureError(f"ngspice reported: {failed[0].strip()}")
+    return log
 
 
 def main(argv=None):
@@ -47,20 +64,7 @@ def main(argv=None):
     # DECK
     # The title line stays first, the included netlists follow it.
     title, _, body = text.partition("\n")
-    run_deck = folder / deck.name
-    run_deck.write_text("\n".join([title, *includes, body]))
-    spiceinit(folder)
-
-    # SIMULATION
-    result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / (deck.stem + ".log")).write_text(log)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see {folder / (deck.stem + '.log')}")
-    failed = [line for line in log.splitlines() if FAILURE.search(line)]
-    if failed:
-        raise MeasureError(f"ngspice reported: {failed[0].strip()}")
-
+    log = simulate("\n".join([title, *includes, body]), folder, deck.stem)
     return printed_figures(log, args.expect, float, "ngspice")
 
 if __name__ == "__main__":

@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "tests/sequencer/tb_cds_sequencer.sv", ROOT / "rtl/cds_sequencer.sv"]
-SUMMARY = ("checks", "failures", "unknown_outputs")
+SOURCES = [ROOT / "benches/sequencer_check.sv", ROOT / "rtl/cds_sequencer.sv", ROOT / "model/column_model.sv"]
+SUMMARY = ("checks", "failures")
 
 
 def summary(log):
@@ -25,16 +25,15 @@ def test_sequencer_bench(tmp_path):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
 
-    image = tmp_path / "tb_cds_sequencer.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
+    image = tmp_path / "check.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "sequencer_check", "-o", str(image), *map(str, SOURCES)],
                            capture_output=True, text=True, timeout=120)
     assert build.returncode == 0, build.stdout + build.stderr
 
     run = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path,
                          capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-4000:] + run.stderr
     figures = summary(run.stdout)
 
-    assert figures["checks"] > 0
+    assert figures["checks"] >= 64
     assert figures["failures"] == 0, run.stdout[-4000:]
-    assert figures["unknown_outputs"] == 0, run.stdout[-4000:]
-    assert run.returncode == 0, run.stdout[-4000:] + run.stderr

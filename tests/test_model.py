@@ -1,0 +1,269 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from measure.table import MeasureError
+from model import bench
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+
+# A parameter set with every error term of our order at zero
+PARAMETERS = {
+    "A_SF_X1": 0.8, "A_SF_X4": 0.8, "COL_RESET": 1.5, "CS": 500e-15, "CP": 5e-15,
+    "CF_X4": 100e-15, "CF_X1": 400e-15, "LOOP_GAIN_X4": 1e12, "LOOP_GAIN_X1": 1e12,
+    "TAU_X4": 1e-9, "TAU_X1": 1e-9, "SLEW": 1e12, "TAU_AZ": 1e-9, "INJECTION": 0.0,
+    "CM_MOVE": 0.0, "CM_RESIDUAL": 0.0, "NOISE": 0.0, "OFFSET_SEED": 7, "OFFSET_SIGMA": 10e-3,
+}
+K = 5e-15 / 505e-15
+
+
+def icarus():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+
+
+def plates(tmp_path, conventional):
+    icarus()
+    image = tmp_path / "plates.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "plates", "-P", f"plates.CONVENTIONAL={int(conventional)}",
+                            "-o", str(image), str(CASES / "plates.sv"), str(ROOT / "model" / "column_model.sv")],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    return [float(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith("held =")]
+
+
+# CHARGE EQUATIONS
+def test_our_order_ignores_offsets_and_previous_row(tmp_path):
+    held = plates(tmp_path, conventional=False)
+    assert held[:2] == [0.0, 0.0]
+    # bright row: Csig holds 1.34 V, Crst follows the column to 1.5 V and pulls Csig up by K
+    assert held[2] == pytest.approx(5 * 0.16 * (1 - K), rel=1e-9)
+
+
+def test_conventional_order_by_hand(tmp_path):
+    held = plates(tmp_path, conventional=True)
+
+    # row 1: both plates start at 1.5 V, the pixel sits 10 mV higher
+    column = 1.51
+    crst = 1.5 + K * (column - 1.5)
+    csig = column + K * (column - crst)
+    first = 5 * (column - csig)
+    merged = 0.5 * (column + csig)
+
+    # row 2: the crowbar level of row 1 is where both plates start
+    column = 1.495
+    crst = merged + K * (column - merged)
+    csig = column + K * (column - crst)
+    second = 5 * (column - csig)
+    merged = 0.5 * (column + csig)
+
+    # row 3: bright, the column steps from 1.34 V to 1.5 V
+    crst = merged + K * (1.34 - merged)
+    csig = 1.34 + K * (1.5 - crst)
+    third = 5 * (1.5 - csig)
+
+    assert held == pytest.approx([first, second, third], rel=1e-9, abs=1e-15)
+    assert first == pytest.approx(-5 * K * (1 - K) * 0.01)
+    assert abs(third - 5 * 0.16 * (1 - K)) > 1e-3
+
+
+# FRAME RECORDS
+def frame(tmp_path, **changes):
+    icarus()
+    return bench.frame_run(tmp_path, PARAMETERS | changes)
+
+
+def test_frame_fpn_in_both_orders(tmp_path):
+    figures = frame(tmp_path)
+    # Each dark pixel reads -K (its offset less the previous pixel's) at the pixel node, so the
+    # spread within a column is K sqrt(2) sigma / A_sf.
+    expected = K * math.sqrt(2) * 10e-3 / 0.8 * 1e6
+    assert figures["fpn_conv_uv"] == pytest.approx(expected, rel=0.15)
+    assert figures["fpn_ours_uv"] == 0.0
+    assert figures["gain_x1"] == pytest.approx(0.8 * (1 - K) * 1.25, rel=1e-6)
+    assert figures["gain_x4"] == pytest.approx(0.8 * (1 - K) * 5, rel=1e-6)
+
+
+def test_frame_residual_is_the_memory(tmp_path):
+    # s_sig opens 19 clocks after auto-zero starts, so a bright row leaves exp(-1.9 us / tau).
+    # The gain rows carry the square of that share, under 0.1 % of the figure here.
+    figures = frame(tmp_path, TAU_AZ=0.5e-6)
+    assert figures["residual_x1_pct"] == pytest.approx(100 * math.exp(-3.8), rel=2e-3)
+    assert figures["residual_x4_pct"] == pytest.approx(100 * math.exp(-3.8), rel=2e-3)
+
+
+def test_frame_residual_takes_the_common_mode_left(tmp_path):
+    # the bright row's column step times CM_RESIDUAL, against that step through Cs/(Cs + Cp)
+    figures = frame(tmp_path, CM_RESIDUAL=-2e-5)
+    assert figures["residual_x1_pct"] == pytest.approx(100 * -2e-5 / (1 - K), rel=1e-3)
+    assert figures["residual_x4_pct"] == pytest.approx(100 * -2e-5 / (1 - K), rel=1e-3)
+
+
+def test_frame_our_fpn_follows_the_injection(tmp_path):
+    # With a term of our order the ratio is that term against the conventional one.
+    figures = frame(tmp_path, INJECTION=1e-3)
+    expected = K * (1 - K) * math.sqrt(2) / (1e-3 * (1 - K))
+    assert figures["fpn_conv_uv"] / figures["fpn_ours_uv"] == pytest.approx(expected, rel=0.2)
+
+
+def test_frame_conventional_residual_is_half_the_coupling(tmp_path):
+    figures = frame(tmp_path)
+    assert figures["residual_conv_x1_pct"] == pytest.approx(-100 * K / 2, rel=0.05)
+    assert figures["residual_x1_pct"] == 0.0
+
+
+def test_frame_settling_slews_then_settles(tmp_path):
+    # a full-scale x4 step slews at 1 V/us down to 0.5 V, then settles as tau ln(0.5 V / 1 mV)
+    figures = frame(tmp_path, SLEW=1e6, TAU_X4=0.5e-6)
+    step = 0.25 * figures["gain_x4"]
+    assert step > 0.9
+    assert figures["settling_us"] == pytest.approx(step - 0.5 + 0.5 * math.log(500), rel=1e-3)
+
+
+def test_frame_noise_is_referred_to_the_pixel(tmp_path):
+    figures = frame(tmp_path, NOISE=300e-6)
+    assert figures["noise_uv"] == pytest.approx(300, rel=0.1)
+
+
+def test_frame_missing_parameter_fails(tmp_path):
+    parameters = dict(PARAMETERS)
+    del parameters["CP"]
+    with pytest.raises(MeasureError, match="CP"):
+        bench.frame_run(tmp_path, parameters)
+
+
+def test_frame_garbled_parameter_fails(tmp_path):
+    with pytest.raises(MeasureError, match="TAU_AZ"):
+        bench.frame_run(tmp_path, PARAMETERS | {"TAU_AZ": float("nan")})
+
+
+# BLOCK RESULTS
+def test_capacitors_of_a_small_core():
+    wiring, devices = bench.core_capacitors(CASES / "core_small.spice")
+    mim = {("18.2u", "18.2u"): 500e-15, ("8.23u", "8.23u"): 100e-15}
+    values = bench.capacitor_parameters(wiring, devices, mim)
+    assert values["CP"] == pytest.approx(0.8e-15)
+    assert values["CS"] == pytest.approx(501e-15)
+    assert values["CF_X4"] == pytest.approx(102e-15)
+    assert values["CF_X1"] == pytest.approx(402.5e-15)
+    factors = bench.feedback_factors(wiring, devices, mim, values)
+    assert factors["BETA_X4"] == pytest.approx(102 / (102 + 501 + 20 + 3 + 0.5))
+
+
+def test_capacitors_need_an_extracted_core(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt core INP INN\nX1 inp xcds_csig_col cap_cmim w=18.2u l=18.2u\n.ends core\n")
+    with pytest.raises(MeasureError, match="extracted"):
+        bench.core_capacitors(netlist)
+
+
+def test_capacitors_garbled_value_fails(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt core INP INN\nC1 inp inn 3.q4f\n.ends core\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        bench.core_capacitors(netlist)
+
+
+def test_follower_slopes_of_a_known_line():
+    pd = [2.65 - 0.05 * index for index in range(13)]
+    column = [1.5 + 0.84 * (level - 2.6) + 0.02 * (level < 2.35) * (2.35 - level) for level in pd]
+    slopes = bench.follower_slopes(pd, column)
+    assert slopes["A_SF_X4"] == pytest.approx(0.84, rel=1e-9)
+    assert slopes["A_SF_X1"] < 0.84
+    assert slopes["COL_RESET"] == pytest.approx(1.5, rel=1e-9)
+
+
+def test_follower_slopes_need_levels():
+    with pytest.raises(MeasureError):
+        bench.follower_slopes([2.6, 2.5], [1.5, 1.4])
+
+
+def test_sequence_terms_by_hand():
+    figures = {"move_2": 10e-6, "move_3": 1e-6, "move_4": 0.0, "move_5": 3e-6,
+               "out_3": 1e-4, "out_5": 1.2e-4, "col_sig_2": 1.0, "col_rst_2": 1.5,
+               "col_sig_3": 1.5, "col_sig_5": 1.4, "slew_v_per_us": 20.0}
+    terms = bench.sequence_terms(figures, ratio_x1=1.25)
+    assert terms["CM_RESIDUAL"] == pytest.approx(-10e-6 / 0.5)
+    assert terms["CM_MOVE"] == pytest.approx(-2e-6 / -0.1)
+    assert terms["INJECTION"] == pytest.approx(2e-5 / (1.25 * -0.1) - 2e-5)
+    assert terms["SLEW"] == pytest.approx(20e6)
+
+
+def test_sequence_terms_need_a_step():
+    figures = {"move_2": 0.0, "move_3": 0.0, "move_4": 0.0, "move_5": 0.0, "out_3": 0.0, "out_5": 0.0,
+               "col_sig_2": 1.5, "col_rst_2": 1.5, "col_sig_3": 1.5, "col_sig_5": 1.4, "slew_v_per_us": 1.0}
+    with pytest.raises(MeasureError, match="too small"):
+        bench.sequence_terms(figures, 1.25)
+
+
+def test_loop_terms_by_hand():
+    figures = {"a0_db": 80.0, "ugf_x4_mhz": 1.0, "ugf_x1_mhz": 2.0, "ugf_az_mhz": 4.0}
+    terms = bench.loop_terms(figures, {"BETA_X4": 0.2, "BETA_X1": 0.5})
+    assert terms["LOOP_GAIN_X4"] == pytest.approx(2000)
+    assert terms["LOOP_GAIN_X1"] == pytest.approx(5000)
+    assert terms["TAU_X4"] == pytest.approx(159.155e-9, rel=1e-5)
+    assert terms["TAU_AZ"] == pytest.approx(39.789e-9, rel=1e-4)
+
+
+def test_loop_terms_reject_a_missed_crossing():
+    figures = {"a0_db": 80.0, "ugf_x4_mhz": -1.0, "ugf_x1_mhz": 2.0, "ugf_az_mhz": 4.0}
+    with pytest.raises(MeasureError, match="ugf_x4_mhz"):
+        bench.loop_terms(figures, {"BETA_X4": 0.2, "BETA_X1": 0.5})
+
+
+def test_noise_terms_add_in_quadrature():
+    figures = dict.fromkeys(bench.NOISE_TERMS, 0.0) | {"noise_sig_uv": 300.0, "noise_hold_uv": 400.0}
+    assert bench.noise_total(figures) == pytest.approx(500e-6)
+
+
+# FIGURES
+FRAME = {"gain_x1": 1.0, "gain_x4": 4.02, "fpn_ours_uv": 2.0, "fpn_conv_uv": 30.0, "residual_x1_pct": 0.01,
+         "residual_x4_pct": -0.03, "residual_conv_x1_pct": -0.07, "residual_conv_x4_pct": -0.08,
+         "noise_uv": 330.0, "settling_us": 1.2}
+
+
+def test_summary_picks_the_worse_residual_in_either_order():
+    first = dict(bench.summary(FRAME, 4.0))
+    swapped = dict(bench.summary(FRAME | {"residual_x1_pct": -0.03, "residual_x4_pct": 0.01}, 4.0))
+    assert first["residual_pct"] == pytest.approx(0.03)
+    assert swapped["residual_pct"] == pytest.approx(0.03)
+    assert first["gain_x4_error_pct"] == pytest.approx(0.5)
+    assert first["fpn_ratio"] == pytest.approx(15.0)
+
+
+def test_summary_needs_a_denominator():
+    with pytest.raises(MeasureError, match="denominator"):
+        bench.summary(FRAME | {"fpn_ours_uv": 0.0}, 4.0)
+
+
+def test_parameter_file_lists_every_parameter():
+    text = bench.parameter_file(PARAMETERS)
+    assert "`define CP 5e-15" in text
+    assert len(text.splitlines()) == len(bench.MODEL_PARAMETERS)
+
+
+def test_prepared_deck_keeps_the_corner_last(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib mos_ss\n.temp 85\n.param vdd=3.15\n")
+    deck = tmp_path / "deck.spice"
+    deck.write_text("title\n.param vdd=3.3\nv1 a 0 {vdd}\nbcm cm 0 v=v(xcore.xcds.csig_col)\n.end\n")
+    text = bench.prepared(deck, header, tmp_path / "cells.spice")
+    lines = text.splitlines()
+    assert lines[0] == "title"
+    assert lines.index(".param vdd=3.15") > lines.index(".param vdd=3.3")
+    assert "v(xcore.xcds_csig_col)" in text
+
+
+def test_prepared_deck_missing_include_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.15\n")
+    deck = tmp_path / "deck.spice"
+    deck.write_text("title\n.include nowhere.spice\n.end\n")
+    with pytest.raises(MeasureError, match="nowhere"):
+        bench.prepared(deck, header, tmp_path / "cells.spice")
