@@ -14,7 +14,10 @@ iref vddh iref 0.5u
 xbias iref vbn vbnc vbp vbpc vbcm vddh 0 bias
 
 * SWITCH CONTROLS
-* During reset the sequencer holds auto-zero, both samplers and both CMFB phases closed.
+* Logic-level controls reach the core as in the column, through a kit buffer and the level
+* shifter of each switch pair. During reset the sequencer holds auto-zero, both samplers and
+* both CMFB phases closed.
+vddl vddl 0 {vddl}
 vreset reset 0 pwl(0 1 {tstart} 1 {tstart+edge} 0)
 vazrow azrow 0 pulse(0 1 {tstart+1*tclk} {edge} {edge} {46*tclk-edge} {trow})
 vsigrow sigrow 0 pulse(0 1 {tstart+5*tclk} {edge} {edge} {15*tclk-edge} {trow})
@@ -23,20 +26,27 @@ vcm1row cm1row 0 pulse(0 1 {tstart+1*tclk} {edge} {edge} {3*tclk-edge} {trow})
 vcm2row cm2row 0 pulse(0 1 {tstart+5*tclk} {edge} {edge} {3*tclk-edge} {trow})
 vxferrow xferrow 0 pulse(0 1 {tstart+48*tclk} {edge} {edge} {32*tclk-edge} {trow})
 vgainrow gainrow 0 pwl(0 1 {tstart+5*trow-10*tclk} 1 {tstart+5*trow-10*tclk+edge} 0)
-baz az 0 v={vdd}*max(v(azrow), v(reset))
-bazb azb 0 v={vdd}*(1 - max(v(azrow), v(reset)))
-bssig ssig 0 v={vdd}*max(v(sigrow), v(reset))
-bssigb ssigb 0 v={vdd}*(1 - max(v(sigrow), v(reset)))
-bsrst srst 0 v={vdd}*max(v(rstrow), v(reset))
-bsrstb srstb 0 v={vdd}*(1 - max(v(rstrow), v(reset)))
-bcm1 cm1 0 v={vdd}*max(v(cm1row), v(reset))
-bcm1b cm1b 0 v={vdd}*(1 - max(v(cm1row), v(reset)))
-bcm2 cm2 0 v={vdd}*max(v(cm2row), v(reset))
-bcm2b cm2b 0 v={vdd}*(1 - max(v(cm2row), v(reset)))
-bxfer xfer 0 v={vdd}*v(xferrow)
-bxferb xferb 0 v={vdd}*(1 - v(xferrow))
-bg1 g1 0 v={vdd}*v(gainrow)
-bg1b g1b 0 v={vdd}*(1 - v(gainrow))
+bazlogic azlogic 0 v={vddl}*max(v(azrow), v(reset))
+bsiglogic siglogic 0 v={vddl}*max(v(sigrow), v(reset))
+brstlogic rstlogic 0 v={vddl}*max(v(rstrow), v(reset))
+bcm1logic cm1logic 0 v={vddl}*max(v(cm1row), v(reset))
+bcm2logic cm2logic 0 v={vddl}*max(v(cm2row), v(reset))
+bxferlogic xferlogic 0 v={vddl}*v(xferrow)
+bg1logic g1logic 0 v={vddl}*v(gainrow)
+xbaz azin azlogic vddl 0 sg13g2_buf_1
+xbsig sigin siglogic vddl 0 sg13g2_buf_1
+xbrst rstin rstlogic vddl 0 sg13g2_buf_1
+xbcm1 cm1in cm1logic vddl 0 sg13g2_buf_1
+xbcm2 cm2in cm2logic vddl 0 sg13g2_buf_1
+xbxfer xferin xferlogic vddl 0 sg13g2_buf_1
+xbg1 g1in g1logic vddl 0 sg13g2_buf_1
+xlsaz azin az azb vddl vddh 0 level_shifter
+xlssig sigin ssig ssigb vddl vddh 0 level_shifter
+xlsrst rstin srst srstb vddl vddh 0 level_shifter
+xlscm1 cm1in cm1 cm1b vddl vddh 0 level_shifter
+xlscm2 cm2in cm2 cm2b vddl vddh 0 level_shifter
+xlsxfer xferin xfer xferb vddl vddh 0 level_shifter
+xlsg1 g1in g1 g1b vddl vddh 0 level_shifter
 
 * COLUMN
 * The follower is a source behind 10 kohm. Rows 1, 2, 4 and 6 are bright (VS then VR).
