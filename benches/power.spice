@@ -20,6 +20,8 @@ power: one row of the column from every supply at 3.3 V and 27 C
 
 * SUPPLIES AND REFERENCES
 vddh vddh 0 {vdd}
+* the pixels' own 3.3 V source, so the follower and column-load branch is read apart
+vddpix vddpix 0 {vdd}
 vddl vddl 0 {vddl}
 * the sequencer serves the whole sensor, so it has a supply of its own
 vddl_seq vddl_seq 0 {vddl}
@@ -40,20 +42,21 @@ xseq clk rst_n gain_x4 conv rs prst srst ssig az xfer cm1 cm2 g1 valid vddl_seq 
 xrig col outp outn srst ssig az xfer cm1 cm2 g1 vcm vddl vddh 0 readout_rig
 
 * PIXELS
-xs0 col rs prst frst vddl vddh 0 pixel_slot row=0 signal=0
-xs1 col rs prst frst vddl vddh 0 pixel_slot row=1 signal=0
-xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 signal=0.12
-xs3 col rs prst frst vddl vddh 0 pixel_slot row=3 signal=0
+xs0 col rs prst frst vddl vddpix 0 pixel_slot row=0 signal=0
+xs1 col rs prst frst vddl vddpix 0 pixel_slot row=1 signal=0
+xs2 col rs prst frst vddl vddpix 0 pixel_slot row=2 signal=0.12
+xs3 col rs prst frst vddl vddpix 0 pixel_slot row=3 signal=0
 
 .tran 5n {trst+4*trow+tclk/2} 0 20n uic
 .control
-save v(outp) v(outn) v(ssig) v(srst) v(valid) i(vddh) i(vddl) v(xs0.pd) v(xs1.pd) v(xs2.pd) v(xs3.pd)
+save v(outp) v(outn) v(ssig) v(srst) v(valid) i(vddh) i(vddpix) i(vddl) v(xs0.pd) v(xs1.pd) v(xs2.pd) v(xs3.pd)
 run
 let vdiff = v(outp) - v(outn)
 let ssig = v(ssig)
 let srst = v(srst)
 let valid = v(valid)
 let i_vddh = i(vddh)
+let i_vddpix = i(vddpix)
 let i_vddl = i(vddl)
 let pd0 = v(xs0.pd)
 let pd1 = v(xs1.pd)
@@ -61,7 +64,7 @@ let pd2 = v(xs2.pd)
 let pd3 = v(xs3.pd)
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt vdiff ssig srst valid i_vddh i_vddl pd0 pd1 pd2 pd3
+wrdata power.txt vdiff ssig srst valid i_vddh i_vddpix i_vddl pd0 pd1 pd2 pd3
 
 * CPU TIME
 * rusage reports wall time in this build, so the process's CPU ticks (100 per second) are read from /proc

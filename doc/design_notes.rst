@@ -456,5 +456,103 @@ Sequencer reset test
   0 unknown of 30 read. A hand run with the xfer register left out of the
   reset branch (not committed) gave 2 unknown, so the test sees a
   register that reset does not set.
-- The self-checking bench around the model is not built, so logic_bench
-  and logic_checks stay on the pending list.
+- The self-checking bench (benches/sequencer_check.sv) now runs in the
+  same sign-off bench, see below.
+
+Sequencer check bench
+---------------------
+
+- The bench drives the sequencer through changes of gain, order and hold
+  length (holds of 0, 1, 3, 5, 20, 30 and 82 clocks), some of them in the
+  middle of a row and a quarter clock either side of a row start, and
+  compares every output at every clock with a reference schedule. Four
+  column models behind it get known pixels, and each held output is
+  compared with the charge equations worked out in the bench, with
+  Cp = 5 fF so that the two orders differ clearly.
+- The model's loop gains in the bench are 2000 at x4 and 5000 at x1. At
+  1e6 the loop-gain term was below the bench's tolerance, and a model with
+  that term removed still passed.
+- The planted logic fault moves xfer's closing from clock 48 to 45, one
+  clock into s_rst and two into auto-zero. The bench gave 419 failures with
+  it (140 in the schedule, 175 overlaps, 70 gaps, 30 held outputs and 4
+  order checks) and none without it.
+- With a hold of 0 clocks rs never falls, so the model sees no new row and
+  keeps the previous column level. Such rows never raise valid, so no
+  figure reads them.
+
+Real-number model
+-----------------
+
+The model (model/column_model.sv) follows both column-side plates through
+the row. A plate on the column takes its level, a floating plate moves by
+Cp/(Cs + Cp) of the other plate's step, and the crowbar shorts Cp. The
+held output is Cs/Cf times the plate difference, reduced by the loop gain,
+with the error terms that remain in our order added, and it settles from
+the auto-zero level by slewing and then exponentially. The frame run
+(model/column_frame.sv) puts 32 column models behind the sequencer and
+reads dark frames of 16 rows in both orders, rows for the gain, and a
+bright row before a dark one at each gain.
+
+Each parameter comes from a block run at the corner, made by
+``python3 -m model.bench`` in the sign-off bench ``model``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - Cs, Cf4, Cf1 + Cf4, Cp, feedback factors
+     - the extracted core's capacitors, with each MIM size simulated at the
+       corner (AC run)
+   * - A_sf over the x1 and x4 ranges, column level at VRST
+     - pixel, column load and bias, PD stepped from 2.65 to 2.05 V
+   * - follower offset spread
+     - 16 pixels on one column load with the kit's mismatch models
+   * - A0, transfer and auto-zero bandwidths
+     - the stability deck on the core opened at its output cascodes
+   * - slew rate, switch charge against the column level, common mode
+       moved between the samples and left by a bright row
+     - core and bias with kit buffers and level shifters, six rows
+   * - read-noise terms
+     - the noise deck, at the corner's own temperature
+   * - transistor x4 gain, for the comparison
+     - the whole column, two judged x4 rows
+
+- A ``meas`` result keeps about seven significant digits, so the summing
+  nodes' common mode near 1.65 V was read in steps of 1 uV. The common-mode
+  moves after a bright and after a dark row differ by about 2 uV, so the
+  first common-mode residual came out as 0 or as twice its size. The row
+  block now probes the common mode as its offset from VCM. The project row
+  cm_move of the cmsettle bench is read with the same 1 uV step, against a
+  limit of 50 uV, and was left as it is.
+- A block deck with its own ``.param vdd=3.3`` ran at 3.3 V whatever the
+  corner, because ngspice takes the last definition. The model's runner
+  now writes the corner's parameters after the deck, as signoff does for
+  its own decks.
+- The stability deck's loop gain at 1 Hz is not the DC loop gain of the
+  capacitive loop, because its 10 Gohm shunts put a pole near 26 Hz on the
+  summing nodes (13 dB at x4 and ss_hot). The model takes A0 from the
+  auto-zero loop and multiplies it by the feedback factor from the
+  extracted capacitances.
+- A first model overwrote the column level held at the signal sample
+  whenever s_rst opened. The injection term then acted on the reset level
+  and the previous row's step was always 0, so the common-mode residual had
+  no effect. The tests of the charge equations set those terms to zero and
+  did not see it. A probe bench outside the project found it, and a frame
+  test of the common-mode residual now covers it.
+- g1 changes on the clock edge that raises rs, and the model read it on
+  that edge, so which gain's A_sf a row took depended on Icarus's event
+  order. The model now takes the column level 1 ns after rs rises.
+- The first row block drove the switches from ideal 2 ns edges, as the
+  cmsettle bench does. Its switch-charge slope was 12.5 uV/V at tt, and the
+  model's dark FPN in our order 0.17 uV (ratio 127). Through the kit
+  buffers and the level shifters the slope is 409 uV/V, the FPN 3.7 uV and
+  the ratio 5.1 (``signoff sim`` at tt). The block now uses them.
+
+The second planted circuit fault draws the column load's sink at
+l = 0.4 um instead of 4 um. At tt the power bench gave 80.5 uW against
+70 uW. The same patch moves the model's block runs: a hand run of the model
+bench at tt (with the row block still on ideal edges) gave A_sf at x4 of
+0.814 instead of 0.845, a model x4 gain of 3.878 instead of 4.024
+(transistors 3.863), a read noise of 705 uV instead of 296 uV and a follower
+offset spread of 7.89 mV instead of 8.31 mV.

@@ -36,8 +36,8 @@ SIDES = (
 PLATES = ("xcds_crst_col", "xcds_csig_col")
 
 # PARAMETER NAMES
-SEQUENCE = ["move_2", "move_3", "move_4", "move_5", "out_2", "out_3", "out_4", "out_5", "out_6",
-            "col_sig_2", "col_rst_2", "col_sig_3", "col_sig_5", "slew_v_per_us"]
+SEQUENCE = ["move_a2", "move_a3", "move_a4", "move_b3", "cm_sig_a2", "cm_sig_a4", "out_a3", "out_b3",
+            "col_sig_a2", "col_rst_a2", "col_sig_a3", "col_sig_b3", "slew_v_per_us"]
 LOOP = ["a0_db", "ugf_x4_mhz", "ugf_x1_mhz", "ugf_az_mhz"]
 NOISE_TERMS = ["noise_sig_uv", "noise_rst_uv", "noise_flicker_uv", "noise_az_uv", "noise_hold_uv"]
 FRAME = ["gain_x1", "gain_x4", "fpn_ours_uv", "fpn_conv_uv", "residual_x1_pct", "residual_x4_pct",
@@ -139,15 +139,16 @@ def follower_slopes(pd, column, x1=(2.0, 2.7), x4=(2.35, 2.7)):
 
 def sequence_terms(figures, ratio_x1):
     """Per-volt terms that remain in our order, referred to the column."""
-    step = figures["col_rst_2"] - figures["col_sig_2"]
-    dark = figures["col_sig_5"] - figures["col_sig_3"]
-    if abs(step) < 0.05 or abs(dark) < 0.01:
+    # Slices a and b differ only in the column level of their dark row 3.
+    step = figures["col_rst_a2"] - figures["col_sig_a2"]
+    dark = figures["col_sig_b3"] - figures["col_sig_a3"]
+    if abs(step) < 0.05 or abs(dark) < 0.005:
         raise MeasureError(f"sequence steps too small: bright {step:.4f} V, dark {dark:.4f} V")
 
     # A common-mode move between the samples reads as minus that move on the column.
-    cm_residual = -(figures["move_2"] - figures["move_4"]) / step
-    cm_move = -(figures["move_5"] - figures["move_3"]) / dark
-    injection = (figures["out_5"] - figures["out_3"]) / (ratio_x1 * dark) - cm_move
+    cm_residual = -(figures["move_a2"] - figures["move_a4"]) / step
+    cm_move = -(figures["move_b3"] - figures["move_a3"]) / dark
+    injection = (figures["out_b3"] - figures["out_a3"]) / (ratio_x1 * dark) - cm_move
     return {"CM_RESIDUAL": cm_residual, "CM_MOVE": cm_move, "INJECTION": injection,
             "SLEW": figures["slew_v_per_us"] * 1e6}
 
@@ -336,11 +337,14 @@ def main(argv=None):
     openloop.main([str(netlist), str(folder / "core_open.spice")])
     log = simulate(prepared(ROOT / "benches" / "stability.spice", header, folder / "core_open.spice"),
                    folder, "stability")
-    parameters |= loop_terms(figures_of(log, LOOP), feedback_factors(wiring, devices, mim, parameters))
+    loop = figures_of(log, LOOP)
+    factors = feedback_factors(wiring, devices, mim, parameters)
+    parameters |= loop_terms(loop, factors)
 
     # SEQUENCE OF ROWS
     log = simulate(prepared(BLOCKS / "sequence.spice", header, netlist), folder, "sequence")
-    parameters |= sequence_terms(figures_of(log, SEQUENCE), parameters["CS"] / parameters["CF_X1"])
+    rows = figures_of(log, SEQUENCE)
+    parameters |= sequence_terms(rows, parameters["CS"] / parameters["CF_X1"])
 
     # NOISE
     log = simulate(prepared(ROOT / "benches" / "noise.spice", header, netlist), folder, "noise")
@@ -355,12 +359,14 @@ def main(argv=None):
     figures = summary(frame, measured["gain_x4"])
     figures += [("cp_ff", parameters["CP"] * 1e15), ("cs_ff", parameters["CS"] * 1e15),
                 ("cf_x4_ff", parameters["CF_X4"] * 1e15), ("a_sf_x4", parameters["A_SF_X4"]),
+                ("a0_db", loop["a0_db"]), ("beta_x4", factors["BETA_X4"]),
                 ("loop_gain_x4_db", 20 * math.log10(parameters["LOOP_GAIN_X4"])),
                 ("tau_x4_ns", parameters["TAU_X4"] * 1e9), ("slew_v_per_us", parameters["SLEW"] * 1e-6),
                 ("offset_sigma_mv", parameters["OFFSET_SIGMA"] * 1e3),
                 ("injection_uv_per_v", parameters["INJECTION"] * 1e6),
                 ("cm_move_uv_per_v", parameters["CM_MOVE"] * 1e6),
-                ("cm_residual_uv_per_v", parameters["CM_RESIDUAL"] * 1e6)]
+                ("cm_residual_uv_per_v", parameters["CM_RESIDUAL"] * 1e6),
+                ("cm_left_uv", (rows["cm_sig_a2"] - rows["cm_sig_a4"]) * 1e6)]
     return figures
 
 

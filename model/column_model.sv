@@ -147,7 +147,10 @@ module column_model #(
         target = (CS / cf) * (rst_plate - sig_plate) / (1.0 + 1.0 / loop_gain);
 
         // remaining error terms
-        error = (INJECTION + CM_MOVE) * (column_at_sig - COL_RESET) + CM_RESIDUAL * step_before;
+        // Switch charge against the column is taken at the pixel's reset level, so it adds an
+        // offset a pixel and no gain. The summing nodes are pushed at clock 5 from the signal level.
+        error = INJECTION * (column_at_rst - COL_RESET) + CM_MOVE * (column_at_sig - COL_RESET)
+                + CM_RESIDUAL * step_before;
         if (noisy && NOISE > 0.0)
             error = error + NOISE * slope * (CS / (CS + CP)) * $dist_normal(seed, 0, 1000000) / 1.0e6;
         memory = held_before * $exp(-((sig_end - az_start) * 1e-9) / TAU_AZ);

@@ -185,19 +185,24 @@ def test_follower_slopes_need_levels():
 
 
 def test_sequence_terms_by_hand():
-    figures = {"move_2": 10e-6, "move_3": 1e-6, "move_4": 0.0, "move_5": 3e-6,
-               "out_3": 1e-4, "out_5": 1.2e-4, "col_sig_2": 1.0, "col_rst_2": 1.5,
-               "col_sig_3": 1.5, "col_sig_5": 1.4, "slew_v_per_us": 20.0}
+    figures = {"move_a2": 10e-6, "move_a3": 1e-6, "move_a4": 0.0, "move_b3": 2.5e-6, "out_a3": 1e-4,
+               "out_b3": 1.3e-4, "col_sig_a2": 1.0, "col_rst_a2": 1.5, "col_sig_a3": 1.5, "col_sig_b3": 1.475,
+               "slew_v_per_us": 20.0}
     terms = bench.sequence_terms(figures, ratio_x1=1.25)
     assert terms["CM_RESIDUAL"] == pytest.approx(-10e-6 / 0.5)
-    assert terms["CM_MOVE"] == pytest.approx(-2e-6 / -0.1)
-    assert terms["INJECTION"] == pytest.approx(2e-5 / (1.25 * -0.1) - 2e-5)
+    assert terms["CM_MOVE"] == pytest.approx(-1.5e-6 / -0.025)
+    assert terms["INJECTION"] == pytest.approx(3e-5 / (1.25 * -0.025) - 1.5e-6 / 0.025)
     assert terms["SLEW"] == pytest.approx(20e6)
+
+    # the slices swapped give the same slopes
+    swapped = figures | {"move_a3": 2.5e-6, "move_b3": 1e-6, "out_a3": 1.3e-4, "out_b3": 1e-4,
+                         "col_sig_a3": 1.475, "col_sig_b3": 1.5}
+    assert bench.sequence_terms(swapped, 1.25)["INJECTION"] == pytest.approx(terms["INJECTION"])
 
 
 def test_sequence_terms_need_a_step():
-    figures = {"move_2": 0.0, "move_3": 0.0, "move_4": 0.0, "move_5": 0.0, "out_3": 0.0, "out_5": 0.0,
-               "col_sig_2": 1.5, "col_rst_2": 1.5, "col_sig_3": 1.5, "col_sig_5": 1.4, "slew_v_per_us": 1.0}
+    figures = {"move_a2": 0.0, "move_a3": 0.0, "move_a4": 0.0, "move_b3": 0.0, "out_a3": 0.0, "out_b3": 0.0,
+               "col_sig_a2": 1.5, "col_rst_a2": 1.5, "col_sig_a3": 1.5, "col_sig_b3": 1.475, "slew_v_per_us": 1.0}
     with pytest.raises(MeasureError, match="too small"):
         bench.sequence_terms(figures, 1.25)
 
