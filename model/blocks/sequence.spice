@@ -26,7 +26,7 @@ vrstrow rstrow 0 pulse(0 1 {tstart+5*tclk} {edge} {edge} {41*tclk-edge} {trow})
 vcm1row cm1row 0 pulse(0 1 {tstart+1*tclk} {edge} {edge} {3*tclk-edge} {trow})
 vcm2row cm2row 0 pulse(0 1 {tstart+5*tclk} {edge} {edge} {3*tclk-edge} {trow})
 vxferrow xferrow 0 pulse(0 1 {tstart+48*tclk} {edge} {edge} {32*tclk-edge} {trow})
-vgainrow gainrow 0 pwl(0 1 {tstart+4*trow-10*tclk} 1 {tstart+4*trow-10*tclk+edge} 0)
+vgainrow gainrow 0 pwl(0 1 {tstart+4*trow} 1 {tstart+4*trow+edge} 0)
 bazlogic azlogic 0 v={vddl}*max(v(azrow), v(reset))
 bsiglogic siglogic 0 v={vddl}*max(v(sigrow), v(reset))
 brstlogic rstlogic 0 v={vddl}*max(v(rstrow), v(reset))

@@ -4,7 +4,7 @@ A column-parallel readout slice for a CMOS image sensor with 3T pixels, on
 IHP SG13G2. It takes a pixel column to a held differential voltage by
 correlated double sampling on two MIM capacitors, at a pin-selected gain of
 x1 (full well, 0.6 V pixel swing) or x4 (low light, 0.25 V), and it spends
-about 20 uW a column (20.1 uW at tt in the run below). Its main figure is the dark pixel-to-pixel fixed
+about 20 uW a column (20.2 uW at tt in the run below). Its main figure is the dark pixel-to-pixel fixed
 pattern noise after CDS.
 
 The sample order is parasitic-insensitive. Both capacitors are first
@@ -34,11 +34,10 @@ one block, `core` (20 um wide, 210 um tall, 4202 um2). It passes the kit's
 DRC and LVS, and every transistor row below simulates its extracted netlist
 (wiring capacitance from Magic), with the pixel, column load, bias and level
 shifters on their schematics. Figures are from the run of `.ci/run` on a
-fresh clone of commit 41efc25: `signoff run signoff/core.toml` ended
-SIGNOFF PASS in 9 s, and `signoff run signoff/column.toml` ended SIGNOFF
-OPEN in 805 s of wall time on 8 cores, open only on the rows of the
-real-number model and of the sequencer bench around it, which are not
-built.
+fresh clone of commit @COMMIT@: `signoff run signoff/core.toml` ended
+SIGNOFF PASS in @CORE_S@ s, and `signoff run signoff/column.toml` ended
+SIGNOFF PASS in @COLUMN_S@ s of wall time on 8 cores. The datasheet
+(`doc/datasheet.rst`) gives the same run's figures over the corners.
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -56,10 +55,11 @@ built.
 | pm_cm | at least 45 deg | 83.4 deg | ss_cold | extracted core | met |
 | startup | at most 2 rows | 2 rows | every corner | extracted core | met |
 | core pitch: drawn width | at most 20 um | 20 um | | layout | met |
-| residual | at most 0.05 % | not measured | | model | pending (model not built) |
-| model_gain_x4 | at most 1 % | not measured | | model | pending (model not built) |
-| fpn_ratio (stretch) | at least 3 | not measured | | model | model not built |
-| logic_bench, logic_checks | 0, at least 64 | not measured | | | pending (bench around the model not built) |
+| residual | at most 0.05 % | @RESIDUAL@ % | @RESIDUAL_CORNER@ | model | met |
+| model_gain_x4: model against transistors | at most 1 % | @GAINERR@ % | @GAINERR_CORNER@ | model and extracted core | met |
+| fpn_ratio (stretch): conventional to ours | at least 3 | @RATIO@ | @RATIO_CORNER@ | model, extracted Cp | @RATIO_STATUS@ |
+| logic_bench: failures of the sequencer bench | 0 | 0 of 105649 checks | | Icarus | met |
+| logic_checks | at least 64 | 105649 | | Icarus | met |
 | logic_reset: outputs unknown after reset | 0 | 0 of 30 read | | Icarus | met |
 | flow_violations, slack_slow, slack_fast, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 0.382 ns, 0.147 ns, 5 % | slow and fast cell corners | OpenROAD flow | met (hold the worst check at both) |
 
@@ -87,9 +87,19 @@ the step over the 8 seeds at tt, against 1.6 to 10.4 uV and -0.004 to
 +0.0015 % in the parasitic-insensitive order. The extracted Cp is
 0.758 fF, so the conventional leak is close to Cp/(2 Cs) = 0.076 %.
 
-Both planted faults are caught in that run: a missing via in the layout
-script fails the core's LVS, and level-shifter latch loads drawn at
-0.6/0.4 um fail shift_fall at ss_cold.
+The real-number model (`model/`) takes Cs, Cf, Cp, A_sf, loop gain,
+bandwidths, slew, the switch and common-mode terms of our order and the
+noise terms from short block runs at each corner, and never the x4 gain it
+is compared with. Over the four corners its x4 gain is within @GAINERR@ %
+of a two-row transistor read, its dark FPN is @MFPN_OURS@ uV in our order
+against @MFPN_CONV@ uV in the conventional one, and it leaves @RESIDUAL@ %
+of a full-scale row in the next (@MRES_CONV@ % in the conventional order).
+
+Four planted faults are caught in that run: a missing via in the layout
+script fails the core's LVS, level-shifter latch loads drawn at 0.6/0.4 um
+fail shift_fall at ss_cold, a column-load sink drawn at l = 0.4 um (which
+also moves the model's follower block) fails power at tt, and xfer closing
+at clock 45 fails the sequencer bench.
 
 ![drawn core](doc/core.png)
 
@@ -113,7 +123,11 @@ The picture is made from the built GDS by `make doc/core.png` (layout/core_png.p
 | `layout/core.tcl` | Magic script that draws the four cells from the kit's device generators and stacks them into `core` |
 | `rtl/cds_sequencer.sv` | row sequencer, both sample orders, gain, order and hold length taken at row start |
 | `benches/sequencer_reset.sv` | Icarus reset test of the sequencer: every input known, reset, no output x or z |
+| `benches/sequencer_check.sv` | self-checking Icarus bench of the sequencer around four column models |
+| `model/column_model.sv`, `model/column_frame.sv` | real-number model of the column, and its frame-level run behind the sequencer |
+| `model/bench.py`, `model/blocks/` | the model's sign-off bench: block runs at the corner, the model's parameters, a two-row transistor x4 read, and the frame run in Icarus |
 | `flow/` | the sequencer through the stock OpenROAD flow on the SG13G2 cells: config.mk, constraint.sdc, and flow.py, which runs it and reads the routing violations and each corner's slack |
+| `doc/plots.py` | the datasheet's plots, made from a sign-off run of the column |
 
 The row sequencer must hold rst_n low for at least 2.4 us after the
 supplies are up. In reset it keeps auto-zero, both sampling switches and
@@ -142,7 +156,9 @@ Other targets: `make test`, `make signoff`, `make layout` (the core's GDS
 under build/layout), `make crossings` (the short block benches at the
 crossings of the specification's ranges) and `make bench-NAME CORNER=ss_hot`
 for one bench at one corner (readout, gain, linearity, settling, fpn, dark,
-noise, power, stability, startup, levelshift, cmsettle). Magic draws the
-core, so it must be installed too. Open items stand in
-`signoff/pending`. Design notes are in `doc/design_notes.rst` and the plan's
-review in `doc/design_review.rst`.
+noise, power, stability, startup, levelshift, cmsettle, model). `make plots
+RUN_NAME="..."` redraws the datasheet's plots from build/signoff/column.
+Magic draws the core, so it must be installed too, and the plots need
+matplotlib. Open items stand in `signoff/pending`. The datasheet is
+`doc/datasheet.rst`, design notes are in `doc/design_notes.rst` and the
+plan's review in `doc/design_review.rst`.
