@@ -1,3 +1,4 @@
+// Self-checking bench of the row sequencer with column models behind it.
 `timescale 1ns/1ps
 
 module sequencer_check;

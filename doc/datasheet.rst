@@ -30,7 +30,7 @@ Figures
 -------
 
 Every figure on this page is from the run of ``.ci/run`` on a fresh clone
-of commit @COMMIT@ (``signoff run signoff/column.toml``), unless a section
+of commit bfe818f (``signoff run signoff/column.toml``), unless a section
 names another run. The source column says where each figure comes from:
 ``extracted`` is a transistor simulation with the drawn core's extracted
 netlist (wiring capacitance from Magic) and the pixel, column load, bias
@@ -197,4 +197,274 @@ Operating conditions
      -
      - fF
 
-@ELECTRICAL@
+Electrical characteristics
+--------------------------
+
+Min and max are over the four corners (or the seeds, where the condition
+names them), typ is tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 8 8 8 7 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Gain, x1
+     - from the pixel node, Cp term included
+     - 0.992
+     - 1.003
+     - 1.010
+     -
+     - extracted
+   * - Gain, x4
+     - from the pixel node, Cp term included
+     - 3.963
+     - 4.011
+     - 4.043
+     -
+     - extracted
+   * - Follower slope A_sf
+     - PD to COL, gain bench rows
+     - 0.832
+     - 0.844
+     - 0.853
+     -
+     - extracted
+   * - Integral nonlinearity, x1
+     - 0 to 0.6 V at the pixel node, 8 rows
+     -
+     - 0.054
+     - 0.073
+     - %FS
+     - extracted
+   * - Readout error
+     - 3 rows at x1 and x4, against nominal gain
+     -
+     - 0.139
+     - 0.918
+     - %FS
+     - extracted
+   * - Settling, x4
+     - full-scale step to within 1 mV
+     - 0.91
+     - 1.10
+     - 1.36
+     - us
+     - extracted
+   * - Held output movement
+     - peak to peak while valid is high
+     -
+     - 0.033
+     - 0.042
+     - mV
+     - extracted
+   * - Read noise, x4
+     - 85 C, .noise estimate, pixel reset kT/C excluded
+     - 324
+     - 332
+     - 343
+     - uV
+     - extracted
+   * - Dark FPN, x1
+     - 8 seeds at tt
+     - 1.6
+     -
+     - 10.4
+     - uV
+     - extracted
+   * - Dark FPN, x1
+     - 4 seeds at each of ss_hot, ss_cold, ff_cold
+     - 2.2
+     -
+     - 9.7
+     - uV
+     - extracted
+   * - Column offset spread
+     - sigma of the 8 seeds at tt
+     -
+     - 42
+     -
+     - uV
+     - extracted
+   * - Power
+     - 3.3 V, 27 C, every supply, averaged over a row
+     -
+     - 20.2
+     -
+     - uW
+     - extracted
+   * - Phase margin, differential loop
+     - auto-zero, x1 and x4, worst
+     - 84.0
+     - 84.5
+     -
+     - deg
+     - extracted
+   * - Phase margin, common-mode loop
+     - auto-zero, x1 and x4, worst
+     - 83.4
+     - 83.9
+     -
+     - deg
+     - extracted
+   * - Amplifier DC gain A0
+     - auto-zero loop at 1 Hz
+     - 80.0
+     - 80.7
+     - 81.1
+     - dB
+     - extracted
+   * - Rows to valid output after power-up
+     - rst_n released 2.4 us after the supplies
+     -
+     - 2
+     - 2
+     - rows
+     - extracted
+   * - Level shifter delay
+     - worst edge, 20 fF on each output
+     - 1.01
+     - 1.72
+     - 2.75
+     - ns
+     - schematic
+   * - Residual of the previous row
+     - share of a full-scale step, x1 and x4
+     -
+     - 0.00053
+     - 0.00092
+     - %
+     - model
+   * - Model x4 gain against transistors
+     - two x4 rows on transistors
+     - 0.29
+     - 0.34
+     - 0.39
+     - %
+     - model
+   * - Settling, x4, model
+     - slew and time constant from block runs
+     - 0.87
+     - 1.05
+     - 1.29
+     - us
+     - model
+   * - Read noise, x4, model
+     - .noise terms at the corner's own temperature
+     - 260
+     - 296
+     - 321
+     - uV
+     - model
+
+Parasitic-insensitive and conventional order
+--------------------------------------------
+
+Both orders run on the same extracted netlist, whose coupling between the
+column-side plates is 0.758 fF. On transistors the fpn bench
+reads five dark rows and a bright row followed by a dark one, in each
+order, at 8 seeds at tt. The model reads dark frames of 32 columns by 16
+rows with its follower offsets drawn from fixed seeds, at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Parasitic-insensitive
+     - Conventional
+     - Source
+   * - Dark FPN at x1, 8 seeds at tt
+     - 1.6 to 10.4 uV
+     - 13.0 to 39.5 uV
+     - extracted
+   * - Bright-to-dark leak, 8 seeds at tt
+     - -0.0040 to 0.0015 %
+     - -0.087 to -0.057 %
+     - extracted
+   * - Dark FPN at x1, over the corners
+     - 0.83 to 2.94 uV
+     - 20.7 to 24.4 uV
+     - model
+   * - Residual of a full-scale row, over the corners
+     - 0.00030 to 0.00092 %
+     - 0.069 to 0.084 %
+     - model
+
+The model's FPN ratio is 7.3 to 29.3 over the corners. The conventional
+leak is close to Cp/(2 Cs) = 0.075 % of the step. In our order the model's
+dark FPN comes from the switch charge against the column level (-303 to
+-84 uV/V over the corners) times the followers' offsets (sigma 8.1 to
+8.5 mV), while the transistor figure in our order also holds the
+simulator's own floor.
+
+Power by branch
+---------------
+
+At 3.3 V and 27 C, averaged over row 2 of the power bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Supply
+     - Power (uW)
+   * - core, bias and level shifters
+     - VDDH
+     - 15.05
+   * - pixel follower and column load
+     - VDDH, read from a source of its own
+     - 5.15
+   * - level-shifter inputs
+     - VDDL
+     - 0.0063
+   * - total
+     -
+     - 20.21
+
+The sequencer's own supply serves the whole sensor and is not counted.
+
+Area
+----
+
+The drawn core is 20 um wide and 210.1 um tall (4202 um2), within the
+20 um column pitch. The bias generator, column load, level shifters and
+pixel are not drawn.
+
+.. image:: core.png
+   :width: 120px
+
+Curves
+------
+
+The plots below are made by ``doc/plots.py`` from the outputs of the same
+sign-off run (``make plots``), and each says so in its footnote.
+
+.. image:: transfer.png
+.. image:: inl.png
+.. image:: settling.png
+.. image:: noise.png
+.. image:: fpn.png
+
+What was not run
+----------------
+
+- Read noise comes from .noise in four static states. ngspice has no
+  periodic noise analysis, so it is an estimate, and no transient with
+  seeded noise sources was run.
+- Mismatch runs at tt with 8 seeds and at the three extreme corners with 4
+  seeds. The crossings of the specification's ranges (slow and cold at high
+  supply, fast and hot at low supply, passives against transistors) ran
+  only the short block benches, by hand (design notes).
+- The fpn bench was not compared at reltol 1e-6.
+- The conventional order ran at tt only on transistors. The model runs it
+  at every corner.
+- Nothing of the converter behind the slice was simulated beyond its
+  200 fF input load.
+- Only the core is drawn. The bias generator, the column load, the level
+  shifters and the pixel are simulated from their schematics, with
+  estimated wire loads.

@@ -343,7 +343,7 @@ Gain on the extracted core
   about 10 fF to each x1 feedback side, and the cross-coupling above takes
   a little off Cs.
 - Every feedback unit is now 8.23 um, which re-centres both gains. The
-  same runs then gave 3.964 to 4.043 (x4) and 0.992 to 1.011 (x1) at
+  same runs then gave 3.964 to 4.043 (x4) and 0.992 to 1.010 (x1) at
   ss_hot, ss_cold and ff_cold.
 - Shrinking the units first broke TopMetal1 width (TM1.a), where a top
   plate tab stood 0.035 um past its plate, and then the TopVia1 enclosure
@@ -544,10 +544,34 @@ Each parameter comes from a block run at the corner, made by
   that edge, so which gain's A_sf a row took depended on Icarus's event
   order. The model now takes the column level 1 ns after rs rises.
 - The first row block drove the switches from ideal 2 ns edges, as the
-  cmsettle bench does. Its switch-charge slope was 12.5 uV/V at tt, and the
-  model's dark FPN in our order 0.17 uV (ratio 127). Through the kit
-  buffers and the level shifters the slope is 409 uV/V, the FPN 3.7 uV and
-  the ratio 5.1 (``signoff sim`` at tt). The block now uses them.
+  cmsettle bench does, and took the column-level slope from two dark rows
+  of one run, 100 mV apart. Driving the core through the kit buffers and
+  level shifters, as the column does, moved that slope at tt from 12.5 to
+  409 uV/V, and the sign-off run of commit 94504f9 gave a model FPN ratio
+  of 1.13 at ff_cold with it. A version with a third dark row at the first
+  one's level then read those two rows 78 uV apart at tt and 191 uV at
+  ff_cold, as much as the level term itself, so the slope had been mostly
+  the run's drift from row to row (``signoff sim`` at tt and ff_cold). The
+  block now runs two identical slices on the same controls and bias that
+  differ only in their dark row, 25 mV apart (about three sigma of the
+  followers' offsets). The slope at tt was -192 uV/V at 25 mV and
+  -180 uV/V at 100 mV (``signoff sim`` at tt, the second in a copy with
+  the deck changed by hand), so it is close to linear over that span.
+- The model takes the switch charge against the column at the pixel's
+  reset level, where it only adds an offset to each pixel. The part of the
+  switch charge that follows the signal step is a gain term, which the
+  model leaves out. It is about the size of the gap between the model's
+  and the transistors' x4 gain (0.2 to 0.4 %).
+
+In the sign-off run of commit bfe818f the model bench took about 3 minutes
+a corner. Over the four corners it gave a residual of 0.0003 to 0.0009 %
+(0.069 to 0.084 % in the conventional order), an x4 gain 0.29 to 0.39 %
+above the transistors' two-row read, a dark FPN of 0.83 to 2.9 uV in our
+order against 20.7 to 24.4 uV conventional (ratio 7.3 to 29), a settling
+time of 0.87 to 1.29 us and a read noise of 260 to 321 uV at the corner's
+own temperature. The transistor benches of the same run gave 1.6 to
+10.4 uV of dark FPN in our order at tt, whose seeds also carry the
+simulator's floor, and 0.91 to 1.36 us of settling.
 
 The second planted circuit fault draws the column load's sink at
 l = 0.4 um instead of 4 um. At tt the power bench gave 80.5 uW against

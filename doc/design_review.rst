@@ -10,7 +10,7 @@ reader who had only the specification, the plan, the sequencer and the
 netlists, working by hand (DR20 to DR23). Each finding below gives the
 failing case, its severity, the fix that went into the design and the
 test or run that covers it. Results come from the run of ``.ci/run`` on a
-fresh clone of commit 41efc25, with the core extracted and the rest of the
+fresh clone of commit bfe818f, with the core extracted and the rest of the
 column on its schematic, unless marked otherwise.
 
 .. list-table::
@@ -57,7 +57,7 @@ column on its schematic, unless marked otherwise.
        Each bench prints its CPU seconds per row.
      - every row bench prints cpu_s_per_row; CI prints the wall time of
        ``signoff run``.
-     - 14 to 20 s of CPU a row at every corner, fpn 16.5 to 17.4 s a row. signoff run took 805 s of wall time on 8 cores for the column, the flow included, and 9 s for the core.
+     - 14 to 20 s of CPU a row at every corner, fpn 16.5 to 17.4 s a row. signoff run took 963 s of wall time on 8 cores for the column, the flow and the model included, and 8 s for the core.
    * - DR5
      - medium
      - The fpn row cannot show the technique, and identical pixels repeat one
@@ -84,14 +84,16 @@ column on its schematic, unless marked otherwise.
      - low
      - A model copying the reference's reciprocal Cp term is off by 2Cp/Cs.
      - The model takes Cs/(Cs + Cp).
-     - Not built yet: the model is on the pending list.
-     - not run
+     - model tests against the charge equations worked by hand in both
+       orders; model bench at every corner.
+     - Met. The model's x4 gain is within 0.29 to 0.39 % of the transistors at the four corners (row model_gain_x4). The copy with 10 fF added between the column-side plates was not run; the sequencer bench runs the model with Cp = 5 fF against the charge equations.
    * - DR9
      - low
      - Loop-gain error budgeted at x1's feedback factor.
      - A0 at least 74 dB, budgeted at beta = 0.16.
-     - stability bench prints a0_db at every corner.
-     - Met. A0 80.0 to 81.1 dB in the stability bench at the four corners (printed, not a row).
+     - stability bench prints a0_db at every corner; model bench prints A0,
+       beta at x4 and the loop gain.
+     - Met. A0 80.0 to 81.1 dB in the stability bench at the four corners (printed, not a row). The model takes beta at x4 as 0.164 to 0.165 from the extracted capacitances and a loop gain of 64.4 to 65.4 dB, so the loop-gain term is under 0.06 %.
    * - DR10
      - low
      - Polarities of the PMOS reset, of Crst's input and of valid.
@@ -118,7 +120,7 @@ column on its schematic, unless marked otherwise.
        a bright row, from a block run at each corner.
      - fpn bench prints the bright-to-dark leak in both orders; the model
        row residual is on the pending list.
-     - Held for the plan. The block bench cmsettle prints the common mode left at clock 20 after a bright row (cm_residual_uv, -1.1 to -1.7 mV) and the move between the samples (cm_move -16 to -32 uV). The leak in our order is under 0.004 % on the extracted core. The model is not built.
+     - Met. The model's row block reads the common mode left at clock 20 after a bright row against a dark one (-2.5 to -3.1 mV) and the part of it that moves before Crst is released at clock 46 (-3.0 to -9.2 uV per volt of the bright row's column step), and the model adds that part to the previous row's memory. Its residual is 0.0003 to 0.0009 % in our order and 0.069 to 0.084 % in the conventional one. On transistors the leak in our order is under 0.004 %.
    * - DR13
      - medium
      - The stability bench carried its own sampling capacitors, switches,
@@ -177,8 +179,9 @@ column on its schematic, unless marked otherwise.
      - The model's fpn_ratio divides by zero in our order.
      - The model's error in our order holds the terms that remain, each
        from a block run.
-     - Not built yet: the model is on the pending list.
-     - not run
+     - model bench prints both FPNs and the ratio; a model test fails a
+       zero FPN in our order.
+     - Met. Switch charge against the column level (-84 to -303 uV/V), the common-mode move and the auto-zero memory, each from a block run at the corner. The model's dark FPN is 0.83 to 2.9 uV in our order against 20.7 to 24.4 uV conventional, a ratio of 7.3 to 29.
    * - DR20
      - high
      - With the crowbar closed in the hold, Cs stays in the loop, beta

@@ -34,9 +34,9 @@ one block, `core` (20 um wide, 210 um tall, 4202 um2). It passes the kit's
 DRC and LVS, and every transistor row below simulates its extracted netlist
 (wiring capacitance from Magic), with the pixel, column load, bias and level
 shifters on their schematics. Figures are from the run of `.ci/run` on a
-fresh clone of commit @COMMIT@: `signoff run signoff/core.toml` ended
-SIGNOFF PASS in @CORE_S@ s, and `signoff run signoff/column.toml` ended
-SIGNOFF PASS in @COLUMN_S@ s of wall time on 8 cores. The datasheet
+fresh clone of commit bfe818f: `signoff run signoff/core.toml` ended
+SIGNOFF PASS in 8 s, and `signoff run signoff/column.toml` ended
+SIGNOFF PASS in 963 s of wall time on 8 cores. The datasheet
 (`doc/datasheet.rst`) gives the same run's figures over the corners.
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
@@ -44,7 +44,7 @@ SIGNOFF PASS in @COLUMN_S@ s of wall time on 8 cores. The datasheet
 | function_tt: readout error | at most 2 %FS | 0.139 %FS | tt | extracted core | met |
 | function: readout error | at most 4 %FS | 0.918 %FS | ss_hot | extracted core | met |
 | fpn_x1: dark FPN at x1 | at most 150 uV | 10.4 uV | tt, seed 6 of 8 | extracted core | met |
-| gain_x1 | 0.97 to 1.03 | 0.992 to 1.011 | ss_hot, ff_cold | extracted core | met |
+| gain_x1 | 0.97 to 1.03 | 0.992 to 1.010 | ss_hot, ff_cold | extracted core | met |
 | gain_x4 | 3.88 to 4.12 | 3.964 to 4.043 | ss_hot, ff_cold | extracted core | met |
 | inl_x1 | at most 1 %FS | 0.073 %FS | ff_cold | extracted core | met |
 | settling_x4 | at most 3 us | 1.36 us | ss_hot | extracted core | met |
@@ -55,9 +55,9 @@ SIGNOFF PASS in @COLUMN_S@ s of wall time on 8 cores. The datasheet
 | pm_cm | at least 45 deg | 83.4 deg | ss_cold | extracted core | met |
 | startup | at most 2 rows | 2 rows | every corner | extracted core | met |
 | core pitch: drawn width | at most 20 um | 20 um | | layout | met |
-| residual | at most 0.05 % | @RESIDUAL@ % | @RESIDUAL_CORNER@ | model | met |
-| model_gain_x4: model against transistors | at most 1 % | @GAINERR@ % | @GAINERR_CORNER@ | model and extracted core | met |
-| fpn_ratio (stretch): conventional to ours | at least 3 | @RATIO@ | @RATIO_CORNER@ | model, extracted Cp | @RATIO_STATUS@ |
+| residual | at most 0.05 % | 0.00092 % | ss_hot | model | met |
+| model_gain_x4: model against transistors | at most 1 % | 0.39 % | ff_cold | model and extracted core | met |
+| fpn_ratio (stretch): conventional to ours | at least 3 | 7.3 | ss_hot | model, extracted Cp | met |
 | logic_bench: failures of the sequencer bench | 0 | 0 of 105649 checks | | Icarus | met |
 | logic_checks | at least 64 | 105649 | | Icarus | met |
 | logic_reset: outputs unknown after reset | 0 | 0 of 30 read | | Icarus | met |
@@ -90,10 +90,10 @@ the step over the 8 seeds at tt, against 1.6 to 10.4 uV and -0.004 to
 The real-number model (`model/`) takes Cs, Cf, Cp, A_sf, loop gain,
 bandwidths, slew, the switch and common-mode terms of our order and the
 noise terms from short block runs at each corner, and never the x4 gain it
-is compared with. Over the four corners its x4 gain is within @GAINERR@ %
-of a two-row transistor read, its dark FPN is @MFPN_OURS@ uV in our order
-against @MFPN_CONV@ uV in the conventional one, and it leaves @RESIDUAL@ %
-of a full-scale row in the next (@MRES_CONV@ % in the conventional order).
+is compared with. Over the four corners its x4 gain is within 0.39 %
+of a two-row transistor read, its dark FPN is 0.83 to 2.9 uV in our order
+against 20.7 to 24.4 uV in the conventional one, and it leaves 0.00092 %
+of a full-scale row in the next (0.069 to 0.084 % in the conventional order).
 
 Four planted faults are caught in that run: a missing via in the layout
 script fails the core's LVS, level-shifter latch loads drawn at 0.6/0.4 um
