@@ -396,7 +396,7 @@ rows with its follower offsets drawn from fixed seeds, at every corner.
      - model
 
 The model's FPN ratio is 7.3 to 29.3 over the corners. The conventional
-leak is close to Cp/(2 Cs) = 0.075 % of the step. In our order the model's
+leak is close to Cp/(2 Cs) = 0.076 % of the step. In our order the model's
 dark FPN comes from the switch charge against the column level (-303 to
 -84 uV/V over the corners) times the followers' offsets (sigma 8.1 to
 8.5 mV), while the transistor figure in our order also holds the

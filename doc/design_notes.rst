@@ -343,7 +343,7 @@ Gain on the extracted core
   about 10 fF to each x1 feedback side, and the cross-coupling above takes
   a little off Cs.
 - Every feedback unit is now 8.23 um, which re-centres both gains. The
-  same runs then gave 3.964 to 4.043 (x4) and 0.992 to 1.010 (x1) at
+  same runs then gave 3.963 to 4.043 (x4) and 0.992 to 1.010 (x1) at
   ss_hot, ss_cold and ff_cold.
 - Shrinking the units first broke TopMetal1 width (TM1.a), where a top
   plate tab stood 0.035 um past its plate, and then the TopVia1 enclosure

@@ -31,7 +31,7 @@ column on its schematic, unless marked otherwise.
        A_sf = 0.84.
      - gain bench at every corner prints A_sf and the row-select drop at VR
        and VS.
-     - Met. A_sf 0.832 to 0.853 and a row-select drop of 3.4 to 8.5 mV (ss_hot), gain x4 3.964 to 4.043 over the corners on the extracted core, after the feedback unit was re-centred (design notes).
+     - Met. A_sf 0.832 to 0.853 and a row-select drop of 3.4 to 8.5 mV (ss_hot), gain x4 3.963 to 4.043 over the corners on the extracted core, after the feedback unit was re-centred (design notes).
    * - DR2
      - high
      - Read noise at x4 and 85 C. A .noise deck in the hold state alone sees

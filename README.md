@@ -45,7 +45,7 @@ SIGNOFF PASS in 963 s of wall time on 8 cores. The datasheet
 | function: readout error | at most 4 %FS | 0.918 %FS | ss_hot | extracted core | met |
 | fpn_x1: dark FPN at x1 | at most 150 uV | 10.4 uV | tt, seed 6 of 8 | extracted core | met |
 | gain_x1 | 0.97 to 1.03 | 0.992 to 1.010 | ss_hot, ff_cold | extracted core | met |
-| gain_x4 | 3.88 to 4.12 | 3.964 to 4.043 | ss_hot, ff_cold | extracted core | met |
+| gain_x4 | 3.88 to 4.12 | 3.963 to 4.043 | ss_hot, ff_cold | extracted core | met |
 | inl_x1 | at most 1 %FS | 0.073 %FS | ff_cold | extracted core | met |
 | settling_x4 | at most 3 us | 1.36 us | ss_hot | extracted core | met |
 | read_noise_x4 (85 C, .noise estimate) | at most 400 uV | 343 uV | ff_cold | extracted core | met |
