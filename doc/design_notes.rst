@@ -512,7 +512,8 @@ Each parameter comes from a block run at the corner, made by
      - the stability deck on the core opened at its output cascodes
    * - slew rate, switch charge against the column level, common mode
        moved between the samples and left by a bright row
-     - core and bias with kit buffers and level shifters, six rows
+     - two identical slices of level shifters, core and loads on one bias
+       and one set of kit buffers, five rows
    * - read-noise terms
      - the noise deck, at the corner's own temperature
    * - transistor x4 gain, for the comparison
@@ -521,14 +522,15 @@ Each parameter comes from a block run at the corner, made by
 - A ``meas`` result keeps about seven significant digits, so the summing
   nodes' common mode near 1.65 V was read in steps of 1 uV. The common-mode
   moves after a bright and after a dark row differ by about 2 uV, so the
-  first common-mode residual came out as 0 or as twice its size. The row
+  first common-mode residual could only come out in steps of 2 uV per volt
+  of the bright step. The row
   block now probes the common mode as its offset from VCM. The project row
   cm_move of the cmsettle bench is read with the same 1 uV step, against a
   limit of 50 uV, and was left as it is.
-- A block deck with its own ``.param vdd=3.3`` ran at 3.3 V whatever the
-  corner, because ngspice takes the last definition. The model's runner
-  now writes the corner's parameters after the deck, as signoff does for
-  its own decks.
+- The noise deck sets ``.param vdd=3.3`` itself, and ngspice takes the
+  last definition, so under the model's first runner it ran at 3.3 V
+  whatever the corner. The runner now writes the corner's parameters after
+  the deck, as signoff does for its own decks.
 - The stability deck's loop gain at 1 Hz is not the DC loop gain of the
   capacitive loop, because its 10 Gohm shunts put a pole near 26 Hz on the
   summing nodes (13 dB at x4 and ss_hot). The model takes A0 from the
