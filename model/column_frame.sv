@@ -2,7 +2,9 @@
 `timescale 1ns/1ps
 `include "model_parameters.svh"
 
-module column_frame;
+module column_frame #(
+    parameter int WATCHDOG_CLOCKS = 20000      // the frames take about 8600 clocks
+);
 
     localparam int COLUMNS = 32;
     localparam int ROWS = 16;
@@ -27,6 +29,13 @@ module column_frame;
     );
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // WATCHDOG
+    // Every read waits for valid, so a sequencer that never raises it would hang the run.
+    initial begin
+        repeat (WATCHDOG_CLOCKS) @(posedge clk);
+        $fatal(1, "column_frame: no result after %0d clocks", WATCHDOG_CLOCKS);
+    end
 
     // COLUMNS
     real  pd_signal [COLUMNS];

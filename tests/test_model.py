@@ -131,6 +131,21 @@ def test_frame_noise_is_referred_to_the_pixel(tmp_path):
     assert figures["noise_uv"] == pytest.approx(300, rel=0.1)
 
 
+def test_frame_watchdog_stops_a_run_without_valid(tmp_path):
+    # a watchdog shorter than the run stands in for a sequencer that never raises valid
+    icarus()
+    (tmp_path / "model_parameters.svh").write_text(bench.parameter_file(PARAMETERS))
+    image = tmp_path / "frame.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-s", "column_frame",
+                            "-P", "column_frame.WATCHDOG_CLOCKS=500", "-o", str(image), *map(str, bench.SOURCES)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no result after 500 clocks" in result.stdout + result.stderr
+    assert "gain_x4 =" not in result.stdout
+
+
 def test_frame_missing_parameter_fails(tmp_path):
     parameters = dict(PARAMETERS)
     del parameters["CP"]
