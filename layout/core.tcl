@@ -212,8 +212,9 @@ proc draw_feedback {} {
         g4in      6.2  xg4inp    xg4inn    6.9  5.9
         g4plate   2.2  xg4platep xg4platen 2.1  5.9
     }
-    set xn 1.7
-    set xp 5.8
+    # The NMOS sit 1.95 in so that their thick-oxide markers keep 0.43 um, half of TGO.e, from the cell edge.
+    set xn 1.95
+    set xp 6.05
     foreach {row y left right upper lower} $rows {
         foreach {side x} [list $left $xn $right [expr {20.0 - $xn}]] {
             feedback_device feedback_${side}_n sg13_hv_nmos $x $y {*}$nmos
@@ -237,7 +238,7 @@ proc draw_feedback {} {
         mirror_rect metal2 [expr {$xn + 0.575}] [expr {$y - 0.115}] 3.0 [expr {$y + 0.115}]
         mirror_rect metal2 0.495 [expr {$y - 0.115}] [expr {$xn - 0.575}] [expr {$y + 0.115}]
         mirror_rect metal2 4.3 [expr {$y - 0.13}] [expr {$xp - 0.825}] [expr {$y + 0.13}]
-        mirror_rect metal2 [expr {$xp + 0.825}] [expr {$y - 0.13}] 7.255 [expr {$y + 0.13}]
+        mirror_rect metal2 [expr {$xp + 0.825}] [expr {$y - 0.13}] [expr {$xp + 1.455}] [expr {$y + 0.13}]
 
         # rings to the supply rails
         mirror_rect metal1 [expr {$xn - 0.3}] [expr {$y - 1.3}] [expr {$xn + 0.3}] [expr {$y - 0.9}]
@@ -322,7 +323,8 @@ proc draw_feedback {} {
     rect metal3 9.85 4.625 10.15 11.775
 
     # FEEDBACK CAPACITORS
-    # Cf1, Cf4, Cf1, Cf1 from the top, each side in its own column
+    # Cf1, Cf4, Cf1, Cf1 from the top, each side in its own column. The Metal5 bottom plates end
+    # 0.105 um, half of M5.b, inside the cell edges, so that abutted columns keep the rule.
     set caps {
         xcf1p1 xcf1n1 65.55
         xcf4p  xcf4n  55.45
@@ -330,8 +332,8 @@ proc draw_feedback {} {
         xcf1p3 xcf1n3 33.15
     }
     foreach {left right y} $caps {
-        feedback_device feedback_$left cap_cmim 4.75 $y w 8.23 l 8.23 doports 0
-        feedback_device feedback_$right cap_cmim 15.25 $y w 8.23 l 8.23 doports 0
+        feedback_device feedback_$left cap_cmim 4.82 $y w 8.23 l 8.23 doports 0
+        feedback_device feedback_$right cap_cmim 15.18 $y w 8.23 l 8.23 doports 0
     }
 
     # bottom plates
@@ -487,8 +489,8 @@ proc draw_ota {} {
     rect m4 7.2 27.13 7.9 27.83
 
     # SUBSTRATE TIES
-    # The Metal1 spine starts at x = 0 so that the cell's box starts there too.
-    rect m1 0.0 0.5 1.3 21.7
+    # The Metal1 spine stops 0.1 um short of the cell edge, beyond half of M1.b.
+    rect m1 0.1 0.5 1.3 21.7
     foreach y {2.55 7.75 12.95 18.65} {ota_stack 0.9 $y}
     rect m1 1.2 2.4 2.6 2.7
     rect m1 9.1 2.4 10.9 2.7
@@ -883,6 +885,7 @@ proc draw_cmfb {} {
 }
 
 proc core_port {net x1 y1 x2 y2} {
+    lappend ::core_ports $net $x1 $y1 $x2 $y2
     rect metal4 $x1 $y1 $x2 $y2
     box values $x1 $y1 $x2 $y2
     label $net c metal4
@@ -958,15 +961,68 @@ proc draw_core {} {
     box values 0 0 0 0
 }
 
+proc array_strap {net y x1 x2 y1 y2} {
+    rect metal3 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    foreach column {0 1 2} {
+        set left [expr {20.0 * $column + $y1}]
+        set right [expr {20.0 * $column + $y2}]
+        rect metal4 $left [expr {$y - 0.3}] $right 0
+        via via3 [expr {($left + $right) / 2.0}] $y
+    }
+    box values $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    label $net c metal3
+    select area label
+    port make
+    select clear
+}
+
+proc draw_core_array {} {
+    load core_array -silent
+    box values 0 0 0 0
+
+    # COLUMNS
+    foreach column {0 1 2} {
+        box values [expr {20.0 * $column}] 0 [expr {20.0 * $column}] 0
+        getcell core child 0 0
+        identify xcol$column
+        select clear
+    }
+
+    # SHARED NETS
+    # Rails and VCM are joined below the columns on Metal3, clear of every corridor that ends at y = 0.
+    array_strap VSS -0.9 0.4 41.4 0.4 1.4
+    array_strap VDDH -2.1 18.6 59.6 18.6 19.6
+    array_strap VCM -3.3 14.7 55.2 14.7 15.2
+
+    # COLUMN PORTS
+    foreach column {0 1 2} {
+        foreach {net x1 y1 x2 y2} $::core_ports {
+            if {$net in {VSS VDDH VCM}} continue
+            set x1 [expr {20.0 * $column + $x1}]
+            set x2 [expr {20.0 * $column + $x2}]
+            rect metal4 $x1 $y1 $x2 $y2
+            box values $x1 $y1 $x2 $y2
+            label $net$column c metal4
+            select area label
+            port make
+            select clear
+        }
+    }
+    box values 0 0 0 0
+}
+
 # BUILD
 # Run from the project's root. The GDS and the cells' .mag files go to build/layout.
 if {[catch {
     draw_core
+    draw_core_array
     file mkdir build/layout
     cd build/layout
     load core
     writeall force
     gds write core
+    load core_array
+    gds write core_array
 } message]} {
     puts stderr "core.tcl: $message"
     exit 1
