@@ -146,12 +146,40 @@ proc draw_cds_pair {} {
 
     # SUMMING NODES
     cds_top_exit 11.0 3.6 -1
-    cds_top_exit 9.0 53.4 1
+    cds_top_exit 11.0 53.4 1
 
     # CORRIDORS
-    foreach {net x1 x2} {VSS 0.4 1.4  INP 8.75 9.25  INN 10.75 11.25  VDDH 18.6 19.6} {
+    foreach {net x1 x2} {VSS 0.4 1.4  VDDH 18.6 19.6} {
         rect m4 $x1 0 $x2 $top
         lappend pads $net $x1 0 $x2 $top
+    }
+
+    # SUMMING NODES UNDER THE PLATES
+    # Each summing node runs only under its own capacitor and beside the crowbar terminal of its own
+    # plate, so that neither picks up the other plate's step. Under the other capacitor it drops
+    # to Metal2 below a Metal3 shield on VSS. The two nodes cross at the top of Crst. INN has no
+    # use for its run under Csig, which only gives the two nodes the same load.
+    foreach {x low high} {9.0 1.0 23.6  9.0 33.4 56.1} {
+        rect m2 [expr {$x - 0.1}] [expr {$low - 0.25}] [expr {$x + 0.1}] [expr {$high + 0.25}]
+        rect m3 [expr {$x - 1.5}] [expr {$low + 0.5}] [expr {$x + 1.5}] [expr {$high - 0.5}]
+    }
+    foreach {x y} {9.0 1.0  11.0 23.6  9.0 33.4} {
+        rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        via via2 $x $y
+        via via3 $x $y
+    }
+    rect m2 8.9 23.35 11.1 23.85
+    rect m4 8.75 0 9.25 1.3
+    rect m4 10.75 23.3 11.25 $top
+    rect m4 10.75 0 11.25 23.0
+    rect m4 8.75 22.7 11.25 23.0
+    rect m4 8.75 22.7 9.25 33.7
+    lappend pads INP 8.75 0 9.25 1.3 INN 10.75 0 11.25 23.0
+
+    # shields to the VSS corridor, each crossing under the other node alike
+    foreach y {12.0 44.0} {
+        rect m3 0.7 [expr {$y - 0.2}] 11.3 [expr {$y + 0.2}]
+        via via3 0.9 $y
     }
 
     # PORTS
@@ -923,7 +951,8 @@ proc draw_core {} {
         VSS 0.4 1.4 0 $top  VDDH 18.6 19.6 0 $top \
         OUTN 2.8 3.3 0 $end(feedback)  OUTP 16.7 17.2 0 $end(feedback) \
         VCM 14.7 15.2 0 $end(feedback)  CMC 4.8 5.3 0 $end(ota) \
-        INP 8.75 9.25 $base(ota) $top  INN 10.75 11.25 $base(ota) $top \
+        INP 8.75 9.25 $base(ota) [expr {$base(cds_pair) + 0.5}] \
+        INN 10.75 11.25 $base(ota) [expr {$base(cds_pair) + 0.5}] \
     ] {
         rect metal4 $x1 $from $x2 $to
     }
