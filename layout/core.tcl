@@ -222,6 +222,32 @@ proc feedback_port {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
+# SUPPLY SWAPS
+# The rails change sides twice along the feedback capacitors, so that the plates and straps of
+# each half lie beside VSS and VDDH for equal lengths. The heights are trimmed on the extracted
+# X1PLATEP and PLATEP couplings to the rails.
+set rail_swaps {28.3 56.0}
+
+# Rails change sides above y: the left rail's net crosses on Metal2 at y and climbs a Metal3
+# riser under the right rail, the right rail's net crosses on Metal1 at y + 0.9.
+proc rail_cross {y} {
+    set middle [expr {$y + 0.9}]
+    set upper [expr {$y + 1.8}]
+    rect metal2 0.7 [expr {$y - 0.2}] 19.0 [expr {$y + 0.2}]
+    rect metal1 0.7 [expr {$middle - 0.2}] 19.55 [expr {$middle + 0.2}]
+    rect metal3 18.7 [expr {$y - 0.25}] 18.9 [expr {$upper + 0.25}]
+    foreach {x height layers} [list 0.9 $y {via2 via3}  18.8 $y via2  18.8 $upper via3 \
+                                   0.9 $middle {via1 via2 via3}  19.35 $middle {via1 via2 via3}] {
+        foreach layer $layers {
+            feedback_via $layer $x $height 0
+            set metal [dict get {via1 metal2 via2 metal3 via3 metal3} $layer]
+            if {!($x == 18.8 && $metal eq "metal3")} {
+                rect $metal [expr {$x - 0.15}] [expr {$height - 0.25}] [expr {$x + 0.15}] [expr {$height + 0.25}]
+            }
+        }
+    }
+}
+
 proc draw_feedback {} {
     load feedback -silent
     box values 0 0 0 0
@@ -417,11 +443,20 @@ proc draw_feedback {} {
     # PORTS
     set corridors {
         INP 1 8.75 9.25   INN 2 10.75 11.25   OUTP 3 16.7 17.2   OUTN 4 2.8 3.3
-        VCM 9 14.7 15.2   VDDH 10 18.6 19.6   VSS 11 0.4 1.4
+        VCM 9 14.7 15.2
     }
     foreach {net index x1 x2} $corridors {
         feedback_port $net $index metal4 $x1 0 $x2 $top
     }
+    lassign $::rail_swaps low high
+    feedback_port VSS 11 metal4 0.4 0 1.4 [expr {$low + 0.3}]
+    feedback_port VDDH 10 metal4 18.6 0 19.6 [expr {$low + 1.2}]
+    rail_cross $low
+    rect metal4 0.4 [expr {$low + 0.6}] 1.4 [expr {$high + 0.3}]
+    rect metal4 18.6 [expr {$low + 1.5}] 19.6 [expr {$high + 1.2}]
+    rail_cross $high
+    rect metal4 0.4 [expr {$high + 0.6}] 1.4 $top
+    rect metal4 18.6 [expr {$high + 1.5}] 19.6 $top
     set pads {AZ 5 24.2  AZB 6 25.05  G1 7 12.625  G1B 8 11.775}
     foreach {net index y} $pads {
         feedback_port $net $index metal4 4.5 [expr {$y - 0.3}] 5.3 [expr {$y + 0.3}]
@@ -948,7 +983,8 @@ proc draw_core {} {
     # CORRIDORS
     # Each runs from the first to the last cell that uses it, VCM across the amplifier.
     foreach {net x1 x2 from to} [list \
-        VSS 0.4 1.4 0 $top  VDDH 18.6 19.6 0 $top \
+        VSS 0.4 1.4 0 [expr {$base(feedback) + 1.0}]  VDDH 18.6 19.6 0 [expr {$base(feedback) + 1.0}] \
+        VSS 0.4 1.4 [expr {$end(feedback) - 1.0}] $top  VDDH 18.6 19.6 [expr {$end(feedback) - 1.0}] $top \
         OUTN 2.8 3.3 0 $end(feedback)  OUTP 16.7 17.2 0 $end(feedback) \
         VCM 14.7 15.2 0 $end(feedback)  CMC 4.8 5.3 0 $end(ota) \
         INP 8.75 9.25 $base(ota) [expr {$base(cds_pair) + 0.5}] \
