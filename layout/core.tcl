@@ -511,6 +511,9 @@ proc ota_mirror_via {layer x y} {
     via $layer [expr {20 - $x}] $y
 }
 
+# Heights in the amplifier where CMC leaves the left corridor, VCM crosses, and CMC joins the right one
+set cmc_swap {16.0 17.2 18.4}
+
 proc draw_ota {} {
     load ota -silent
     box values 0 0 0 0
@@ -540,9 +543,23 @@ proc draw_ota {} {
     }
 
     # CORRIDOR STRAPS
-    foreach {net x1 x2} {VSS 0.4 1.4  OUTN 2.8 3.3  CMC 4.8 5.3  INP 8.75 9.25 \
+    foreach {net x1 x2} {VSS 0.4 1.4  OUTN 2.8 3.3  INP 8.75 9.25 \
                          INN 10.75 11.25  OUTP 16.7 17.2  VDDH 18.6 19.6} {
         rect m4 $x1 0 $x2 $top
+    }
+
+    # CMC AND VCM EXCHANGE
+    # CMC leaves the left inner corridor above the tail tap and takes the right one, and VCM the
+    # reverse, so that the two output cascodes each have CMC beside them once. Both cross on
+    # Metal5, CMC through a riser right of the VCM corridor.
+    lassign $::cmc_swap cmc_low vcm_swap cmc_high
+    rect m4 4.8 0 5.3 [expr {$cmc_low + 0.3}]
+    rect m5 4.85 [expr {$cmc_low - 0.2}] 15.85 [expr {$cmc_low + 0.2}]
+    rect m5 15.45 [expr {$cmc_low - 0.2}] 15.85 [expr {$cmc_high + 0.2}]
+    rect m5 14.75 [expr {$cmc_high - 0.2}] 15.85 [expr {$cmc_high + 0.2}]
+    rect m5 4.85 [expr {$vcm_swap - 0.2}] 15.15 [expr {$vcm_swap + 0.2}]
+    foreach {x y} [list 5.05 $cmc_low 14.95 $cmc_high 5.05 $vcm_swap 14.95 $vcm_swap] {
+        via via4 $x $y
     }
 
     # BIAS PADS
@@ -552,25 +569,28 @@ proc draw_ota {} {
     rect m4 7.2 27.13 7.9 27.83
 
     # SUBSTRATE TIES
+    # Every tie strip that crosses under an output corridor has its mirror image under the other
+    # output, where it ends in the guard ring, so that OUTP and OUTN see the rails alike.
     # The Metal1 spine stops 0.1 um short of the cell edge, beyond half of M1.b.
     rect m1 0.1 0.5 1.3 21.7
     foreach y {2.55 7.75 12.95 18.65} {ota_stack 0.9 $y}
     rect m1 1.2 2.4 2.6 2.7
     rect m1 9.1 2.4 10.9 2.7
-    rect m1 1.2 7.6 3.6 7.9
+    mirror_rect m1 1.2 7.6 3.6 7.9
     rect m1 5.95 7.6 7.3 7.9
     rect m1 12.25 7.55 14.05 7.95
-    rect m1 1.2 12.8 5.35 13.1
-    rect m1 1.2 18.5 4.1 18.8
+    mirror_rect m1 1.2 12.8 5.35 13.1
+    mirror_rect m1 1.2 18.5 4.1 18.8
 
     # WELL TIES
     rect m1 18.7 22.9 19.5 45.8
     foreach y {25.76 37.95 44.0} {ota_stack 19.1 $y}
     rect m1 6.15 25.61 13.85 25.91
-    rect m1 16.15 25.61 18.75 25.91
+    mirror_rect m1 16.15 25.61 18.75 25.91
     foreach {x1 x2} {5.45 7.1  9.15 10.85  12.9 14.55  16.6 18.75} {
         rect m1 $x1 37.8 $x2 38.1
     }
+    rect m1 1.25 37.8 3.4 38.1
 
     # SINKS
     rect m3 0.5 1.85 15.66 2.05
@@ -582,8 +602,9 @@ proc draw_ota {} {
     mirror_rect m4 6.1 2.9 6.5 7.2
     ota_gate_tap 6.56 3.77 horizontal
     ota_gate_tap 13.44 3.77 horizontal
-    rect m3 4.8 3.67 13.59 3.87
+    rect m3 1.95 3.67 18.05 3.87
     via via3 5.05 3.77
+    foreach x {2.1 17.9} {via via3 $x 3.77}
 
     # NMOS CASCODES AND TAIL
     mirror_rect m3 2.8 8.45 4.24 8.65
@@ -675,7 +696,7 @@ proc draw_ota {} {
     # PORTS
     foreach {net x1 y1 x2 y2} [list \
         INP 8.75 0 9.25 $top  INN 10.75 0 11.25 $top  OUTP 16.7 0 17.2 $top \
-        OUTN 2.8 0 3.3 $top  CMC 4.8 0 5.3 $top  VBN 11.7 6.18 12.4 6.88 \
+        OUTN 2.8 0 3.3 $top  CMC 4.8 0 5.3 [expr {[lindex $::cmc_swap 0] + 0.3}]  VBN 11.7 6.18 12.4 6.88 \
         VBNC 7.0 9.12 7.7 9.82  VBP 12.3 28.65 13.0 29.35  VBPC 7.2 27.13 7.9 27.83 \
         VDDH 18.6 0 19.6 $top  VSS 0.4 0 1.4 $top \
     ] {
@@ -718,6 +739,9 @@ proc cmfb_place {name cx cy flip} {
     if {$flip} {sideways}
     select clear
 }
+
+# The CMC and VCM corridors start above the hold capacitors.
+set inner_start 12.0
 
 proc draw_cmfb {} {
     load cmfb -silent
@@ -890,10 +914,18 @@ proc draw_cmfb {} {
     cmfb_via via3 19.1 $bus(vddh) 0 0
 
     # HOLD CAPACITORS
+    # The top plates leave below both capacitors to the CMC shields that run between each output
+    # and its rail, so that the CMC and VCM corridors need not pass under either bottom plate.
     rect metal6 8.5 5.6 11.5 7.4
-    rect metal6 4.23 0.54 5.87 3.0
-    cmfb_square via5 5.05 1.17 0.31
-    cmfb_square via4 5.05 1.17 0.1
+    foreach {x shield} {5.05 2.1  14.95 17.9} {
+        rect metal6 [expr {$x - 0.82}] 0.54 [expr {$x + 0.82}] 3.0
+        cmfb_square via5 $x 1.17 0.31
+        cmfb_square via4 $x 1.17 0.1
+        cmfb_square metal4 $x 1.17 0.3
+        cmfb_square via3 $x 1.17 0.1
+        cmfb_hline metal3 1.17 $x $shield
+        cmfb_square via3 $shield 1.17 0.1
+    }
     foreach x {3.05 16.95} {
         rect metal5 [expr {$x - 0.25}] 1.1 [expr {$x + 0.25}] 1.9
         cmfb_square via4 $x 1.3 0.1
@@ -921,8 +953,8 @@ proc draw_cmfb {} {
 
     # PORTS
     set port_index 0
-    foreach {name x1 x2} {OUTP 16.7 17.2 OUTN 2.8 3.3 CMC 4.8 5.3 VCM 14.7 15.2} {
-        rect metal4 $x1 0 $x2 $top
+    foreach {name x1 x2 y} [list OUTP 16.7 17.2 0 OUTN 2.8 3.3 0 CMC 4.8 5.3 $::inner_start VCM 14.7 15.2 $::inner_start] {
+        rect metal4 $x1 $y $x2 $top
         label $name c metal4
         port make [incr port_index]
     }
@@ -935,8 +967,17 @@ proc draw_cmfb {} {
         label $name c metal4
         port make [incr port_index]
     }
-    foreach {name x1 x2} {VDDH 18.6 19.6 VSS 0.4 1.4} {
-        rect metal4 $x1 0 $x2 $top
+    # The rails change sides twice under the hold capacitors, so that each output plate lies over
+    # VSS and VDDH for equal lengths.
+    lassign {2.0 6.7} low high
+    rect metal4 0.4 0 1.4 [expr {$low + 0.3}]
+    rect metal4 18.6 0 19.6 [expr {$low + 1.2}]
+    rail_cross $low
+    rect metal4 0.4 [expr {$low + 0.6}] 1.4 [expr {$high + 0.3}]
+    rect metal4 18.6 [expr {$low + 1.5}] 19.6 [expr {$high + 1.2}]
+    rail_cross $high
+    foreach {name x1 x2 y} [list VDDH 18.6 19.6 [expr {$high + 1.5}] VSS 0.4 1.4 [expr {$high + 0.6}]] {
+        rect metal4 $x1 $y $x2 $top
         label $name c metal4
         port make [incr port_index]
     }
@@ -979,14 +1020,23 @@ proc draw_core {} {
         set y [expr {$y + $gap}]
     }
     set top $end(cds_pair)
+    set ::end_cmfb $end(cmfb)
 
     # CORRIDORS
     # Each runs from the first to the last cell that uses it, VCM across the amplifier.
+    # The rails change sides inside the cells and are joined across the gaps only.
+    lassign $::cmc_swap cmc_low vcm_swap cmc_high
+    foreach {lower upper} {cmfb ota  ota feedback  feedback cds_pair} {
+        rect metal4 0.4 [expr {$end($lower) - 0.5}] 1.4 [expr {$base($upper) + 0.5}]
+        rect metal4 18.6 [expr {$end($lower) - 0.5}] 19.6 [expr {$base($upper) + 0.5}]
+    }
     foreach {net x1 x2 from to} [list \
-        VSS 0.4 1.4 0 [expr {$base(feedback) + 1.0}]  VDDH 18.6 19.6 0 [expr {$base(feedback) + 1.0}] \
-        VSS 0.4 1.4 [expr {$end(feedback) - 1.0}] $top  VDDH 18.6 19.6 [expr {$end(feedback) - 1.0}] $top \
         OUTN 2.8 3.3 0 $end(feedback)  OUTP 16.7 17.2 0 $end(feedback) \
-        VCM 14.7 15.2 0 $end(feedback)  CMC 4.8 5.3 0 $end(ota) \
+        CMC 4.8 5.3 $::inner_start [expr {$base(ota) + $cmc_low + 0.3}] \
+        CMC 14.7 15.2 [expr {$base(ota) + $cmc_high - 0.3}] $end(ota) \
+        VCM 14.7 15.2 $::inner_start [expr {$base(ota) + $vcm_swap + 0.3}] \
+        VCM 4.8 5.3 [expr {$base(ota) + $vcm_swap - 0.3}] [expr {$base(feedback) + 0.6}] \
+        CMC 1.8 2.4 0 $end(ota)  CMC 17.6 18.2 0 $end(ota) \
         INP 8.75 9.25 $base(ota) [expr {$base(cds_pair) + 0.5}] \
         INN 10.75 11.25 $base(ota) [expr {$base(cds_pair) + 0.5}] \
     ] {
@@ -1057,7 +1107,18 @@ proc draw_core_array {} {
     # Rails and VCM are joined below the columns on Metal3, clear of every corridor that ends at y = 0.
     array_strap VSS -0.9 0.4 41.4 0.4 1.4
     array_strap VDDH -2.1 18.6 59.6 18.6 19.6
-    array_strap VCM -3.3 14.7 55.2 14.7 15.2
+
+    # VCM starts above the hold capacitors, so its strap crosses the first gap on Metal5.
+    set gap [expr {$::end_cmfb + 0.5}]
+    rect metal5 14.7 [expr {$gap - 0.3}] 55.2 [expr {$gap + 0.3}]
+    foreach column {0 1 2} {
+        via via4 [expr {20.0 * $column + 14.95}] $gap
+    }
+    box values 14.7 [expr {$gap - 0.3}] 55.2 [expr {$gap + 0.3}]
+    label VCM c metal5
+    select area label
+    port make
+    select clear
 
     # COLUMN PORTS
     foreach column {0 1 2} {
