@@ -424,10 +424,18 @@ proc draw_feedback {} {
     mirror_rect metal4 3.6 9.6 4.2 51.3
     mirror_rect metal4 5.6 0.6 6.2 27.3
     mirror_rect metal4 6.6 6.4 7.2 27.9
-    rect metal3 4.9 0.6 15.1 0.9
-    foreach x {5.05 5.9 14.1 14.95} {
+    rect metal3 1.95 0.6 18.05 0.9
+    foreach x {2.1 5.05 5.9 14.1 14.95 17.9} {
         feedback_via via3 $x 0.75 0
     }
+
+    # VCM SHIELDS
+    # Where the X1PLATE straps do not run, VCM takes their place between each output and its rail.
+    mirror_rect metal4 1.8 0 2.4 2.1
+    mirror_rect metal4 1.8 61.6 2.4 $top
+    mirror_rect metal3 1.95 66.0 5.2 66.3
+    feedback_via via3 2.1 66.15
+    feedback_via via3 5.05 66.15
 
     # VCM copy of the INN-side corridor
     # VCM is drawn in the CMC range as well, between the pads, so that the summing nodes and
