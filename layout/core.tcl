@@ -159,8 +159,9 @@ proc draw_cds_pair {} {
     # plate, so that neither picks up the other plate's step. Under the other capacitor it drops
     # to Metal2 below a Metal3 shield on VSS. The two nodes cross at the top of Crst. INN has no
     # use for its run under Csig, which only gives the two nodes the same load.
-    foreach {x low high} {9.0 1.0 23.6  9.0 33.4 56.1} {
-        rect m2 [expr {$x - 0.1}] [expr {$low - 0.25}] [expr {$x + 0.1}] [expr {$high + 0.25}]
+    # The INN run is wider, which gives INN the VSS load that INP has elsewhere in the core.
+    foreach {x low high half} {9.0 1.0 23.6 0.1  9.0 33.4 56.1 0.3} {
+        rect m2 [expr {$x - $half}] [expr {$low - 0.25}] [expr {$x + $half}] [expr {$high + 0.25}]
         rect m3 [expr {$x - 1.5}] [expr {$low + 0.5}] [expr {$x + 1.5}] [expr {$high - 0.5}]
     }
     foreach {x y} {9.0 1.0  11.0 23.6  9.0 33.4} {
