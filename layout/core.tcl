@@ -25,17 +25,13 @@ proc cds_place {name device params x y} {
     select clear
 }
 
-# Gate stub of a single-finger device up to a Metal4 pad, outward by side = 1 (top) or -1 (bottom)
+# Gate stub of a single-finger device, outward by side = 1 (top) or -1 (bottom), which is the port
 proc cds_gate {x y side stub} {
     set inner [expr {$y + $side * $stub}]
-    set via [expr {$y + $side * ($stub + 0.5)}]
     set outer [expr {$y + $side * ($stub + 0.75)}]
-    rect m2 [expr {$x - 0.115}] [expr {min($inner, $outer)}] [expr {$x + 0.115}] [expr {max($inner, $outer)}]
-    via via2 $x $via
-    rect m3 [expr {$x - 0.15}] [expr {$via - 0.25}] [expr {$x + 0.15}] [expr {$via + 0.25}]
-    via via3 $x $via
-    rect m4 [expr {$x - 0.3}] [expr {$via - 0.3}] [expr {$x + 0.3}] [expr {$via + 0.3}]
-    return [list [expr {$x - 0.3}] [expr {$via - 0.3}] [expr {$x + 0.3}] [expr {$via + 0.3}]]
+    set box [list [expr {$x - 0.115}] [expr {min($inner, $outer)}] [expr {$x + 0.115}] [expr {max($inner, $outer)}]]
+    rect m2 {*}$box
+    return $box
 }
 
 # Metal3 up to a Metal5 strip through a Metal4 pad
@@ -60,6 +56,9 @@ proc cds_top_exit {x plate_edge side} {
     set plate [expr {$plate_edge - $side * 1.2}]
     rect m6 [expr {$x - 0.82}] [expr {min($tab, $plate)}] [expr {$x + 0.82}] [expr {max($tab, $plate)}]
 }
+
+# Top of each NMOS stub inside its switch, above the row, for srst, xfer and ssig
+set nmos_reach {5.0 1.655  10.0 1.25  15.0 2.105}
 
 proc draw_cds_pair {} {
     load cds_pair -silent
@@ -102,8 +101,6 @@ proc draw_cds_pair {} {
     rect m3 10.3 [expr {$link - 0.1}] 14.7 [expr {$link + 0.1}]
     cds_up5 7.5 $link
     cds_up5 12.5 $link
-    rect m5 7.25 23.0 7.75 [expr {$link + 0.3}]
-    rect m5 12.25 [expr {$link - 0.3}] 12.75 34.0
 
     # COLUMN
     rect m2 2.2 28.15 15.6 28.45
@@ -114,20 +111,39 @@ proc draw_cds_pair {} {
     rect m4 2.2 28.0 2.8 28.6
 
     # GATES
+    # The gates end in their Metal2 stubs, which are the ports, so that no pad reaches towards a plate.
     set pads {}
     foreach {x net} {5.0 SRST  10.0 XFER  15.0 SSIG} {
-        lappend pads $net {*}[cds_gate $x $nrow -1 0.575]
+        lappend pads $net metal2 {*}[cds_gate $x $nrow -1 0.575]
     }
     foreach {x net} {5.0 SRSTB  10.0 XFERB  15.0 SSIGB} {
-        lappend pads $net {*}[cds_gate $x $prow 1 0.825]
+        lappend pads $net metal2 {*}[cds_gate $x $prow 1 0.825]
     }
 
-    # UNUSED GATE STUBS
-    # lengthened for the Metal2 area rule
-    foreach x {5.0 10.0 15.0} {
-        rect m2 [expr {$x - 0.115}] [expr {$nrow + 0.575}] [expr {$x + 0.115}] [expr {$nrow + 1.25}]
+    # INNER GATE STUBS
+    # Each NMOS stub between the terminal columns is lengthened until its plate sees the same net
+    # charge from the NMOS and PMOS gates of a control. The lengths are trimmed on the extracted
+    # gate couplings of the two column-side plates.
+    foreach {x reach} $::nmos_reach {
+        rect m2 [expr {$x - 0.115}] [expr {$nrow + 0.575}] [expr {$x + 0.115}] [expr {$nrow + $reach}]
         rect m2 [expr {$x - 0.13}] [expr {$prow - 1.55}] [expr {$x + 0.13}] [expr {$prow - 0.825}]
     }
+
+    # GATE SHIELDS
+    # Metal4 sheets on VSS over both device rows, joined by Metal3 under the summing nodes, keep the
+    # plates' straps off the gates. Each strap also runs on, unconnected, past the other row, so that
+    # the two rows see both straps alike.
+    foreach {y1 y2} {23.5 27.0  29.5 33.0} {
+        rect m4 0.4 $y1 8.5 $y2
+        rect m4 11.5 $y1 18.35 $y2
+    }
+    foreach {y1 y2} {24.06 24.98  30.96 32.94} {
+        rect m3 8.0 $y1 12.0 $y2
+        via via3 8.2 [expr {($y1 + $y2) / 2.0}]
+        via via3 11.8 [expr {($y1 + $y2) / 2.0}]
+    }
+    rect m5 7.25 23.0 7.75 33.79
+    rect m5 12.25 23.21 12.75 34.0
 
     # SUBSTRATE AND WELL TIES
     # along the outer edge of each guard ring, clear of the device contacts
@@ -151,7 +167,7 @@ proc draw_cds_pair {} {
     # CORRIDORS
     foreach {net x1 x2} {VSS 0.4 1.4  VDDH 18.6 19.6} {
         rect m4 $x1 0 $x2 $top
-        lappend pads $net $x1 0 $x2 $top
+        lappend pads $net metal4 $x1 0 $x2 $top
     }
 
     # SUMMING NODES UNDER THE PLATES
@@ -175,7 +191,7 @@ proc draw_cds_pair {} {
     rect m4 10.75 0 11.25 23.0
     rect m4 8.75 22.7 11.25 23.0
     rect m4 8.75 22.7 9.25 33.7
-    lappend pads INP 8.75 0 9.25 1.3 INN 10.75 0 11.25 23.0
+    lappend pads INP metal4 8.75 0 9.25 1.3 INN metal4 10.75 0 11.25 23.0
 
     # shields to the VSS corridor, each crossing under the other node alike
     foreach y {12.0 44.0} {
@@ -184,10 +200,10 @@ proc draw_cds_pair {} {
     }
 
     # PORTS
-    lappend pads COL 2.2 28.0 2.8 28.6
-    foreach {net x1 y1 x2 y2} $pads {
+    lappend pads COL metal4 2.2 28.0 2.8 28.6
+    foreach {net layer x1 y1 x2 y2} $pads {
         box values $x1 $y1 $x2 $y2
-        label $net c metal4
+        label $net c $layer
         select area label
         port make
         select clear
@@ -997,11 +1013,11 @@ proc draw_cmfb {} {
     box values 0 0 0 0
 }
 
-proc core_port {net x1 y1 x2 y2} {
-    lappend ::core_ports $net $x1 $y1 $x2 $y2
-    rect metal4 $x1 $y1 $x2 $y2
+proc core_port {net x1 y1 x2 y2 {layer metal4}} {
+    lappend ::core_ports $net $layer $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
     box values $x1 $y1 $x2 $y2
-    label $net c metal4
+    label $net c $layer
     select area label
     port make
     select clear
@@ -1060,12 +1076,6 @@ proc draw_core {} {
     }
     foreach {cell net x1 y1 x2 y2} {
         cds_pair COL    2.2 28.0   2.8 28.6
-        cds_pair SRST   4.7 24.125  5.3 24.725
-        cds_pair XFER   9.7 24.125 10.3 24.725
-        cds_pair SSIG  14.7 24.125 15.3 24.725
-        cds_pair SRSTB  4.7 31.525  5.3 32.125
-        cds_pair XFERB  9.7 31.525 10.3 32.125
-        cds_pair SSIGB 14.7 31.525 15.3 32.125
         feedback G1B    4.5 11.475  5.3 12.075
         feedback G1     4.5 12.325  5.3 12.925
         feedback AZ     4.5 23.9    5.3 24.5
@@ -1081,6 +1091,10 @@ proc draw_core {} {
         cmfb     VBCM  12.4 30.6   13.0 31.2
     } {
         core_port $net $x1 [expr {$base($cell) + $y1}] $x2 [expr {$base($cell) + $y2}]
+    }
+    foreach {net x y1 y2} {SRST 5.0 24.175 24.925  XFER 10.0 24.175 24.925  SSIG 15.0 24.175 24.925
+                           SRSTB 5.0 31.325 32.075  XFERB 10.0 31.325 32.075  SSIGB 15.0 31.325 32.075} {
+        core_port $net [expr {$x - 0.115}] [expr {$base(cds_pair) + $y1}] [expr {$x + 0.115}] [expr {$base(cds_pair) + $y2}] metal2
     }
     box values 0 0 0 0
 }
@@ -1131,13 +1145,13 @@ proc draw_core_array {} {
 
     # COLUMN PORTS
     foreach column {0 1 2} {
-        foreach {net x1 y1 x2 y2} $::core_ports {
+        foreach {net layer x1 y1 x2 y2} $::core_ports {
             if {$net in {VSS VDDH VCM}} continue
             set x1 [expr {20.0 * $column + $x1}]
             set x2 [expr {20.0 * $column + $x2}]
-            rect metal4 $x1 $y1 $x2 $y2
+            rect $layer $x1 $y1 $x2 $y2
             box values $x1 $y1 $x2 $y2
-            label $net$column c metal4
+            label $net$column c $layer
             select area label
             port make
             select clear
