@@ -174,8 +174,8 @@ proc draw_cds_pair {} {
     # Each summing node runs only under its own capacitor and beside the crowbar terminal of its own
     # plate, so that neither picks up the other plate's step. Under the other capacitor it drops
     # to Metal2 below a Metal3 shield on VSS. The two nodes cross at the top of Crst. INN has no
-    # use for its run under Csig, which only gives the two nodes the same load.
-    # The INN run is wider, which gives INN the VSS load that INP has elsewhere in the core.
+    # use for its run under Csig, which only gives the two nodes the same load. That run is wider,
+    # which gives INN the VSS load that INP has elsewhere in the core.
     foreach {x low high half} {9.0 1.0 23.6 0.1  9.0 33.4 56.1 0.3} {
         rect m2 [expr {$x - $half}] [expr {$low - 0.25}] [expr {$x + $half}] [expr {$high + 0.25}]
         rect m3 [expr {$x - 1.5}] [expr {$low + 0.5}] [expr {$x + 1.5}] [expr {$high - 0.5}]
@@ -594,28 +594,25 @@ proc draw_ota {} {
     rect m4 7.2 27.13 7.9 27.83
 
     # SUBSTRATE TIES
-    # Every tie strip that crosses under an output corridor has its mirror image under the other
-    # output, where it ends in the guard ring, so that OUTP and OUTN see the rails alike.
     # The Metal1 spine stops 0.1 um short of the cell edge, beyond half of M1.b.
     rect m1 0.1 0.5 1.3 21.7
     foreach y {2.55 7.75 12.95 18.65} {ota_stack 0.9 $y}
     rect m1 1.2 2.4 2.6 2.7
     rect m1 9.1 2.4 10.9 2.7
-    mirror_rect m1 1.2 7.6 3.6 7.9
+    rect m1 1.2 7.6 3.6 7.9
     rect m1 5.95 7.6 7.3 7.9
     rect m1 12.25 7.55 14.05 7.95
-    mirror_rect m1 1.2 12.8 5.35 13.1
-    mirror_rect m1 1.2 18.5 4.1 18.8
+    rect m1 1.2 12.8 5.35 13.1
+    rect m1 1.2 18.5 4.1 18.8
 
     # WELL TIES
     rect m1 18.7 22.9 19.5 45.8
     foreach y {25.76 37.95 44.0} {ota_stack 19.1 $y}
     rect m1 6.15 25.61 13.85 25.91
-    mirror_rect m1 16.15 25.61 18.75 25.91
+    rect m1 16.15 25.61 18.75 25.91
     foreach {x1 x2} {5.45 7.1  9.15 10.85  12.9 14.55  16.6 18.75} {
         rect m1 $x1 37.8 $x2 38.1
     }
-    rect m1 1.25 37.8 3.4 38.1
 
     # SINKS
     rect m3 0.5 1.85 15.66 2.05
@@ -1048,8 +1045,9 @@ proc draw_core {} {
     set ::end_cmfb $end(cmfb)
 
     # CORRIDORS
-    # Each runs from the first to the last cell that uses it, VCM across the amplifier.
-    # The rails change sides inside the cells and are joined across the gaps only.
+    # Each runs from the first to the last cell that uses it. The rails change sides inside the
+    # cells and are joined across the gaps only. CMC also runs as a shield beside each output up
+    # through the amplifier.
     lassign $::cmc_swap cmc_low vcm_swap cmc_high
     foreach {lower upper} {cmfb ota  ota feedback  feedback cds_pair} {
         rect metal4 0.4 [expr {$end($lower) - 0.5}] 1.4 [expr {$base($upper) + 0.5}]
@@ -1099,11 +1097,12 @@ proc draw_core {} {
     box values 0 0 0 0
 }
 
-proc array_strap {net y x1 x2 y1 y2} {
+# Strap below the array at y from x1 to x2, joined to the corridor of each column between its own left and right
+proc array_strap {net y x1 x2 corridor_left corridor_right} {
     rect metal3 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
     foreach column {0 1 2} {
-        set left [expr {20.0 * $column + $y1}]
-        set right [expr {20.0 * $column + $y2}]
+        set left [expr {20.0 * $column + $corridor_left}]
+        set right [expr {20.0 * $column + $corridor_right}]
         rect metal4 $left [expr {$y - 0.3}] $right 0
         via via3 [expr {($left + $right) / 2.0}] $y
     }
@@ -1127,7 +1126,7 @@ proc draw_core_array {} {
     }
 
     # SHARED NETS
-    # Rails and VCM are joined below the columns on Metal3, clear of every corridor that ends at y = 0.
+    # The rails are joined below the columns on Metal3, clear of every corridor that ends at y = 0.
     array_strap VSS -0.9 0.4 41.4 0.4 1.4
     array_strap VDDH -2.1 18.6 59.6 18.6 19.6
 
