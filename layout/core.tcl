@@ -403,8 +403,8 @@ proc draw_feedback {} {
         xcf1p3 xcf1n3 33.15
     }
     foreach {left right y} $caps {
-        feedback_device feedback_$left cap_cmim 4.82 $y w 8.23 l 8.23 doports 0
-        feedback_device feedback_$right cap_cmim 15.18 $y w 8.23 l 8.23 doports 0
+        feedback_device feedback_$left cap_cmim 4.83 $y w 8.25 l 8.25 doports 0
+        feedback_device feedback_$right cap_cmim 15.17 $y w 8.25 l 8.25 doports 0
     }
 
     # bottom plates
