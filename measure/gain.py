@@ -52,12 +52,13 @@ def main(argv=None):
     parser = Parser(prog="python3 -m measure.gain")
     parser.add_argument("table")
     parser.add_argument("--gains", type=number_list, required=True)
+    parser.add_argument("--rows", type=int, required=True)
     parser.add_argument("--skip", type=int, default=0)
     parser.add_argument("--signal", default="vdiff")
     parser.add_argument("--col", default="col")
     args = parser.parse_args(argv)
 
-    table, rows = load_rows(args.table, args.signal)
+    table, rows = load_rows(args.table, args.signal, count=args.rows)
     rows = judged(rows, args.skip)
     groups = rows_by_gain(rows, args.gains)
 

@@ -10,6 +10,7 @@ def main(argv=None):
     parser = Parser(prog="python3 -m measure.leak")
     parser.add_argument("table")
     parser.add_argument("--gain", type=number, required=True)
+    parser.add_argument("--rows", type=int, required=True)
     parser.add_argument("--bright-row", type=int, required=True)
     parser.add_argument("--dark-row", type=int, required=True)
     parser.add_argument("--ref-row", type=int, required=True)
@@ -24,7 +25,7 @@ def main(argv=None):
     if args.ref_row >= args.bright_row:
         raise MeasureError("--ref-row must come before --bright-row")
 
-    _, rows = load_rows(args.table, args.signal)
+    _, rows = load_rows(args.table, args.signal, count=args.rows)
     bright = find_row(rows, args.bright_row)
     dark = find_row(rows, args.dark_row)
     reference = find_row(rows, args.ref_row)

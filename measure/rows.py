@@ -10,6 +10,7 @@ END_FRACTION = 0.2     # share of the hold averaged for vout
 LOGIC_SWING = 0.3      # least swing of a logic column, V
 ROW_COLUMNS = ("time", "ssig", "srst", "valid")
 SAME_EDGE = 50e-9     # s_sig and s_rst falls closer than this come from reset
+FULL_SCALE_SHORT = 0.02  # largest step may fall this share short of full scale
 
 
 @dataclass(frozen=True)
@@ -89,6 +90,34 @@ def row_number(ssig_falls, before, after, what="row"):
     return int(earlier[-1])
 
 
+def numbered_windows(table, ssig_falls):
+    numbered = []
+    previous_fall = -np.inf
+    for rise, fall in valid_windows(table):
+        numbered.append((row_number(ssig_falls, rise, previous_fall), rise, fall))
+        previous_fall = fall
+    return numbered
+
+
+def check_count(indices, started, count):
+    """Fail unless the run holds exactly count rows, each from the first valid one complete.
+
+    A run that stops early still leaves a table that parses, ending on a whole
+    line, so the rows that it lacks are found only by counting them. Rows before
+    the first valid window (the column's start-up rows) count by their s_sig fall.
+    """
+    if count < 1:
+        raise MeasureError(f"--rows must be at least 1, not {count}")
+    if started > count:
+        raise MeasureError(f"the table holds {started} rows, the bench runs {count}")
+    complete = indices[-1] + 1
+    if complete < count:
+        raise MeasureError(f"the table ends after {complete} complete rows of the {count} the bench runs")
+    missing = sorted(set(range(indices[0], count)) - set(indices))
+    if missing:
+        raise MeasureError(f"row {missing[0]} has no complete valid window")
+
+
 # WINDOW STATISTICS
 
 def segment(time, values, start, stop):
@@ -120,7 +149,7 @@ def pixel_columns(table, prefix="pd"):
     return [found[index] for index in range(count)]
 
 
-def extract(table, signal="vdiff"):
+def extract(table, signal="vdiff", count=None):
     for name in ROW_COLUMNS + (signal,):
         if name not in table:
             raise MeasureError(f"missing column {name}")
@@ -128,11 +157,13 @@ def extract(table, signal="vdiff"):
     output = table[signal]
     pixels = pixel_columns(table)
     ssig_falls, srst_falls = sample_falls(table)
+    windows = numbered_windows(table, ssig_falls)
+    if count is not None:
+        check_count([index for index, _, _ in windows], len(ssig_falls), count)
 
     rows = []
     previous_fall = -np.inf
-    for rise, fall in valid_windows(table):
-        index = row_number(ssig_falls, rise, previous_fall)
+    for index, rise, fall in windows:
         earlier = srst_falls[srst_falls < rise]
         if not earlier.size or earlier[-1] <= previous_fall:
             raise MeasureError(f"row {index} has no s_rst fall before its valid rise")
@@ -163,10 +194,17 @@ def extract(table, signal="vdiff"):
     return rows
 
 
-def load_rows(path, signal="vdiff", extra=()):
+def load_rows(path, signal="vdiff", extra=(), count=None):
     signal = signal.lower()
     table = load(path, ROW_COLUMNS + (signal, "pd0") + tuple(extra))
-    return table, extract(table, signal)
+    return table, extract(table, signal, count)
+
+
+def check_full_scale(step, full_scale, what):
+    """Fail on a largest step more than FULL_SCALE_SHORT below full scale."""
+    if step < (1 - FULL_SCALE_SHORT) * full_scale:
+        raise MeasureError(f"{what} steps at most {step * 1e3:.1f} mV, "
+                           f"{(1 - step / full_scale) * 100:.1f} % short of the {full_scale * 1e3:g} mV full scale")
 
 
 def judged(rows, skip):

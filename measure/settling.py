@@ -1,7 +1,8 @@
 import numpy as np
 
 from .cli import Parser, number, run
-from .rows import END_FRACTION, logic_edges, sample_falls, row_number, segment, valid_windows, window_mean
+from .rows import (END_FRACTION, check_count, check_full_scale, logic_edges, numbered_windows, pixel_columns,
+                   sample_falls, segment, window_mean)
 from .table import MeasureError, load
 
 EDGE_GUARD = 20e-9     # transfer phase ends this long before the hold edge, s
@@ -25,6 +26,8 @@ def settling_time(time, values, start, stop, final, tolerance):
 def main(argv=None):
     parser = Parser(prog="python3 -m measure.settling")
     parser.add_argument("table")
+    parser.add_argument("--rows", type=int, required=True)
+    parser.add_argument("--full-scale", type=number, required=True)
     parser.add_argument("--signal", default="vdiff")
     parser.add_argument("--start", default="xfer")
     parser.add_argument("--tol", type=number, default=1e-3)
@@ -33,28 +36,36 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.tol <= 0:
         raise MeasureError("--tol must be positive")
+    if args.full_scale <= 0:
+        raise MeasureError("--full-scale must be positive")
 
     signal = args.signal.lower()
     start_column = args.start.lower()
-    required = ["time", signal, start_column, "valid"] + (["ssig", "srst"] if args.row is not None else [])
-    table = load(args.table, required)
+    table = load(args.table, ["time", signal, start_column, "valid", "ssig", "srst", "pd0"])
     time = table["time"]
+    pixels = pixel_columns(table)
 
     # ROW WINDOW
-    windows = valid_windows(table)
+    ssig_falls, srst_falls = sample_falls(table)
+    windows = numbered_windows(table, ssig_falls)
+    indices = [index for index, _, _ in windows]
+    check_count(indices, len(ssig_falls), args.rows)
     if args.row is None:
         chosen = len(windows) - 1
+    elif args.row in indices:
+        chosen = indices.index(args.row)
     else:
-        ssig_falls, _ = sample_falls(table)
-        numbers = []
-        for position, (rise, _) in enumerate(windows):
-            previous_fall = windows[position - 1][1] if position else -np.inf
-            numbers.append(row_number(ssig_falls, rise, previous_fall))
-        if args.row not in numbers:
-            raise MeasureError(f"no complete row {args.row} in the run")
-        chosen = numbers.index(args.row)
-    rise, fall = windows[chosen]
-    earliest = windows[chosen - 1][1] if chosen else time[0]
+        raise MeasureError(f"no complete row {args.row} in the run")
+    index, rise, fall = windows[chosen]
+    earliest = windows[chosen - 1][2] if chosen else time[0]
+
+    # PIXEL STEP
+    earlier = srst_falls[srst_falls < rise]
+    if not earlier.size or earlier[-1] <= earliest:
+        raise MeasureError(f"row {index} has no s_rst fall before its valid rise")
+    node = table[pixels[index % len(pixels)]]
+    pixel_step = float(np.interp(earlier[-1], time, node) - np.interp(ssig_falls[index], time, node))
+    check_full_scale(pixel_step, args.full_scale, f"row {index}")
 
     # STEP START
     edges = logic_edges(table, start_column, rising=True)
@@ -76,7 +87,7 @@ def main(argv=None):
     final = window_mean(time, values, fall - END_FRACTION * (fall - rise), fall)
     settle = settling_time(time, values, start, stop, final, args.tol)
     step = final - float(np.interp(start, time, values))
-    return [(args.name, settle * 1e6), ("step_v", step)]
+    return [(args.name, settle * 1e6), ("step_v", step), ("pixel_step_mv", pixel_step * 1e3)]
 
 
 if __name__ == "__main__":

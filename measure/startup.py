@@ -1,7 +1,7 @@
 import numpy as np
 
 from .cli import Parser, number, number_list, run
-from .rows import END_FRACTION, logic_edges, sample_falls, window_mean
+from .rows import END_FRACTION, check_count, logic_edges, numbered_windows, sample_falls, window_mean
 from .table import MeasureError, load
 
 AZ_MARGIN = 50e-9     # end of a hold window before the crowbar opens or az rises
@@ -38,6 +38,7 @@ def rows_to_valid(deviation, tolerance):
 def main(argv=None):
     parser = Parser(prog="python3 -m measure.startup")
     parser.add_argument("table")
+    parser.add_argument("--rows", type=int, required=True)
     parser.add_argument("--signal", default="vdiff")
     parser.add_argument("--common", default="outcm")
     parser.add_argument("--tol", type=number, default=1e-3)
@@ -46,12 +47,15 @@ def main(argv=None):
     if args.tol <= 0:
         raise MeasureError("--tol must be positive")
     signal, common = args.signal.lower(), args.common.lower()
-    table = load(args.table, ["time", signal, common, "ssig", "srst", "xfer", "az"])
+    table = load(args.table, ["time", signal, common, "ssig", "srst", "valid", "xfer", "az"])
     time = table["time"]
     ssig_falls, srst_falls = sample_falls(table)
+    check_count([number for number, _, _ in numbered_windows(table, ssig_falls)], len(ssig_falls), args.rows)
 
     # PIXEL STEPS
     held = held_outputs(table, signal)
+    if len(held) != args.rows:
+        raise MeasureError(f"{len(held)} transfers in the run, the bench runs {args.rows} rows")
     if min(len(ssig_falls), len(srst_falls)) < len(held):
         raise MeasureError(f"{len(held)} holds but only {min(len(ssig_falls), len(srst_falls))} sampled rows")
     steps = []

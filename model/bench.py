@@ -352,7 +352,7 @@ def main(argv=None):
 
     # TRANSISTOR X4 READ
     simulate(prepared(BLOCKS / "read_x4.spice", header, netlist), folder, "read_x4")
-    measured = dict(gain_measure.main([str(folder / "read_x4.txt"), "--gains", "4,4,4,4", "--skip", "2"]))
+    measured = dict(gain_measure.main([str(folder / "read_x4.txt"), "--gains", "4,4,4,4", "--rows", "4", "--skip", "2"]))
 
     # MODEL
     frame = frame_run(folder, parameters)

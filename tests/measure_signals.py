@@ -56,6 +56,19 @@ def drop_column(path, column):
     return path
 
 
+def cut(path, stop):
+    """Drop the lines after time stop, as ngspice leaves the table of a run that ends early."""
+    lines = Path(path).read_text().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= stop]
+    assert 2 < len(kept) < len(lines)
+    Path(path).write_text("\n".join(kept) + "\n")
+    return path
+
+
+def row_start(row, hold=20):
+    return row * (78 + hold) * CLOCK
+
+
 # ROW SIGNALS
 
 def ramp(time, at):

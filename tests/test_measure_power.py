@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure_signals import call, fails, write_table
+from measure_signals import call, cut, fails, write_table
 from measure.power import main
 
 
@@ -34,3 +34,9 @@ def test_bad_inputs_fail(tmp_path, capsys):
     assert "is not NAME:VOLTAGE" in fails(main, [path, "--supplies", "vddh"] + window, capsys)
     assert "neither a number nor a column" in fails(main, [path, "--supplies", "vddh:vdd"] + window, capsys)
     assert "missing column i_vdda" in fails(main, [path, "--supplies", "vdda:3.3"] + window, capsys)
+
+
+def test_cut_run_fails(tmp_path, capsys):
+    argv = ["--supplies", "vddh:3.3", "--from", 2e-6, "--to", 10e-6]
+    path = cut(table(tmp_path / "t.txt"), 9.5e-6)
+    assert "not inside the run (0 to 9.5e-06 s)" in fails(main, [path] + argv, capsys)

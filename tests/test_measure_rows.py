@@ -1,6 +1,6 @@
 import pytest
 
-from measure_signals import CLOCK, row_columns, row_table, write_table
+from measure_signals import CLOCK, cut, row_columns, row_start, row_table, write_table
 from measure.rows import load_rows
 from measure.table import MeasureError
 
@@ -74,3 +74,36 @@ def test_reset_fall_of_the_sampling_switches_is_no_row(tmp_path):
     assert [row.index for row in rows] == [0, 1, 2]
     assert rows[0].vs == pytest.approx(VS[0], abs=1e-9)
     assert rows[0].vr == pytest.approx(VR[0], abs=1e-9)
+
+
+# ROW COUNT
+
+@pytest.mark.parametrize("count, message", [(4, "ends after 3 complete rows of the 4"),
+                                            (2, "holds 3 rows, the bench runs 2")])
+def test_row_count_must_match_the_bench(tmp_path, count, message):
+    path = row_table(tmp_path / "t.txt", VR, VS, VOUT)
+    assert len(load_rows(path, count=3)[1]) == 3
+    with pytest.raises(MeasureError, match=message):
+        load_rows(path, count=count)
+
+
+@pytest.mark.parametrize("clocks", [10, 90])
+def test_cut_run_fails(tmp_path, clocks):
+    path = cut(row_table(tmp_path / "t.txt", VR, VS, VOUT), row_start(2) + clocks * CLOCK)
+    assert len(load_rows(path)[1]) == 2
+    with pytest.raises(MeasureError, match="ends after 2 complete rows of the 3"):
+        load_rows(path, count=3)
+
+
+def test_rows_before_the_first_valid_window_count(tmp_path):
+    columns = row_columns(VR, VS, VOUT)
+    columns["valid"][columns["time"] < row_start(2)] = 0.0
+    _, rows = load_rows(write_table(tmp_path / "t.txt", columns), count=3)
+    assert [row.index for row in rows] == [2]
+
+
+def test_row_without_valid_between_valid_rows_fails(tmp_path):
+    columns = row_columns(VR, VS, VOUT)
+    columns["valid"][(columns["time"] > row_start(1)) & (columns["time"] < row_start(2))] = 0.0
+    with pytest.raises(MeasureError, match="row 1 has no complete valid window"):
+        load_rows(write_table(tmp_path / "t.txt", columns), count=3)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-import measure_signals  # noqa: F401  (puts the project root on sys.path)
+from measure_signals import cut
 from measure.startup import main
 from measure.table import MeasureError
 
@@ -18,7 +18,10 @@ def logic(time, windows):
 
 
 def startup_table(path, held, common_sig, common_rst, steps=None):
-    """One row a held level; the common mode steps from its s_sig to its s_rst value at clock 30."""
+    """One row a held level; the common mode steps from its s_sig to its s_rst value at clock 30.
+
+    valid stays low in rows 0 and 1, as the sequencer keeps it after reset.
+    """
     rows = len(held)
     time = np.arange(int(rows * ROW * CLOCK / STEP) + 20) * STEP
     starts = [row * ROW * CLOCK for row in range(rows)]
@@ -28,6 +31,7 @@ def startup_table(path, held, common_sig, common_rst, steps=None):
     columns["az"] = logic(time, [(s + CLOCK, s + 47 * CLOCK) for s in starts])
     # the crowbar closes at clock 48 and opens at the next row start
     columns["xfer"] = logic(time, [(s + 48 * CLOCK, s + ROW * CLOCK) for s in starts])
+    columns["valid"] = logic(time, [(s + 78 * CLOCK, s + ROW * CLOCK) for s in starts[2:]])
     vdiff = np.zeros_like(time)
     outcm = np.full_like(time, 1.65)
     for row, start in enumerate(starts):
@@ -47,8 +51,10 @@ def startup_table(path, held, common_sig, common_rst, steps=None):
     return path
 
 
-def figures(path, *extra):
-    return dict(main([str(path), *extra]))
+def figures(path, *extra, rows=None):
+    if rows is None:
+        rows = sum(name.startswith("pd") for name in path.read_text().split("\n", 1)[0].split())
+    return dict(main([str(path), "--rows", str(rows), *extra]))
 
 
 def test_rows_to_valid_counts_unsettled_rows(tmp_path):
@@ -103,7 +109,7 @@ def test_missing_pixel_column_fails(tmp_path):
     keep = [i for i, name in enumerate(names) if name != "pd3"]
     path.write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in text) + "\n")
     with pytest.raises(MeasureError, match="missing column pd3"):
-        figures(path)
+        figures(path, rows=4)
 
 
 def test_settling_early_in_the_hold_is_not_read(tmp_path):
@@ -133,4 +139,33 @@ def test_short_transfer_fails(tmp_path):
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, rows, fmt="%.10e")
     with pytest.raises(MeasureError, match="last only"):
+        figures(path)
+
+
+@pytest.mark.parametrize("clocks", [10, 60, 90])
+def test_cut_run_fails(tmp_path, clocks):
+    path = startup_table(tmp_path / "s.txt", [0.2, 0.1, 0.1, 0.1, 0.1], [1.65] * 5, [1.65] * 5)
+    assert figures(path)["rows_to_valid"] == 1
+    cut(path, 4 * ROW * CLOCK + clocks * CLOCK)
+    with pytest.raises(MeasureError, match="ends after 4 complete rows of the 5"):
+        figures(path, rows=5)
+
+
+@pytest.mark.parametrize("rows, message", [(4, "holds 5 rows, the bench runs 4"),
+                                           (6, "ends after 5 complete rows of the 6")])
+def test_row_count_must_match_the_bench(tmp_path, rows, message):
+    path = startup_table(tmp_path / "s.txt", [0.1] * 5, [1.65] * 5, [1.65] * 5)
+    with pytest.raises(MeasureError, match=message):
+        figures(path, rows=rows)
+
+
+def test_row_without_a_transfer_fails(tmp_path):
+    path = startup_table(tmp_path / "s.txt", [0.1] * 5, [1.65] * 5, [1.65] * 5)
+    names = path.read_text().splitlines()[0].split()
+    rows = np.loadtxt(path, skiprows=1)
+    rows[rows[:, names.index("time")] < ROW * CLOCK, names.index("xfer")] = 0.0
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.10e")
+    with pytest.raises(MeasureError, match="4 transfers in the run, the bench runs 5 rows"):
         figures(path)

@@ -20,8 +20,8 @@ CORNERS = ["tt", "ss_hot"]
 DARK = 2.6
 SEEDS = 3
 
-# linearity rows 2 to 6, a bow of BEND * (step - 0.1)^2 on a gain of 0.98
-STEPS = [0.1, 0.2, 0.3, 0.4, 0.5]
+# linearity rows 2 to 6 up to full scale, a bow of BEND * (step - 0.12)^2 on a gain of 0.98
+STEPS = [0.12, 0.24, 0.36, 0.48, 0.6]
 BEND = 0.02
 # gain rows 2 to 5 at x1, x4, x1, x4
 GAIN_STEPS = [0.1, 0.04, 0.4, 0.16]
@@ -55,16 +55,17 @@ def make_run(run):
         folder = bench(run, "linearity", corner)
         vout = [0, 0] + [0.98 * step + BEND * (step - STEPS[0]) ** 2 for step in STEPS]
         path = row_table(folder / "linearity.txt", [DARK] * 7, [DARK, DARK] + [DARK - step for step in STEPS], vout)
-        post(folder, linearity_script.main([str(path), "--gains", "1", "--skip", "2", "--full-scale", "0.6"]))
+        post(folder, linearity_script.main([str(path), "--gains", "1", "--rows", "7", "--skip", "2",
+                                            "--full-scale", "0.6"]))
 
         folder = bench(run, "gain", corner)
         vout = [0, 0] + [gain * step for gain, step in zip(GAIN_ERROR, GAIN_STEPS)]
         path = row_table(folder / "gain.txt", [DARK] * 6, [DARK, DARK] + [DARK - step for step in GAIN_STEPS], vout)
-        post(folder, gain_script.main([str(path), "--gains", "1,4,1,4,1,4", "--skip", "2"]))
+        post(folder, gain_script.main([str(path), "--gains", "1,4,1,4,1,4", "--rows", "6", "--skip", "2"]))
 
         folder = bench(run, "settling", corner)
-        path = row_table(folder / "settling.txt", [DARK] * 3, [DARK - 0.4, DARK - 0.25, DARK - 0.1], SETTLED, tau=TAU)
-        post(folder, settling_script.main([str(path), "--row", "2"]))
+        path = row_table(folder / "settling.txt", [DARK] * 3, [DARK - 0.1, DARK - 0.1, DARK - 0.25], SETTLED, tau=TAU)
+        post(folder, settling_script.main([str(path), "--rows", "3", "--full-scale", "0.25", "--row", "2"]))
 
         folder = bench(run, "noise", f"{corner}_temp_85")
         shutil.copy(CASES / "noise_run.log", folder / "run.log")
