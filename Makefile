@@ -1,10 +1,15 @@
 CONFIG  := signoff/column.toml
 CONFIGS := signoff/core.toml signoff/column.toml
 CORNER  ?= tt
+CORNERS := tt ss_hot ss_cold ff_cold
 BUILD   := build
+
+# The kit's default place on these machines, as signoff assumes it too
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 BENCHES := readout gain linearity settling fpn dark noise power stability startup levelshift cmsettle model sequencer flow
 
-.PHONY: all build layout test signoff check read pending crossings clean plots $(addprefix bench-,$(BENCHES))
+.PHONY: all build layout test signoff check read pending crossings clean plots fpn-reltol $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -13,6 +18,16 @@ SEQUENCER_SOURCES := rtl/cds_sequencer.sv benches/models/sequencer_cosim.sv
 SEQUENCER_MODELS  := $(BUILD)/sequencer/sequencer_cosim.vvp $(BUILD)/sequencer/sequencer_cosim_short.vvp
 
 build: $(SEQUENCER_MODELS) layout
+
+comma := ,
+
+# KIT
+# Every target but clean and pending simulates or draws on the kit.
+ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2),)
+$(error no IHP SG13G2 kit at $(PDK_ROOT)/ihp-sg13g2: set PDK_ROOT to the folder that holds it)
+endif
+endif
 
 # LAYOUT
 # Magic draws the core from the kit's device generators; the GDS is never committed.
@@ -27,6 +42,7 @@ $(LAYOUT): layout/core.tcl
 	mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(BUILD)/magic.log 2>&1 || { tail -5 $(BUILD)/magic.log >&2; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
+	@test -s $(BUILD)/layout/core_array.gds || { echo "Magic wrote no $(BUILD)/layout/core_array.gds" >&2; exit 1; }
 
 $(BUILD)/sequencer/sequencer_cosim.vvp:       HOLD := 82
 $(BUILD)/sequencer/sequencer_cosim_short.vvp: HOLD := 20
@@ -55,6 +71,15 @@ pending:
 check: test signoff pending
 
 # ONE BENCH AT ONE CORNER
+# signoff empties the bench's run folder before it reads the corner, so a mistyped corner is
+# refused here, before anything is built or run.
+ifneq ($(filter bench-% read,$(MAKECMDGOALS)),)
+unknown_corners := $(filter-out $(CORNERS),$(subst $(comma), ,$(CORNER)))
+ifneq ($(unknown_corners),)
+$(error unknown corner '$(unknown_corners)': CORNER takes $(CORNERS), with commas between them)
+endif
+endif
+
 $(addprefix bench-,$(BENCHES)): bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
@@ -81,3 +106,30 @@ doc/core.png: layout/core_png.py $(LAYOUT)
 
 plots:
 	python3 doc/plots.py --run $(BUILD)/signoff/column --out doc --name "$(RUN_NAME)"
+
+# FPN AT TIGHTER TOLERANCES
+# Outside CI: one seed of the fpn bench at the sign-off reltol of 1e-4 and again at 1e-5 and 1e-6.
+# The deck is the one that signoff configured for the last fpn run in FPN_RUN, with only its seed
+# and reltol changed, so a run of the fpn bench (make bench-fpn, or make signoff) must come first.
+FPN_SEED ?= 6
+FPN_RUN  ?= $(BUILD)/signoff/column
+RELTOLS  := 1e-4 1e-5 1e-6
+
+fpn-reltol:
+	@deck=$$(ls -d $(FPN_RUN)/spec/fpn/tt_sample_* 2>/dev/null | head -1); \
+	test -n "$$deck" || { echo "no fpn run under $(FPN_RUN): run make bench-fpn first" >&2; exit 1; }; \
+	for reltol in $(RELTOLS); do \
+		run=$(BUILD)/fpn-reltol/seed$(FPN_SEED)_$$reltol; \
+		rm -rf $$run; mkdir -p $$run; \
+		cp $$deck/run.sp $$deck/cells.spice $$deck/cosim* $(FPN_RUN)/spice/.spiceinit $$run/; \
+		sed -i -E 's/^\.option seed=[0-9]+ (.*)reltol=[^ ]+/.option seed=$(FPN_SEED) \1reltol='$$reltol'/' $$run/run.sp; \
+		grep -q "^\.option seed=$(FPN_SEED) .*reltol=$$reltol" $$run/run.sp || { echo "$$run/run.sp: seed or reltol not set" >&2; exit 1; }; \
+		echo "seed $(FPN_SEED) at reltol $$reltol in $$run"; \
+		(cd $$run && ngspice -b run.sp > run.log 2>&1) & \
+	done; \
+	wait; \
+	for reltol in $(RELTOLS); do \
+		run=$(BUILD)/fpn-reltol/seed$(FPN_SEED)_$$reltol; \
+		echo "reltol $$reltol:"; \
+		python3 -m measure.fpn $$run/fpn.txt --gain 1 --rows 15 --skip 2 --last 6 --planted 3:100e-6,5:-100e-6 --conventional 9:12 || exit 1; \
+	done
