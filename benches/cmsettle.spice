@@ -1,114 +1,94 @@
-cmsettle: summing-node common mode between the two sampling instants, four rows at x1
-
-.param vdd=3.3 vddl=1.2
+cmsettle: summing-node common mode between the two sampling instants, six rows at x1
 .include ../circuits/tgate.spice
+.include ../circuits/pixel.spice
+.include ../circuits/col_load.spice
 .include ../circuits/cds_pair.spice
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice
 .include ../circuits/feedback.spice
 .include ../circuits/core.spice
 .include ../circuits/bias.spice
+.include ../circuits/level_shifter.spice
+.include ../circuits/column.spice
+.include models/photodiode.spice
+.include models/pixel_slot.spice
+.include models/sequencer.spice
+.include models/rig.spice
 
-* TIMING
-* A row here is 78 clocks and a hold of 2, after 1 us of reset.
-.param tclk=100n trow={80*tclk} tstart=1u edge=2n
-.param vs=1.0 vr=1.5 crowbar={(vs+vr)/2}
+.param vdd=3.3 vddl=1.2 vreset=2.6 tclk=100n hold=20
+.param trow={(78+hold)*tclk} trst=3.15u
 
 * SUPPLIES AND REFERENCES
 vddh vddh 0 {vdd}
+vddl vddl 0 {vddl}
+* the sequencer serves the whole sensor, so it has a supply of its own
+vddl_seq vddl_seq 0 {vddl}
 vcm vcm_source 0 1.65
 rcm vcm_source vcm 1k
-iref vddh iref 0.5u
-xbias iref vbn vbnc vbp vbpc vbcm vddh 0 bias
 
-* SWITCH CONTROLS
-* During reset the sequencer holds auto-zero, both samplers and both CMFB phases closed.
-vreset reset 0 pwl(0 1 {tstart} 1 {tstart+edge} 0)
-vazrow azrow 0 pulse(0 1 {tstart+1*tclk} {edge} {edge} {46*tclk-edge} {trow})
-vsigrow sigrow 0 pulse(0 1 {tstart+5*tclk} {edge} {edge} {15*tclk-edge} {trow})
-vrstrow rstrow 0 pulse(0 1 {tstart+5*tclk} {edge} {edge} {41*tclk-edge} {trow})
-vcm1row cm1row 0 pulse(0 1 {tstart+1*tclk} {edge} {edge} {3*tclk-edge} {trow})
-vcm2row cm2row 0 pulse(0 1 {tstart+5*tclk} {edge} {edge} {3*tclk-edge} {trow})
-vxferrow xferrow 0 pulse(0 1 {tstart+48*tclk} {edge} {edge} {32*tclk-edge} {trow})
-baz az 0 v={vdd}*max(v(azrow), v(reset))
-bazb azb 0 v={vdd}*(1 - max(v(azrow), v(reset)))
-bssig ssig 0 v={vdd}*max(v(sigrow), v(reset))
-bssigb ssigb 0 v={vdd}*(1 - max(v(sigrow), v(reset)))
-bsrst srst 0 v={vdd}*max(v(rstrow), v(reset))
-bsrstb srstb 0 v={vdd}*(1 - max(v(rstrow), v(reset)))
-bcm1 cm1 0 v={vdd}*max(v(cm1row), v(reset))
-bcm1b cm1b 0 v={vdd}*(1 - max(v(cm1row), v(reset)))
-bcm2 cm2 0 v={vdd}*max(v(cm2row), v(reset))
-bcm2b cm2b 0 v={vdd}*(1 - max(v(cm2row), v(reset)))
-bxfer xfer 0 v={vdd}*v(xferrow)
-bxferb xferb 0 v={vdd}*(1 - v(xferrow))
-vg1 g1 0 {vdd}
-vg1b g1b 0 0
+* CLOCK AND CONTROLS
+vclk clk 0 pulse(0 {vddl} 50n 2n 2n 48n 100n)
+* held 2.4 us past the supply ramp, longer than the bias start-up, so the CMFB preset sees
+* settled bias lines; released between clock edges, so the first row starts at 3.15 us
+vrstn rst_n 0 pwl(0 0 2.9u 0 2.902u {vddl})
+vfrst frst 0 pwl(0 {vddl} 0.8u {vddl} 0.802u 0)
+vconv conv 0 0
+vgain gain_x4 0 0
 
-* COLUMN
-* The follower is a source behind 10 kohm. Until clock 5 the line sits at the level the
-* previous row left on the plates, so the sampling switches close onto the largest step.
-* Rows 1, 2 and 4 are bright (VS then VR), row 3 is dark (VR throughout).
-.param t1={tstart} t2={tstart+trow} t3={tstart+2*trow} t4={tstart+3*trow}
-vcolumn follower 0 pwl(
-+ 0 1.35
-+ {t1+5*tclk} 1.35 {t1+5*tclk+edge} {vs} {t1+21*tclk} {vs} {t1+21*tclk+edge} {vr}
-+ {t2} {vr} {t2+edge} {crowbar}
-+ {t2+5*tclk} {crowbar} {t2+5*tclk+edge} {vs} {t2+21*tclk} {vs} {t2+21*tclk+edge} {vr}
-+ {t3} {vr} {t3+edge} {crowbar}
-+ {t3+5*tclk} {crowbar} {t3+5*tclk+edge} {vr}
-+ {t4+5*tclk} {vr} {t4+5*tclk+edge} {vs} {t4+21*tclk} {vs} {t4+21*tclk+edge} {vr} )
-rfollower follower col 10k
-xwire_col col 0 cparasitic c=1p
+xseq clk rst_n gain_x4 conv rs prst srst ssig az xfer cm1 cm2 g1 valid vddl_seq 0 cds_seq_short
+xrig col outp outn srst ssig az xfer cm1 cm2 g1 vcm vddl vddh 0 readout_rig
 
-* SAMPLING PAIR AND AMPLIFIER
-xcore col outp outn vcm vbn vbnc vbp vbpc vbcm srst srstb ssig ssigb xfer xferb
-+ az azb g1 g1b cm1 cm1b cm2 cm2b vddh 0 core
-
-* LOADS AS IN THE COLUMN
-cnextp outp 0 200f
-cnextn outn 0 200f
-xwire_outp outp 0 cparasitic c=20f
-xwire_outn outn 0 cparasitic c=20f
-xwire_vbn vbn 0 cparasitic c=20f
-xwire_vbp vbp 0 cparasitic c=20f
+* PIXELS
+* Rows 0 and 1 preset the CMFB. Row 4 is dark and the others bright (about 0.54 V at the
+* pixel at ss_hot), so row 3 is a bright row after a bright row and row 5 one after a dark row.
+* The bright pixels are exposed before their row, as in a sensor, so the column stays still
+* from the row start until s_sig opens. A pixel given an exact step moves the column in
+* clocks 9 to 17 instead. At ss_hot the common mode was then still settling at clock 20, and
+* the figure read +372 uV against -216 uV with the pixels exposed before their row.
+xs0 col rs prst frst vddl vddh 0 pixel_slot row=0 signal=0
+xs1 col rs prst frst vddl vddh 0 pixel_slot row=1 signal=0
+xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 signal=0.5
+xs3 col rs prst frst vddl vddh 0 pixel_slot row=3 signal=0.5
+xs4 col rs prst frst vddl vddh 0 pixel_slot row=4 signal=0
+xs5 col rs prst frst vddl vddh 0 pixel_slot row=5 signal=0.5
 
 * PROBES
-bsumcm sumcm 0 v=0.5*(v(xcore.inp)+v(xcore.inn))
+bsumcm sumcm 0 v=0.5*(v(xrig.xcol.xcore.inp)+v(xrig.xcol.xcore.inn))
 
+* row 5 ends with its s_rst sample at clock 46
+.tran 5n {trst+5*trow+50*tclk} 0 20n uic
 .control
 * The CMFB plate nodes float between refreshes, and at reltol 1e-4 their charge drifted by a few
 * hundred microvolts of common mode from row to row. 1e-5 agreed with 1e-6 at tt for the same CPU time.
 option reltol=1e-5
-save sumcm ssig srst cm2 vddh
-tran 1n 33u 0 20n
+save sumcm ssig srst vddl
+run
 
 * SAMPLING INSTANTS
-* Each instant is found as the 50 % fall of its control in the row, and the common mode is
-* read one edge time earlier, just before that switch starts to open. Its own gate feedthrough
-* belongs to the sampling pair and stays out of the figure. Reset gives every control one fall
-* more, and each value starts impossible because a failed meas keeps the old one.
-let half = 0.5*v(vddh)[0]
+* Each instant is found as the half-swing fall of the sequencer's output in the row, ahead of
+* the level shifter, and the common mode is read one edge time earlier, before the switch
+* starts to open. Its own gate feedthrough belongs to the sampling pair and stays out of the
+* figure. Leaving reset gives both controls one fall more, so row N ends with fall N + 2. Each
+* value starts impossible because a failed meas keeps the old one.
+let half = 0.5*v(vddl)[0]
 let tclk = 100e-9
 let edge = 2e-9
-foreach row 2 4
-  let fall = $row + 1
+foreach row 3 5
+  let fall = $row + 2
   let tsig = -1
   let trst = -1
-  let tcm2 = -1
   let cmsig = -9
   let cmrst = -9
   let cmbefore = -9
   meas tran tsig when v(ssig)=$&half fall=$&fall
   meas tran trst when v(srst)=$&half fall=$&fall
-  meas tran tcm2 when v(cm2)=$&half fall=$&fall
+  let tbefore = tsig - 15*tclk - 2*edge
   let tsig = tsig - edge
   let trst = trst - edge
-  let tbefore = tcm2 - 3*tclk - 2*edge
   meas tran cmsig find v(sumcm) at=$&tsig
   meas tran cmrst find v(sumcm) at=$&trst
   meas tran cmbefore find v(sumcm) at=$&tbefore
-  if tsig < 0 or trst < 0 or tcm2 < 0 or cmsig < 0 or cmrst < 0 or cmbefore < 0
+  if tsig < 0 or trst < 0 or tbefore < 0 or cmsig < 0 or cmrst < 0 or cmbefore < 0
     echo "cmsettle: row $row missed a sampling instant"
     quit 1
   end
@@ -118,23 +98,21 @@ foreach row 2 4
 end
 
 * FIGURES
-* Row 2 follows a bright row and row 4 a dark one. The worse row gives each figure.
-let cm_move_uv = move_2
-if abs(move_4) > abs(move_2)
-  let cm_move_uv = move_4
+* Row 3 follows a bright row and row 5 a dark one. The worse row gives each figure.
+let cm_move_uv = move_3
+if abs(move_5) > abs(move_3)
+  let cm_move_uv = move_5
 end
-let cm_residual_uv = (cmsig_2 - cmsig_4)*1e6
-let cm_offset_mv = (cmsig_2 - 1.65)*1e3
-if abs(cmsig_4 - 1.65) > abs(cmsig_2 - 1.65)
-  let cm_offset_mv = (cmsig_4 - 1.65)*1e3
+let cm_offset_mv = (cmsig_3 - 1.65)*1e3
+if abs(cmsig_5 - 1.65) > abs(cmsig_3 - 1.65)
+  let cm_offset_mv = (cmsig_5 - 1.65)*1e3
 end
-* The refresh kick is the step across CM2 and the clock-5 reconnection, read once both have settled.
-let refresh_kick_mv = kick_2
-if abs(kick_4) > abs(kick_2)
-  let refresh_kick_mv = kick_4
+* The refresh kick is the step across CM2 and the clock-5 reconnection, read at s_sig opening.
+let refresh_kick_mv = kick_3
+if abs(kick_5) > abs(kick_3)
+  let refresh_kick_mv = kick_5
 end
 print cm_move_uv
-print cm_residual_uv
 print cm_offset_mv
 print refresh_kick_mv
 
@@ -144,6 +122,7 @@ set pid = `cut -d" " -f4 /proc/self/stat | xargs -I% cut -d" " -f4 /proc/%/stat`
 set user_ticks = `cut -d" " -f14 /proc/$pid/stat`
 set system_ticks = `cut -d" " -f15 /proc/$pid/stat`
 let cpu_s = ($user_ticks + $system_ticks) / 100
-print cpu_s
+let cpu_s_per_row = cpu_s / 6
+print cpu_s cpu_s_per_row
 .endc
 .end

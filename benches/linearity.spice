@@ -43,14 +43,14 @@ xrig col outp outn srst ssig az xfer cm1 cm2 g1 vcm vddl vddh 0 readout_rig
 * rows 0 and 1 start the column
 xs0 col rs prst frst vddl vddh 0 pixel_slot row=0 signal=0
 xs1 col rs prst frst vddl vddh 0 pixel_slot row=1 signal=0
-xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 signal=0.0
-xs3 col rs prst frst vddl vddh 0 pixel_slot row=3 signal=0.07
-xs4 col rs prst frst vddl vddh 0 pixel_slot row=4 signal=0.14
-xs5 col rs prst frst vddl vddh 0 pixel_slot row=5 signal=0.21
-xs6 col rs prst frst vddl vddh 0 pixel_slot row=6 signal=0.28
-xs7 col rs prst frst vddl vddh 0 pixel_slot row=7 signal=0.35
-xs8 col rs prst frst vddl vddh 0 pixel_slot row=8 signal=0.42
-xs9 col rs prst frst vddl vddh 0 pixel_slot row=9 signal=0.49
+xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 step=0
+xs3 col rs prst frst vddl vddh 0 pixel_slot row=3 step={1*0.6/7}
+xs4 col rs prst frst vddl vddh 0 pixel_slot row=4 step={2*0.6/7}
+xs5 col rs prst frst vddl vddh 0 pixel_slot row=5 step={3*0.6/7}
+xs6 col rs prst frst vddl vddh 0 pixel_slot row=6 step={4*0.6/7}
+xs7 col rs prst frst vddl vddh 0 pixel_slot row=7 step={5*0.6/7}
+xs8 col rs prst frst vddl vddh 0 pixel_slot row=8 step={6*0.6/7}
+xs9 col rs prst frst vddl vddh 0 pixel_slot row=9 step={7*0.6/7}
 
 .tran 5n {trst+10*trow+tclk/2} 0 20n uic
 .control

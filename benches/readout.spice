@@ -43,10 +43,10 @@ xrig col outp outn srst ssig az xfer cm1 cm2 g1 vcm vddl vddh 0 readout_rig
 * PIXELS
 * valid stays low in rows 0 and 1
 xs0 col rs prst frst vddl vddh 0 pixel_slot row=0 signal=0
-xs1 col rs prst frst vddl vddh 0 pixel_slot row=1 signal=0.1
-xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 signal=0.45
-xs3 col rs prst frst vddl vddh 0 pixel_slot row=3 signal=0.18
-xs4 col rs prst frst vddl vddh 0 pixel_slot row=4 signal=0.08
+xs1 col rs prst frst vddl vddh 0 pixel_slot row=1 step=0.1
+xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 step=0.6
+xs3 col rs prst frst vddl vddh 0 pixel_slot row=3 step=0.25
+xs4 col rs prst frst vddl vddh 0 pixel_slot row=4 step=0.09
 
 .tran 5n {trst+5*trow+tclk/2} 0 20n uic
 .control

@@ -42,7 +42,7 @@ xrig col outp outn srst ssig az xfer cm1 cm2 g1 vcm vddl vddh 0 readout_rig
 * PIXELS
 xs0 col rs prst frst vddl vddh 0 pixel_slot row=0 signal=0
 xs1 col rs prst frst vddl vddh 0 pixel_slot row=1 signal=0
-xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 signal=0.19
+xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 step=0.25
 
 .tran 5n {trst+3*trow+tclk/2} 0 20n uic
 .control

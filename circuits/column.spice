@@ -1,28 +1,35 @@
 .subckt column COL OUTP OUTN VCM IREF SRST SSIG AZ XFER CM1 CM2 G1 VDDL VDDH VSS
-* BIAS AND COLUMN LOAD
-xbias IREF vbn vbnc vbp vbpc vbcm VDDH VSS bias
-xload COL vbn vbnc VSS col_load
-
-* SAMPLING AND AMPLIFIER
+xdrive COL OUTP OUTN IREF SRST SSIG AZ XFER CM1 CM2 G1 vbn vbnc vbp vbpc vbcm srst_h srst_hb
++ ssig_h ssig_hb xfer_h xfer_hb az_h az_hb g1_h g1_hb cm1_h cm1_hb cm2_h cm2_hb VDDL VDDH VSS column_drive
 xcore COL OUTP OUTN VCM vbn vbnc vbp vbpc vbcm srst_h srst_hb ssig_h ssig_hb xfer_h xfer_hb
 + az_h az_hb g1_h g1_hb cm1_h cm1_hb cm2_h cm2_hb VDDH VSS core
+.ends column
+
+* COLUMN AROUND THE CORE
+* Bias, column load and switch-gate level shifters of one column, with its wire loads. The
+* crosstalk testbench places three of these around the drawn array of three cores.
+.subckt column_drive COL OUTP OUTN IREF SRST SSIG AZ XFER CM1 CM2 G1 VBN VBNC VBP VBPC VBCM
++ SRST_H SRST_HB SSIG_H SSIG_HB XFER_H XFER_HB AZ_H AZ_HB G1_H G1_HB CM1_H CM1_HB CM2_H CM2_HB VDDL VDDH VSS
+* BIAS AND COLUMN LOAD
+xbias IREF VBN VBNC VBP VBPC VBCM VDDH VSS bias
+xload COL VBN VBNC VSS col_load
 
 * SWITCH GATE LEVEL SHIFTERS
-xls_srst SRST srst_h srst_hb VDDL VDDH VSS level_shifter
-xls_ssig SSIG ssig_h ssig_hb VDDL VDDH VSS level_shifter
-xls_xfer XFER xfer_h xfer_hb VDDL VDDH VSS level_shifter
-xls_az AZ az_h az_hb VDDL VDDH VSS level_shifter
-xls_cm1 CM1 cm1_h cm1_hb VDDL VDDH VSS level_shifter
-xls_cm2 CM2 cm2_h cm2_hb VDDL VDDH VSS level_shifter
-xls_g1 G1 g1_h g1_hb VDDL VDDH VSS level_shifter
+xls_srst SRST SRST_H SRST_HB VDDL VDDH VSS level_shifter
+xls_ssig SSIG SSIG_H SSIG_HB VDDL VDDH VSS level_shifter
+xls_xfer XFER XFER_H XFER_HB VDDL VDDH VSS level_shifter
+xls_az AZ AZ_H AZ_HB VDDL VDDH VSS level_shifter
+xls_cm1 CM1 CM1_H CM1_HB VDDL VDDH VSS level_shifter
+xls_cm2 CM2 CM2_H CM2_HB VDDL VDDH VSS level_shifter
+xls_g1 G1 G1_H G1_HB VDDL VDDH VSS level_shifter
 
 * ESTIMATED WIRE LOADS
 * column line of a 480-row array at a 10 um pixel pitch, 4.8 mm of Metal2 with the unselected pixels' junctions
 xwire_col COL VSS cparasitic c=1p
 * bias lines along the 200 um column height
-xwire_vbn vbn VSS cparasitic c=20f
-xwire_vbp vbp VSS cparasitic c=20f
+xwire_vbn VBN VSS cparasitic c=20f
+xwire_vbp VBP VSS cparasitic c=20f
 * outputs to the converter, 200 um of Metal3
 xwire_outp OUTP VSS cparasitic c=20f
 xwire_outn OUTN VSS cparasitic c=20f
-.ends column
+.ends column_drive

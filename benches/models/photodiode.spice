@@ -1,4 +1,4 @@
-.subckt photodiode PD PRSTB VRST VDDH VSS params: iph=0 tstart=0 tstop=0 tr=10n
+.subckt photodiode PD PRSTB VRST VDDH VSS params: iph=0 tstart=0 tstop=0 tr=10n step=10
 * The junction's 10 fF is a MIM, which leaks nothing, and the dark current is a source of its
 * own. An off hv NMOS drain stood in before and leaked up to 7 mV/us at ff and 85 C.
 xjunction PD VSS cap_cmim w=2.5u l=2.5u
@@ -6,6 +6,18 @@ xjunction PD VSS cap_cmim w=2.5u l=2.5u
 bdark PD VSS i = 10f*pow(2, (temper - 85)/7)
 * hard reset to VRST, PMOS so that PD reaches VRST with no threshold drop
 xreset PD PRSTB VRST VDDH sg13_hv_pmos w=0.5u l=0.4u
-* photocurrent, a trapezoid in time so that each pixel collects a known charge
-iphoto PD VSS pwl(0 0 {tstart} 0 {tstart+tr} {iph} {tstop} {iph} {tstop+tr} 0)
+
+* EXPOSURE
+* light, a trapezoid in time from 0 to 1
+vlight light VSS pwl(0 0 {tstart} 0 {tstart+tr} 1 {tstop} 1 {tstop+tr} 0)
+* PD level at the start of the exposure, tracked until then and held on a bench capacitor
+vtrack track VSS pwl(0 1 {tstart-tr} 1 {tstart} 0)
+bstart VSS start i = 1m*v(track)*(v(PD) - v(start))
+cstart start VSS 1p
+* A pixel given a step is held at its target while the light is on: the current reverses
+* within 5 mV of the target, up to iph. A current that only stopped at the target left PD
+* 2.6 to 10 mV low, because the column still lagged behind PD and pulled it down through the
+* follower's gate as it caught up. The default step is never reached, and PD then collects
+* the charge of iph over the exposure.
+bphoto PD VSS i = {iph}*v(light)*max(-1, min(1, (v(PD) - v(start) + {step})/5m))
 .ends photodiode
