@@ -4,10 +4,11 @@ xazp INP OUTN AZ AZB VDDH VSS tgate
 xazn INN OUTP AZ AZB VDDH VSS tgate
 
 * CF4
-* one 8.25 um unit (about 104 fF), Cs*A_sf/4 for x4 from the pixel node once the drawn wiring
-* on the summing nodes is added, top plate on the summing node
-xcf4p INP PLATEP cap_cmim w=8.25u l=8.25u
-xcf4n INN PLATEN cap_cmim w=8.25u l=8.25u
+* one unit (about 104 fF), Cs*A_sf/4 for x4 from the pixel node once the drawn wiring on the
+* summing nodes is added, top plate on the summing node. 6.5 by 10.45 um instead of an 8.25 um
+* square keeps the plates 1.85 um and a shield from the cell edge, away from the next column.
+xcf4p INP PLATEP cap_cmim w=6.5u l=10.45u
+xcf4n INN PLATEN cap_cmim w=6.5u l=10.45u
 * The hold opens on AZB, which the level shifter raises about 1 ns before AZ falls, and the return
 * NMOS waits for an inverter on AZ. Tgates on AZ and AZB let hold and return overlap while auto-zero
 * was still closed, which stored part of the amplifier offset on Cf.
@@ -23,12 +24,12 @@ xholdn PLATEN AZB VCM VDDH sg13_hv_pmos w=1.5u l=0.4u
 
 * CF1
 * three units a side, Cf4 + Cf1 = Cs*A_sf for x1
-xcf1p1 X1INP X1PLATEP cap_cmim w=8.25u l=8.25u
-xcf1p2 X1INP X1PLATEP cap_cmim w=8.25u l=8.25u
-xcf1p3 X1INP X1PLATEP cap_cmim w=8.25u l=8.25u
-xcf1n1 X1INN X1PLATEN cap_cmim w=8.25u l=8.25u
-xcf1n2 X1INN X1PLATEN cap_cmim w=8.25u l=8.25u
-xcf1n3 X1INN X1PLATEN cap_cmim w=8.25u l=8.25u
+xcf1p1 X1INP X1PLATEP cap_cmim w=6.5u l=10.45u
+xcf1p2 X1INP X1PLATEP cap_cmim w=6.5u l=10.45u
+xcf1p3 X1INP X1PLATEP cap_cmim w=6.5u l=10.45u
+xcf1n1 X1INN X1PLATEN cap_cmim w=6.5u l=10.45u
+xcf1n2 X1INN X1PLATEN cap_cmim w=6.5u l=10.45u
+xcf1n3 X1INN X1PLATEN cap_cmim w=6.5u l=10.45u
 
 * GAIN SELECT
 * x1 joins Cf1 to Cf4, x4 parks both plates of Cf1 at VCM

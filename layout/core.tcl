@@ -60,19 +60,45 @@ proc cds_top_exit {x plate_edge side} {
 # Top of each NMOS stub inside its switch, above the row, for srst, xfer and ssig
 set nmos_reach {5.0 1.655  10.0 1.25  15.0 2.105}
 
+# SAMPLING CAPACITOR SHAPE
+# Narrower than square so that each plate keeps 1.9 um and a shield from the cell edges. The cell
+# was drawn around 18.2 um squares. Crst grows downward and Csig upward by the extra length, so
+# the switch row between them stays put and the cell reaches below its origin by cs_lift.
+set cs_w 15.0
+set cs_l 22.07
+set cs_lift [expr {$cs_l - 18.2}]
+
 proc draw_cds_pair {} {
     load cds_pair -silent
     box values 0 0 0 0
-    set top 56.9
+    set lift $::cs_lift
+    set floor [expr {-$lift}]
+    set top [expr {56.9 + $lift}]
+    set plate_x1 [expr {10.0 - ($::cs_w + 1.2) / 2.0}]
+    set plate_x2 [expr {20.0 - $plate_x1}]
+    set crst_bottom [expr {23.0 - ($::cs_l + 1.2)}]
+    set csig_top [expr {34.0 + $::cs_l + 1.2}]
 
     # SAMPLING CAPACITORS
     # Crst below the switches, Csig above, so both column-side routes are equally short
-    foreach {name y} {cds_crst 13.3  cds_csig 43.7} {
+    foreach {name y} [list cds_crst $crst_bottom  cds_csig 34.0] {
         box values 0 0 0 0
-        magic::gencell sg13g2::cap_cmim $name w 18.2 l 18.2 doports 0
+        magic::gencell sg13g2::cap_cmim $name w $::cs_w l $::cs_l doports 0
         select cell $name
-        move to 0.3 [expr {$y - 9.7}]
+        move to $plate_x1 $y
         select clear
+    }
+
+    # EDGE SHIELDS
+    # Metal5 strips on the rail below, beside both plates at each cell edge, keep the summing-node
+    # top plates off the next column's moving bottom plates. They keep 0.6 um from the wide plates
+    # (M5.f).
+    foreach {y1 y2} [list $crst_bottom 23.0  34.0 $csig_top] {
+        set middle [expr {($y1 + $y2) / 2.0}]
+        rect m5 0.105 $y1 [expr {$plate_x1 - 0.6}] $y2
+        rect m5 [expr {$plate_x2 + 0.6}] $y1 19.895 $y2
+        via via4 0.55 $middle
+        via via4 19.45 $middle
     }
 
     # SWITCHES
@@ -161,13 +187,13 @@ proc draw_cds_pair {} {
     }
 
     # SUMMING NODES
-    cds_top_exit 11.0 3.6 -1
-    cds_top_exit 11.0 53.4 1
+    cds_top_exit 11.0 $crst_bottom -1
+    cds_top_exit 11.0 $csig_top 1
 
     # CORRIDORS
     foreach {net x1 x2} {VSS 0.4 1.4  VDDH 18.6 19.6} {
-        rect m4 $x1 0 $x2 $top
-        lappend pads $net metal4 $x1 0 $x2 $top
+        rect m4 $x1 $floor $x2 $top
+        lappend pads $net metal4 $x1 $floor $x2 $top
     }
 
     # SUMMING NODES UNDER THE PLATES
@@ -176,22 +202,24 @@ proc draw_cds_pair {} {
     # to Metal2 below a Metal3 shield on VSS. The two nodes cross at the top of Crst. INN has no
     # use for its run under Csig, which only gives the two nodes the same load. That run is wider,
     # which gives INN the VSS load that INP has elsewhere in the core.
-    foreach {x low high half} {9.0 1.0 23.6 0.1  9.0 33.4 56.1 0.3} {
+    set low [expr {1.0 - $lift}]
+    set high [expr {56.1 + $lift}]
+    foreach {x low high half} [list 9.0 $low 23.6 0.1  9.0 33.4 $high 0.3] {
         rect m2 [expr {$x - $half}] [expr {$low - 0.25}] [expr {$x + $half}] [expr {$high + 0.25}]
         rect m3 [expr {$x - 1.5}] [expr {$low + 0.5}] [expr {$x + 1.5}] [expr {$high - 0.5}]
     }
-    foreach {x y} {9.0 1.0  11.0 23.6  9.0 33.4} {
+    foreach {x y} [list 9.0 [expr {1.0 - $lift}]  11.0 23.6  9.0 33.4] {
         rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
         via via2 $x $y
         via via3 $x $y
     }
     rect m2 8.9 23.35 11.1 23.85
-    rect m4 8.75 0 9.25 1.3
+    rect m4 8.75 $floor 9.25 [expr {1.3 - $lift}]
     rect m4 10.75 23.3 11.25 $top
-    rect m4 10.75 0 11.25 23.0
+    rect m4 10.75 $floor 11.25 23.0
     rect m4 8.75 22.7 11.25 23.0
     rect m4 8.75 22.7 9.25 33.7
-    lappend pads INP metal4 8.75 0 9.25 1.3 INN metal4 10.75 0 11.25 23.0
+    lappend pads INP metal4 8.75 $floor 9.25 [expr {1.3 - $lift}] INN metal4 10.75 $floor 11.25 23.0
 
     # shields to the VSS corridor, each crossing under the other node alike
     foreach y {12.0 44.0} {
@@ -239,11 +267,20 @@ proc feedback_port {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
+# FEEDBACK CAPACITOR SHAPE
+# Narrower than square so that each plate keeps 1.85 um and a shield from the cell edge. The
+# cell was drawn around 8.25 um squares. Every unit is cf_grow taller, and the stack and the
+# cell grow with it.
+set cf_w 6.5
+set cf_l 10.45
+set cf_grow [expr {$cf_l - 8.25}]
+set feedback_top [expr {71.6 + 4 * $cf_grow}]
+
 # SUPPLY SWAPS
 # The rails change sides twice along the feedback capacitors, so that the plates and straps of
 # each half lie beside VSS and VDDH for equal lengths. The heights are trimmed on the extracted
 # X1PLATEP and PLATEP couplings to the rails.
-set rail_swaps {28.3 56.0}
+set rail_swaps {28.3 61.0}
 
 # Rails change sides above y: the left rail's net crosses on Metal2 at y and climbs a Metal3
 # riser under the right rail, the right rail's net crosses on Metal1 at y + 0.9.
@@ -271,7 +308,8 @@ proc draw_feedback {} {
 
     set nmos {w 1.0 l 0.45 nf 1 m 1 guard 1 doports 0}
     set pmos {w 1.5 l 0.4 nf 1 m 1 guard 1 doports 0}
-    set top 71.6
+    set top $::feedback_top
+    set g $::cf_grow
 
     # SWITCH ROWS
     # Strap x on the INP side: X1PLATEP 2.1, OUTN 3.05, PLATEP 3.9, VCM 5.9, X1INP 6.9, INP 9.0
@@ -394,51 +432,69 @@ proc draw_feedback {} {
     rect metal3 9.85 4.625 10.15 11.775
 
     # FEEDBACK CAPACITORS
-    # Cf1, Cf4, Cf1, Cf1 from the top, each side in its own column. The Metal5 bottom plates end
-    # 0.105 um, half of M5.b, inside the cell edges, so that abutted columns keep the rule.
-    set caps {
-        xcf1p1 xcf1n1 65.55
-        xcf4p  xcf4n  55.45
-        xcf1p2 xcf1n2 43.85
-        xcf1p3 xcf1n3 33.15
-    }
+    # Cf1, Cf4, Cf1, Cf1 from the top, each side in its own column. The plates' inner edges are
+    # 0.89 um apart across the axis, and the Metal5 gaps between units are 1.25, 2.15 and 0.65 um
+    # from the bottom.
+    set plate [expr {$::cf_l + 1.2}]
+    set left_x [expr {9.555 - ($::cf_w + 1.2) / 2.0}]
+    set y0 [expr {28.425 + $plate / 2.0}]
+    set y1 [expr {$y0 + $plate + 1.25}]
+    set y2 [expr {$y1 + $plate + 2.15}]
+    set y3 [expr {$y2 + $plate + 0.65}]
+    set caps [list xcf1p1 xcf1n1 $y3  xcf4p xcf4n $y2  xcf1p2 xcf1n2 $y1  xcf1p3 xcf1n3 $y0]
     foreach {left right y} $caps {
-        feedback_device feedback_$left cap_cmim 4.83 $y w 8.25 l 8.25 doports 0
-        feedback_device feedback_$right cap_cmim 15.17 $y w 8.25 l 8.25 doports 0
+        feedback_device feedback_$left cap_cmim $left_x $y w $::cf_w l $::cf_l doports 0
+        feedback_device feedback_$right cap_cmim [expr {20.0 - $left_x}] $y w $::cf_w l $::cf_l doports 0
     }
 
+    # EDGE SHIELDS
+    # A Metal5 strip on VSS beside the plates at each cell edge keeps the summing-node top plates
+    # off the next column's output-side plates. Both strips are VSS, each tied where its own
+    # corridor carries VSS, so that the two halves see the same shield. They keep 0.6 um from the
+    # plates (M5.f).
+    set shield_top [expr {$y3 + $plate / 2.0}]
+    set shield_x [expr {$left_x - ($::cf_w + 1.2) / 2.0 - 0.6}]
+    rect metal5 0.105 28.425 $shield_x $shield_top
+    rect metal5 [expr {20.0 - $shield_x}] 28.425 19.895 $shield_top
+    via via4 0.6 [expr {$shield_top - 1.0}]
+    via via4 19.4 [expr {$y0 + 2.0}]
+
     # bottom plates
-    feedback_via via4 3.9 51.0
-    foreach y {28.7 39.4 61.1} {
+    feedback_via via4 3.9 [expr {51.0 + 2 * $g}]
+    foreach y [list 28.7 [expr {39.4 + $g}] [expr {61.1 + 3 * $g}]] {
         feedback_via via4 2.1 $y
     }
 
     # Cf4 top plate down to the summing-node corridor
-    mirror_rect metal6 7.0 49.5 8.64 51.7
-    mirror_rect metal5 7.69 49.83 9.25 50.45
-    feedback_via via5 8.0 50.14
-    feedback_via via4 9.0 50.14
+    # The tabs are placed from the inner edge of the TopMetal1 plates.
+    set inner [expr {$left_x + $::cf_w / 2.0 - 0.2}]
+    set tab [expr {2 * $g}]
+    mirror_rect metal6 [expr {$inner - 1.755}] [expr {49.5 + $tab}] [expr {$inner - 0.115}] [expr {51.7 + $tab}]
+    mirror_rect metal5 [expr {$inner - 1.065}] [expr {49.83 + $tab}] 9.25 [expr {50.45 + $tab}]
+    feedback_via via5 [expr {$inner - 0.755}] [expr {50.14 + $tab}]
+    feedback_via via4 9.0 [expr {50.14 + $tab}]
 
     # Cf1 top plates, joined across the lower gap and taken out above the top unit.
     # X1INP runs down the gap between the two columns on metal3. A metal4 strap under the
     # Cf1 bottom plates extracted at about three times the X1INP to X1PLATEP coupling, which
     # adds to Cf1 in x1 and not to Cf4, so it moved the x1/x4 ratio.
-    mirror_rect metal6 7.025 37.0 8.665 40.0
-    mirror_rect metal6 7.025 69.4 8.665 71.5
-    foreach y {38.5 70.86} {
-        mirror_rect metal5 7.725 [expr {$y - 0.31}] 9.85 [expr {$y + 0.31}]
-        feedback_via via5 8.035 $y
+    foreach {y1 y2} [list [expr {37.0 + $g}] [expr {40.0 + $g}]  [expr {69.4 + 4 * $g}] [expr {71.5 + 4 * $g}]] {
+        mirror_rect metal6 [expr {$inner - 1.73}] $y1 [expr {$inner - 0.09}] $y2
+    }
+    foreach y [list [expr {38.5 + $g}] [expr {70.86 + 4 * $g}]] {
+        mirror_rect metal5 [expr {$inner - 1.03}] [expr {$y - 0.31}] 9.85 [expr {$y + 0.31}]
+        feedback_via via5 [expr {$inner - 0.72}] $y
         mirror_rect metal4 9.55 [expr {$y - 0.25}] 9.85 [expr {$y + 0.25}]
         feedback_via via4 9.7 $y
         feedback_via via3 9.7 $y
     }
-    mirror_rect metal3 9.55 27.6 9.85 71.01
+    mirror_rect metal3 9.55 27.6 9.85 [expr {71.01 + 4 * $g}]
     mirror_rect metal3 6.75 27.6 9.85 27.9
     feedback_via via3 6.9 27.75
 
     # LOCAL STRAPS
-    mirror_rect metal4 1.7 2.4 2.5 61.3
-    mirror_rect metal4 3.6 9.6 4.2 51.3
+    mirror_rect metal4 1.7 2.4 2.5 [expr {61.3 + 3 * $g}]
+    mirror_rect metal4 3.6 9.6 4.2 [expr {51.3 + 2 * $g}]
     mirror_rect metal4 5.6 0.6 6.2 27.3
     mirror_rect metal4 6.6 6.4 7.2 27.9
     rect metal3 1.95 0.6 18.05 0.9
@@ -449,15 +505,15 @@ proc draw_feedback {} {
     # VCM SHIELDS
     # Where the X1PLATE straps do not run, VCM takes their place between each output and its rail.
     mirror_rect metal4 1.8 0 2.4 2.1
-    mirror_rect metal4 1.8 61.6 2.4 $top
-    mirror_rect metal3 1.95 66.0 5.2 66.3
-    feedback_via via3 2.1 66.15
-    feedback_via via3 5.05 66.15
+    mirror_rect metal4 1.8 [expr {61.6 + 3 * $g}] 2.4 $top
+    mirror_rect metal3 1.95 [expr {66.0 + 3 * $g}] 5.2 [expr {66.3 + 3 * $g}]
+    feedback_via via3 2.1 [expr {66.15 + 3 * $g}]
+    feedback_via via3 5.05 [expr {66.15 + 3 * $g}]
 
     # VCM copy of the INN-side corridor
     # VCM is drawn in the CMC range as well, between the pads, so that the summing nodes and
     # plates of the two sides see the same metal4 neighbours and extract alike.
-    foreach {y1 y2} {0.6 11.175  13.225 23.6  25.65 71.6} {
+    foreach {y1 y2} [list 0.6 11.175  13.225 23.6  25.65 $top] {
         rect metal4 4.8 $y1 5.3 $y2
     }
     feedback_via via3 5.05 17.8 0
@@ -1027,11 +1083,15 @@ proc draw_core {} {
 
     # STACK
     # Along the column from the outputs up to the column line, 1 um apart
-    # Cells are placed by their own origin, and each height is its drawn top.
+    # Cells are placed by their own origin, each height is its drawn top, and only the CDS pair
+    # reaches below its origin.
     set gap 1.0
     set y 0.0
-    array set height {cmfb 31.8 ota 46.8 feedback 71.6 cds_pair 56.9}
+    array set height [list cmfb 31.8 ota 46.8 feedback $::feedback_top cds_pair [expr {56.9 + $::cs_lift}]]
+    array set below [list cmfb 0 ota 0 feedback 0 cds_pair $::cs_lift]
     foreach {cell id} {cmfb xcmfb ota xota feedback xfb cds_pair xcds} {
+        set start($cell) $y
+        set y [expr {$y + $below($cell)}]
         box values 0 $y 0 $y
         getcell $cell child 0 0
         identify $id
@@ -1050,8 +1110,8 @@ proc draw_core {} {
     # through the amplifier.
     lassign $::cmc_swap cmc_low vcm_swap cmc_high
     foreach {lower upper} {cmfb ota  ota feedback  feedback cds_pair} {
-        rect metal4 0.4 [expr {$end($lower) - 0.5}] 1.4 [expr {$base($upper) + 0.5}]
-        rect metal4 18.6 [expr {$end($lower) - 0.5}] 19.6 [expr {$base($upper) + 0.5}]
+        rect metal4 0.4 [expr {$end($lower) - 0.5}] 1.4 [expr {$start($upper) + 0.5}]
+        rect metal4 18.6 [expr {$end($lower) - 0.5}] 19.6 [expr {$start($upper) + 0.5}]
     }
     foreach {net x1 x2 from to} [list \
         OUTN 2.8 3.3 0 $end(feedback)  OUTP 16.7 17.2 0 $end(feedback) \
@@ -1060,8 +1120,8 @@ proc draw_core {} {
         VCM 14.7 15.2 $::inner_start [expr {$base(ota) + $vcm_swap + 0.3}] \
         VCM 4.8 5.3 [expr {$base(ota) + $vcm_swap - 0.3}] [expr {$base(feedback) + 0.6}] \
         CMC 1.8 2.4 0 $end(ota)  CMC 17.6 18.2 0 $end(ota) \
-        INP 8.75 9.25 $base(ota) [expr {$base(cds_pair) + 0.5}] \
-        INN 10.75 11.25 $base(ota) [expr {$base(cds_pair) + 0.5}] \
+        INP 8.75 9.25 $base(ota) [expr {$start(cds_pair) + 0.5}] \
+        INN 10.75 11.25 $base(ota) [expr {$start(cds_pair) + 0.5}] \
     ] {
         rect metal4 $x1 $from $x2 $to
     }
