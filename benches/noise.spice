@@ -8,14 +8,14 @@ rcm vcm_source vcm 1k
 iref refgate 0 0.5u
 xrefdiode refgate refgate vddh vddh sg13_hv_pmos w=2u l=4u
 xrefmirror iref refgate vddh vddh sg13_hv_pmos w=2u l=4u
-xbias iref vbn vbnc vbp vbpc vbcm vddh 0 bias
+xbias iref vbn vbnc vbp vbpc vbcm vbnl vbncl vddh 0 bias
 
 * PIXEL AND COLUMN LINE
 * A source holds PD at the dark level, so the pixel reset kT/C stays out of every term.
 vpd pd 0 dc 2.6 ac 1
 vrs rs 0 {vdd}
 xpix pd col rs vddh 0 pixel
-xload col vbn vbnc 0 col_load
+xload col vbnl vbncl 0 col_load
 xwire col 0 cparasitic c=1p
 
 * SWITCH STATES

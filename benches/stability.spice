@@ -15,7 +15,7 @@ Amplifier loop gain and phase margin in auto-zero, x1 and x4, differential and c
 
 * reference and bias
 iref VDDH iref 0.5u
-xbias iref vbn vbnc vbp vbpc vbcm VDDH 0 bias
+xbias iref vbn vbnc vbp vbpc vbcm vbnl vbncl VDDH 0 bias
 vcm vcm 0 1.65
 
 * static switch controls, CMFB in its hold (cm1 and cm2 low)

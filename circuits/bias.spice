@@ -1,4 +1,4 @@
-.subckt bias IREF VBN VBNC VBP VBPC VBCM VDDH VSS
+.subckt bias IREF VBN VBNC VBP VBPC VBCM VBNL VBNCL VDDH VSS
 * REFERENCE
 * cascoded diode, 0.25 uA per um of width at l=4u
 xrefcas IREF VBNC REFMID VSS sg13_hv_nmos w=2u l=1u
@@ -33,6 +33,23 @@ xcmsourcecas VBCM VBPC CMSRC VDDH sg13_hv_pmos w=1u l=1u
 xcmdiodecas VBCM VBNC CMMID VSS sg13_hv_nmos w=1u l=1u
 xcmdiode CMMID VBCM VSS VSS sg13_hv_nmos w=2.8u l=1u
 
+* COLUMN LOAD GATES
+* The load has lines of its own, so that the column's step at row start, coupled through the
+* load's gates, stays off the amplifier's lines. They are taken from VBN through a PMOS mirror,
+* because a feed from VBP carried the amplifier's common-mode kicks into the load current.
+* four 0.25 uA units, 1 uA; at a quarter of that the mirror noise took the read noise past 400 uV
+xlsinkcas LPG VBNC LSINKS VSS sg13_hv_nmos w=4u l=1u ng=2
+xlsinkref LSINKS VBN VSS VSS sg13_hv_nmos w=4u l=4u ng=2
+* long PMOS pair at a low gm/Id for less noise; its gate node has no decoupling and follows VBN
+xldiode LPG LPG VDDH VDDH sg13_hv_pmos w=4u l=12u ng=4
+xlsource VBNL LPG VDDH VDDH sg13_hv_pmos w=4u l=12u ng=4
+* twice the reference's cascoded diode, so the load mirrors it 1:3
+xlcas VBNL VBNCL LMID VSS sg13_hv_nmos w=4u l=1u ng=2
+xlsink LMID VBNL VSS VSS sg13_hv_nmos w=4u l=4u ng=2
+* a quarter of the PMOS diode, 0.25 uA, into a copy of xncdiode
+xlnccopy VBNCL LPG VDDH VDDH sg13_hv_pmos w=1u l=12u
+xlncdiode VBNCL VBNCL VSS VSS sg13_hv_nmos w=0.5u l=14u
+
 * DECOUPLING
 * Each line is bypassed to the rail its gates are referred to, 1 pF on the source and sink
 * gates and 200 fF on the cascode gates. The branches carry a quarter of a microamp, and without
@@ -46,4 +63,11 @@ xdecapvbnc VBNC VSS cap_cmim w=11.5u l=11.5u
 xdecapvbp1 VDDH VBP cap_cmim w=18.2u l=18.2u
 xdecapvbp2 VDDH VBP cap_cmim w=18.2u l=18.2u
 xdecapvbpc VDDH VBPC cap_cmim w=11.5u l=11.5u
+* VBNL takes 2 pF, which keeps the mirror's thermal noise near 1 MHz out of the samples. Its
+* row-start kick is then 1.6 mV and within 0.05 mV by clock 10 (ss_hot). VBNCL takes 200 fF.
+xdecapvbnl1 VBNL VSS cap_cmim w=18.2u l=18.2u
+xdecapvbnl2 VBNL VSS cap_cmim w=18.2u l=18.2u
+xdecapvbnl3 VBNL VSS cap_cmim w=18.2u l=18.2u
+xdecapvbnl4 VBNL VSS cap_cmim w=18.2u l=18.2u
+xdecapvbncl VBNCL VSS cap_cmim w=11.5u l=11.5u
 .ends bias

@@ -11,8 +11,8 @@ xcore COL OUTP OUTN VCM vbn vbnc vbp vbpc vbcm srst_h srst_hb ssig_h ssig_hb xfe
 .subckt column_drive COL OUTP OUTN IREF SRST SSIG AZ XFER CM1 CM2 G1 VBN VBNC VBP VBPC VBCM
 + SRST_H SRST_HB SSIG_H SSIG_HB XFER_H XFER_HB AZ_H AZ_HB G1_H G1_HB CM1_H CM1_HB CM2_H CM2_HB VDDL VDDH VSS
 * BIAS AND COLUMN LOAD
-xbias IREF VBN VBNC VBP VBPC VBCM VDDH VSS bias
-xload COL VBN VBNC VSS col_load
+xbias IREF VBN VBNC VBP VBPC VBCM vbnl vbncl VDDH VSS bias
+xload COL vbnl vbncl VSS col_load
 
 * SWITCH GATE LEVEL SHIFTERS
 xls_srst SRST SRST_H SRST_HB VDDL VDDH VSS level_shifter

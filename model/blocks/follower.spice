@@ -3,7 +3,7 @@ follower: slope from the pixel node to the column over the x1 and x4 ranges
 * SUPPLIES AND BIAS
 vddh vddh 0 {vdd}
 iref vddh iref 0.5u
-xbias iref vbn vbnc vbp vbpc vbcm vddh 0 bias
+xbias iref vbn vbnc vbp vbpc vbcm vbnl vbncl vddh 0 bias
 
 * PIXEL AND COLUMN
 * PD steps down from 2.65 V in 13 levels of 50 mV, 2 us each after 4 us for the bias
@@ -18,7 +18,7 @@ vpd pd 0 pwl(0 2.65 4u 2.65
 + {4u+11*level} 2.15 {4u+11*level+1n} 2.10 {4u+12*level} 2.10 {4u+12*level+1n} 2.05)
 vrs rs 0 {vdd}
 xpix pd col rs vddh 0 pixel
-xload col vbn vbnc 0 col_load
+xload col vbnl vbncl 0 col_load
 xwire col 0 cparasitic c=1p
 
 .control

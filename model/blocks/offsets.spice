@@ -3,8 +3,8 @@ offsets: spread of the column level over sixteen pixels of one column, with devi
 * SUPPLIES AND BIAS
 vddh vddh 0 {vdd}
 iref vddh iref 0.5u
-xbias iref vbn vbnc vbp vbpc vbcm vddh 0 bias
-xload col vbn vbnc 0 col_load
+xbias iref vbn vbnc vbp vbpc vbcm vbnl vbncl vddh 0 bias
+xload col vbnl vbncl 0 col_load
 xwire col 0 cparasitic c=1p
 
 * PIXELS

@@ -13,7 +13,7 @@ vddl vddl 0 {vddl}
 vcm vcm_source 0 1.65
 rcm vcm_source vcm 1k
 iref vddh iref 0.5u
-xbias iref vbn vbnc vbp vbpc vbcm vddh 0 bias
+xbias iref vbn vbnc vbp vbpc vbcm vbnl vbncl vddh 0 bias
 
 * SWITCH CONTROLS
 * Logic-level controls reach each core as in the column, through a kit buffer and the level
