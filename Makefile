@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 BENCHES := readout gain linearity settling fpn dark noise power stability startup levelshift cmsettle model sequencer flow
 
-.PHONY: all build layout test signoff check read pending crossings clean plots fpn-reltol $(addprefix bench-,$(BENCHES))
+.PHONY: all build layout test signoff check read pending crossings clean plots fpn-reltol fpn-seeds $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -56,19 +56,31 @@ test: build
 	python3 -m pytest -q tests
 
 # SIGN-OFF
+# The two configurations run side by side, each into a log of its own that is printed whole
+# once both have ended, so that neither waits for the other's cores.
 signoff: build
-	@status=0; \
+	@start=$$(date +%s); pids=""; \
 	for config in $(CONFIGS); do \
-		start=$$(date +%s); \
-		signoff run $$config || status=1; \
-		echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s"; \
+		name=$$(basename $$config .toml); \
+		( begin=$$(date +%s); signoff run $$config > $(BUILD)/signoff-$$name.log 2>&1; status=$$?; \
+		  echo "signoff run $$config wall time: $$(( $$(date +%s) - begin )) s" >> $(BUILD)/signoff-$$name.log; \
+		  exit $$status ) & \
+		pids="$$pids $$!"; \
 	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/signoff-$$(basename $$config .toml).log; done; \
+	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# FPN OVER THE SEEDS
+# The fpn bench's figures of every seed of the last sign-off run, taken together
+fpn-seeds:
+	python3 -m measure.fpn_seeds $(BUILD)/signoff/column --samples 8
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: test signoff pending
+check: test signoff fpn-seeds pending
 
 # ONE BENCH AT ONE CORNER
 # signoff empties the bench's run folder before it reads the corner, so a mistyped corner is

@@ -582,3 +582,247 @@ bench at tt (with the row block still on ideal edges) gave A_sf at x4 of
 0.814 instead of 0.845, a model x4 gain of 3.878 instead of 4.024
 (transistors 3.863), a read noise of 705 uV instead of 296 uV and a follower
 offset spread of 7.89 mV instead of 8.31 mV.
+
+Tiling the core
+---------------
+
+The core was first signed off alone. Three copies abutted at 20 um failed
+the kit's DRC in 8 places (M5.b), because the Cf units' Metal5 plates
+ended 0.035 um from the cell edge, and the thick-oxide markers of the
+feedback switches' NMOS at x = 1.7 um stood 0.19 um from it. The fixes:
+
+- The Cf columns moved to x = 4.83 and 15.17 um, which leaves 0.105 um
+  (half of M5.b) at each edge.
+- The feedback NMOS moved to x = 1.95 um. That brought their substrate
+  ties within 0.62 um of the PMOS wells (NW.f1 in 12 places), so the
+  PMOS moved from 5.8 to 6.05 um.
+- The amplifier's Metal1 tie spine started at x = 0 and now starts at
+  0.1 um.
+- In core_array the shared VCM strap first started above the hold
+  capacitors, and LVS failed with VCM unconnected in one column. The
+  strap now crosses the first gap on Metal5.
+
+Mirrored halves
+---------------
+
+The first extraction of the redrawn core still showed the unbalance that
+the review of the drawn core had found. Each step below is one
+``signoff run signoff/core.toml`` on the extracted core.
+
+- Each summing node ran under the other sampling capacitor's plate
+  (2.30 fF). On Metal2 under Crst it still coupled 0.81 fF, 0.72 fF
+  with a 0.6 um Metal3 VSS shield, 0.50 fF once the two nodes crossed so
+  that each runs beside its own crowbar terminal, and 0.36 to 0.39 fF
+  with the shield 3 um wide.
+- The x1 feedback plates ran beside VSS on one side and VDDH on the
+  other, 12.6 fF apart. The rails now change sides twice along the Cf
+  stack. Their heights were tuned in three runs (1.26, 0.40, then
+  0.06 fF to VSS and below 0.01 fF to VDDH).
+- OUTN ran beside CMC and OUTP did not (3.9 fF apart). Mirroring the
+  amplifier's tie strips changed nothing and was taken back. CMC shields
+  beside each output, with CMC and VCM moved out from under the hold
+  capacitors, gave 2.31, 1.55 and 1.51 fF to CMC, VSS and VDDH. Swapping
+  the CMC and VCM tracks in the amplifier and the rails under the hold
+  capacitors gave 0.27, 0.71 and 0.75 fF, and VCM shields where the
+  feedback straps end brought all three under 0.36 fF.
+- Splitting the gate shields into VSS on one side and VDDH on the other
+  put 1.3 fF between INP and INN to each rail. Every shield sheet is VSS
+  now, and INN's wider run under Csig evens the two summing nodes' load
+  to VSS (0.69 fF apart before, 0.07 fF after).
+- The gate lines of the switch row put 0.10 to 0.18 fC of unequal charge
+  per edge pair on the two column-side plates. Gate ports on the Metal2
+  stubs instead of Metal4 pads gave 0.019, 0.090 and 0.047 fC (SRST,
+  SSIG, XFER). VSS Metal4 sheets over both device rows gave 0.014, 0.057
+  and 0.041 fC, and running both plate straps across both rows 0.020,
+  0.056 and 0.007 fC.
+- The last step trims the three inner NMOS gate stubs (1.655, 1.25 and
+  2.105 um below the devices), read off the extracted netlist. It gives
+  0.0009, 0.0004 and 0.0073 fC against 0.01 fC. The trim is sensitive:
+  0.1 um on the SSIG stub moved its figure by 0.013 fC, so any change
+  near the switch row must be trimmed again.
+- The shields cost load. Each summing node carries about 15.5 fF to VSS
+  (9.6 and 8.6 fF before), each output about 13 fF to CMC, and the
+  core's wiring went from 511 to 589 fF. Cp rose from 0.758 to 1.084 fF.
+
+Gain after the redraw
+---------------------
+
+- With the 8.23 um feedback unit the redrawn core gave 0.9957 to 1.0151
+  (x1) and 3.9785 to 4.0617 (x4) over the corners, a centre about 0.5 %
+  high (``signoff sim`` of the gain bench at each corner).
+- The unit became 8.25 um. The same runs gave 0.9908 to 1.0101 and
+  3.9593 to 4.0421, centred at 1.0005 and 4.0007.
+- For the crosstalk fix below every unit became a 6.5 x 10.45 um
+  rectangle of the same value (within 0.01 %). The gain then read 0.9911
+  to 1.0102 and 3.9610 to 4.0429, centred at 1.0006 and 4.0020, so the
+  unit was left as it is.
+
+FPN at tighter tolerances
+-------------------------
+
+``make fpn-reltol`` runs one seed of the fpn bench again with only the
+seed and reltol changed. We ran it on seed 6, the worst seed of the last
+sign-off run, on the drawn core of commit f28e6db (before the redraw),
+with the spread taken with ddof 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - FPN, our order (uV)
+     - FPN, conventional (uV)
+     - planted error (uV)
+     - CPU (s)
+   * - 1e-4
+     - 16.9
+     - 16.8
+     - 8.8
+     - 329
+   * - 1e-5
+     - 17.6
+     - 16.8
+     - 8.8
+     - 475
+   * - 1e-6
+     - 17.5
+     - 16.7
+     - 8.6
+     - 737
+
+Our order's FPN does not move with the tolerance, so on this seed it is
+the circuit's and not the simulator's floor. At this seed it is as large
+as the conventional order's, and the ratio is 0.95 to 0.99. It rests on
+three plain pixels, so the spread of the estimate itself is large.
+
+Pixel steps at full scale
+-------------------------
+
+The benches set each pixel's step as a fixed photocharge, so the step at
+PD moved with the MIM corner, and selecting the row takes the follower's
+channel charge from PD (a dark row stepped 21 mV at ss_hot and 16 mV at
+ss_cold). The settling bench's x4 step reached 0.861 V at the output at
+ss_hot instead of 1.0 V, and the linearity bench stopped at 524 to
+527 mV at ss. The bench photodiode now has a step mode, reached in four
+attempts (``signoff sim`` of settling at ss_hot and linearity at ss_cold
+and ff_cold):
+
+- Stopping the photocurrent at the level just after the frame reset gave
+  275.4 mV for 250 mV, and 626.8 to 630.7 mV in linearity, because the
+  selection's charge was still in the step.
+- Resetting the pixel again in its own row, while selected, and stopping
+  at the target gave 255.6 mV, and up to 614.6 mV in linearity. The
+  column lagged PD, slew-limited, and pulled PD low through the
+  follower's gate as it caught up.
+- Tapering the current over the last 50 mV gave 253.7 mV.
+- The current now reverses within 5 mV of the target and holds PD there
+  until clock 17, before s_sig opens. VR - VS lands within about 1 mV of
+  the step at every corner (250.9 to 251.2 mV at x4, 600.9 to 601.5 mV at
+  x1).
+
+The fixed-photocharge mode is kept for the rows that need no exact step.
+At tt the gain bench gave the same gain with either model to 1e-8.
+
+Runs cut short
+--------------
+
+ngspice writes what it has when a run stops early, and measure.readout
+scored a table cut on a line boundary, holding one or two of its three
+judged rows, as met with the full run's error. measure.fpn did the same.
+Every row measure now takes the number of rows its bench runs and fails
+on a table that holds fewer, and settling, linearity and readout fail a
+largest step more than 2 % short of full scale. The fpn spread is taken
+with ddof 1, which raises the dark FPN by the square root of 3/2 over
+the three plain pixels of the fpn bench and of 5/4 over the five of the
+dark bench.
+
+Common-mode move with the real column
+-------------------------------------
+
+cmsettle first drove the switch gates from ideal sources and the column
+from an ideal source behind 10 kOhm, and read -32 uV. Driven through the
+sequencer, the kit buffers and the level shifters, with the column from
+the pixel and the column load, it read -102 to -216 uV against 50 uV
+(``signoff sim`` at each corner). The column line is pulled to ground in
+the hold and jumps to the pixel level at row start, which kicks VBN by
+about 5.6 mV through the column load's gates. The decoupled bias lines
+recover with about 1 us, so VBP still rises by 0.35 to 0.4 mV between the
+two samples and the common mode follows. With the load's gates on ideal
+copies of VBN and VBNC the figure was -14 uV, and with the core on ideal
+bias lines and the load still kicking them it was -188 uV (hand runs at
+ss_hot on copies of the run deck).
+
+An exact-step pixel moves the column in clocks 9 to 17, and the common
+mode was still settling at clock 20 (+372 uV at ss_hot), so cmsettle keeps
+fixed-photocharge pixels, which leave the column still until s_sig opens.
+
+Crosstalk between columns
+-------------------------
+
+The crosstalk bench runs three full columns (each with its bias, column
+load, level shifters, pixels and converter load) around the extracted
+core_array. On the first tileable core it gave 0.110 % (x4) and 0.116 %
+(x1) of a neighbour's full-scale step in our order at tt, and 0.116 and
+0.118 % in the conventional order, against 0.05 %. On the schematic array
+it gave 0.002 %. The coupling that matters is from a column's summing
+nodes to its neighbours' moving bottom plates: 0.1245 fF from each Cs top
+plate to the neighbour's column-side plate across the cell edge, 0.076 fF
+from each Cf4 top plate to the neighbour's output-side plate, which moves
+0.5 V at x4 full scale, and 0.229 fF from X1INP to the neighbour's
+X1PLATEN. The array is a translation, so a column's INP always faces its
+neighbour's csig_col and PLATEN and its INN the crst_col and PLATEP, and
+the charge lands differentially. A hand estimate from the first two terms
+gave 0.12 % at x4. The neighbours' summing nodes barely move, a column's
+own column-side plates are shorted by its crowbar during the transfer and
+its Cf plates are driven by its outputs, so the larger couplings between
+those nets do no harm.
+
+- Cs at 16.2 x 20.44 um and Cf units at 7.3 x 9.32 um (same values)
+  with Metal5 shields 0.21 um from the plates cut the three couplings to
+  0.039, 0.023 and 0.068 fF (extraction only), but failed the wide-plate
+  spacing rule (M5.f).
+- Cs at 15 x 22.07 um and Cf units at 6.5 x 10.45 um, with every plate
+  about 1.9 um from the cell edges and Metal5 shields 0.6 um from the
+  plates, cut them to 0.025, 0.012 and 0.047 fF. The narrower Cf plates no
+  longer lay over the rail corridors, so X1PLATEP and X1PLATEN differed by
+  0.76 fF to VSS. Moving the upper rail swap to 64 um gave -0.99 fF, and
+  to 61 um 0.004 fF.
+- The crosstalk then read 0.012 to 0.027 % in our order and 0.014 to
+  0.035 % in the conventional order over the four corners (``signoff sim``
+  of the crosstalk bench at each corner, four runs a corner).
+- The core grew from 210.1 to 226.6 um and its wiring from 589 to
+  618 fF. Each summing node's run under the other capacitor grew 3.9 um
+  longer, which took crst_col to INP from 0.378 to 0.429 fF against
+  0.5 fF.
+
+Each run of the crosstalk bench takes 370 to 400 s of CPU (62 to 67 s a
+row of three columns), against 270 s on the schematic array. The sign-off
+runs eight of them in our order and two in the conventional order at tt.
+
+Column load on its own bias lines
+---------------------------------
+
+The column load's gates now sit on VBNL and VBNCL, a branch of the bias
+mirror that the amplifier does not share, so the column's jump at row
+start kicks only the load's own lines. Two attempts (``signoff sim`` of
+cmsettle at each corner and of startup, noise and power):
+
+- Feeding the load's lines from VBP and VBPC gave cm_move of -14 to
+  -21 uV at 22.6 uW, but start-up took 3 rows at tt, ss_cold and ff_cold
+  (row 2 off by -1.0 to -1.6 mV) and the noise at ff_cold read 401 uV.
+  The first CMFB refresh after the preset kicks VBP by 1.7 mV, and VBNL
+  followed VBP's slow recovery, so the column sat 0.22 mV high at row 2's
+  s_sig.
+- Feeding them from VBN through a PMOS mirror of their own fixed both.
+  The branch's noise reaches the column samples, so its size was chosen on
+  the noise bench at ff_cold and 85 C: a 0.25 uA branch with 1 pF gave
+  409 uV, 1 uA with l = 12 um PMOS and 2 pF on VBNL 364 uV, and 2 uA
+  362 uV. We kept 1 uA and 2 pF.
+
+With it cm_move reads -15 to -20 uV at the four corners, VBN is no longer
+kicked (VBNL moves 1.6 mV and is back within 0.05 mV by clock 10) and VBP
+moves 28 to 30 uV between the two samples instead of 350 to 400 uV (hand
+run at ss_hot). The column offset's spread over two seeds fell from 151
+to 17 uV at tt and from 161 to 31 uV at ss_hot, while its mean moved from
+about -0.6 to -0.8 mV, which the kick therefore does not set. Power rose
+from 20.2 to 27.7 uW at tt (2.25 uA more), and the noise at ff_cold from
+346 to 364 uV.

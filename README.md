@@ -142,23 +142,50 @@ therefore take the held output before valid falls.
 `signoff` is a tool this project needs: it runs every bench at every corner
 and holds each figure to the specification. Only a run whose last line is
 SIGNOFF PASS is signed off. ngspice 45 with the d_cosim Icarus library,
-Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT` must be installed.
+Icarus Verilog, Magic, KLayout and the IHP SG13G2 kit must be installed.
+The kit is looked for under `PDK_ROOT` (default `/opt/pdk`), and every
+make target but `clean` and `pending` stops with a message when it is not
+there.
 
 Read a column at typical and print the held outputs:
 
     python3 -m pip install -r requirements.txt && make read
 
-Pass the tests (pytest, then the whole sign-off, then the pending list):
+This builds the sequencer model and the core's layout, then runs the
+readout bench at tt: five rows at x1, x4, x1, x4 and x1, the first two
+dark while valid is low, the others stepping 0.6, 0.25 and 0.09 V at the
+pixel. It prints one line with the figures (error_pct_fs, the largest
+step at each gain, each row's step and held output in mV, hold_wander_mv,
+sign_ok, cpu_s) and the rows it judged. READ_TIME
+
+Pass the tests (pytest, then both sign-offs side by side, the fpn figures
+over the seeds and the pending list):
 
     .ci/run
 
-Other targets: `make test`, `make signoff`, `make layout` (the core's GDS
-under build/layout), `make crossings` (the short block benches at the
-crossings of the specification's ranges) and `make bench-NAME CORNER=ss_hot`
-for one bench at one corner (readout, gain, linearity, settling, fpn, dark,
-noise, power, stability, startup, levelshift, cmsettle, model). `make plots
-RUN_NAME="..."` redraws the datasheet's plots from build/signoff/column.
-Magic draws the core, so it must be installed too, and the plots need
-matplotlib. Open items stand in `signoff/pending`. The datasheet is
-`doc/datasheet.rst`, design notes are in `doc/design_notes.rst` and the
-plan's review in `doc/design_review.rst`.
+signoff labels every row of a configuration of kind models (column.toml)
+"met on the schematic" and writes netlist=schematic in its values.csv,
+also where a cell is simulated from its extracted layout. Its notes name
+the cells simulated from their SPICE netlists, and `core` is never among
+them: every column bench simulates the extracted core.
+
+| target | what it does |
+|---|---|
+| `make` or `make build` | the sequencer's Icarus models and the layout |
+| `make layout` | core.gds and core_array.gds under build/layout |
+| `make test` | pytest |
+| `make signoff` | `signoff run` on signoff/core.toml and signoff/column.toml at once, each with its wall time |
+| `make fpn-seeds` | the fpn bench's figures over the 8 seeds of the last sign-off run |
+| `make pending` | prints signoff/pending |
+| `make check` | test, signoff, fpn-seeds and pending, as CI runs them |
+| `make read` | the readout bench at tt |
+| `make bench-NAME CORNER=ss_hot` | one bench of column.toml at one or more corners (tt, ss_hot, ss_cold, ff_cold, with commas): readout, gain, linearity, settling, fpn, dark, noise, power, stability, startup, levelshift, cmsettle, model, sequencer, flow |
+| `make crossings` | the short block benches at the crossings of the specification's ranges, outside CI |
+| `make fpn-reltol` | one seed (FPN_SEED, 6) of the last fpn run again at reltol 1e-4, 1e-5 and 1e-6, outside CI |
+| `make plots RUN_NAME="..."` | the datasheet's plots from build/signoff/column |
+| `make doc/core.png` | the picture of the drawn core from the built GDS |
+| `make clean` | removes build/ |
+
+The plots need matplotlib. Open items stand in `signoff/pending`. The
+datasheet is `doc/datasheet.rst`, design notes are in
+`doc/design_notes.rst` and the plan's review in `doc/design_review.rst`.
