@@ -30,7 +30,7 @@ Figures
 -------
 
 Every figure on this page is from the run of ``.ci/run`` on a fresh clone
-of commit bfe818f (``signoff run signoff/column.toml``), unless a section
+of commit 0b25845 (``signoff run signoff/column.toml``), unless a section
 names another run. The source column says where each figure comes from:
 ``extracted`` is a transistor simulation with the drawn core's extracted
 netlist (wiring capacitance from Magic) and the pixel, column load, bias
@@ -216,15 +216,15 @@ names them), typ is tt.
      - Source
    * - Gain, x1
      - from the pixel node, Cp term included
-     - 0.992
-     - 1.003
+     - 0.991
+     - 1.002
      - 1.010
      -
      - extracted
    * - Gain, x4
      - from the pixel node, Cp term included
-     - 3.963
-     - 4.011
+     - 3.961
+     - 4.010
      - 4.043
      -
      - extracted
@@ -238,77 +238,77 @@ names them), typ is tt.
    * - Integral nonlinearity, x1
      - 0 to 0.6 V at the pixel node, 8 rows
      -
-     - 0.054
-     - 0.073
+     - 0.075
+     - 0.123
      - %FS
      - extracted
    * - Readout error
      - 3 rows at x1 and x4, against nominal gain
      -
-     - 0.139
-     - 0.918
+     - 0.212
+     - 1.276
      - %FS
      - extracted
    * - Settling, x4
      - full-scale step to within 1 mV
-     - 0.91
-     - 1.10
-     - 1.36
+     - 0.93
+     - 1.15
+     - 1.44
      - us
      - extracted
    * - Held output movement
      - peak to peak while valid is high
      -
-     - 0.033
-     - 0.042
+     - 0.047
+     - 0.052
      - mV
      - extracted
    * - Read noise, x4
      - 85 C, .noise estimate, pixel reset kT/C excluded
-     - 324
-     - 332
-     - 343
+     - 338
+     - 350
+     - 365
      - uV
      - extracted
    * - Dark FPN, x1
      - 8 seeds at tt
      - 1.6
      -
-     - 10.4
+     - 6.5
      - uV
      - extracted
    * - Dark FPN, x1
      - 4 seeds at each of ss_hot, ss_cold, ff_cold
-     - 2.2
+     - 1.8
      -
-     - 9.7
+     - 13.8
      - uV
      - extracted
    * - Column offset spread
      - sigma of the 8 seeds at tt
      -
-     - 42
+     - 76
      -
      - uV
      - extracted
    * - Power
      - 3.3 V, 27 C, every supply, averaged over a row
      -
-     - 20.2
+     - 27.7
      -
      - uW
      - extracted
    * - Phase margin, differential loop
      - auto-zero, x1 and x4, worst
-     - 84.0
-     - 84.5
+     - 84.2
+     - 84.6
      -
      - deg
      - extracted
    * - Phase margin, common-mode loop
      - auto-zero, x1 and x4, worst
-     - 83.4
      - 83.9
+     - 84.3
      -
      - deg
      - extracted
@@ -336,29 +336,29 @@ names them), typ is tt.
    * - Residual of the previous row
      - share of a full-scale step, x1 and x4
      -
-     - 0.00053
-     - 0.00092
+     - 0.00063
+     - 0.0011
      - %
      - model
    * - Model x4 gain against transistors
      - two x4 rows on transistors
-     - 0.29
-     - 0.34
-     - 0.39
+     - 0.054
+     - 0.076
+     - 0.087
      - %
      - model
    * - Settling, x4, model
      - slew and time constant from block runs
-     - 0.87
-     - 1.05
-     - 1.29
+     - 0.89
+     - 1.08
+     - 1.33
      - us
      - model
    * - Read noise, x4, model
      - .noise terms at the corner's own temperature
-     - 260
-     - 296
-     - 321
+     - 273
+     - 311
+     - 339
      - uV
      - model
 
@@ -366,7 +366,7 @@ Parasitic-insensitive and conventional order
 --------------------------------------------
 
 Both orders run on the same extracted netlist, whose coupling between the
-column-side plates is 0.758 fF. On transistors the fpn bench
+column-side plates is 1.084 fF. On transistors the fpn bench
 reads five dark rows and a bright row followed by a dark one, in each
 order, at 8 seeds at tt. The model reads dark frames of 32 columns by 16
 rows with its follower offsets drawn from fixed seeds, at every corner.
@@ -379,28 +379,62 @@ rows with its follower offsets drawn from fixed seeds, at every corner.
      - Conventional
      - Source
    * - Dark FPN at x1, 8 seeds at tt
-     - 1.6 to 10.4 uV
-     - 13.0 to 39.5 uV
+     - 1.6 to 6.5 uV
+     - 18.2 to 54.6 uV
      - extracted
    * - Bright-to-dark leak, 8 seeds at tt
-     - -0.0040 to 0.0015 %
-     - -0.087 to -0.057 %
+     - -0.0023 to 0.0006 %
+     - -0.124 to -0.075 %
      - extracted
    * - Dark FPN at x1, over the corners
-     - 0.83 to 2.94 uV
-     - 20.7 to 24.4 uV
+     - 0.45 to 2.70 uV
+     - 30.1 to 35.7 uV
      - model
    * - Residual of a full-scale row, over the corners
-     - 0.00030 to 0.00092 %
-     - 0.069 to 0.084 %
+     - 0.00036 to 0.0011 %
+     - 0.099 to 0.120 %
      - model
 
-The model's FPN ratio is 7.3 to 29.3 over the corners. The conventional
-leak is close to Cp/(2 Cs) = 0.076 % of the step. In our order the model's
-dark FPN comes from the switch charge against the column level (-303 to
--84 uV/V over the corners) times the followers' offsets (sigma 8.1 to
-8.5 mV), while the transistor figure in our order also holds the
-simulator's own floor.
+The model's FPN ratio is 11.4 to 78.9 over the corners, and the
+transistors' ratio over the 8 seeds at tt (RMS of each order, ``make
+fpn-seeds``) is 10.0, with 5.3 at the least for one seed. The conventional
+leak is close to Cp/(2 Cs) = 0.108 % of the step. In our order the model's
+dark FPN comes from the switch charge against the column level (-264 to
+-41 uV/V over the corners) times the followers' offsets (sigma 8.5 to
+8.8 mV). The transistor figure in our order is the circuit's: one seed
+gave 4.41 and 4.40 uV at reltol 1e-5 and 1e-6 (design notes).
+
+Column-to-column crosstalk
+--------------------------
+
+Three columns, each with its bias, column load, level shifters, pixels and
+converter load, run around three drawn cores abutted at the 20 um pitch
+(``core_array``, extracted). The figure is the share of a neighbour's
+full-scale step that a column reads, pixel-referred, the worse of the
+middle column while both neighbours step and a neighbour while the middle
+steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - x1
+     - x4
+     - Corners
+     - Source
+   * - Parasitic-insensitive
+     - 0.013 to 0.024 %
+     - 0.018 to 0.034 %
+     - tt, ss_hot, ss_cold, ff_cold
+     - extracted
+   * - Conventional
+     - 0.016 %
+     - 0.015 %
+     - tt
+     - extracted
+
+These figures are from the core configuration's run in the same CI run
+(``signoff run signoff/core.toml``).
 
 Power by branch
 ---------------
@@ -415,25 +449,25 @@ At 3.3 V and 27 C, averaged over row 2 of the power bench:
      - Power (uW)
    * - core, bias and level shifters
      - VDDH
-     - 15.05
+     - 22.49
    * - pixel follower and column load
      - VDDH, read from a source of its own
-     - 5.15
+     - 5.16
    * - level-shifter inputs
      - VDDL
      - 0.0063
    * - total
      -
-     - 20.21
+     - 27.65
 
 The sequencer's own supply serves the whole sensor and is not counted.
 
 Area
 ----
 
-The drawn core is 20 um wide and 210.1 um tall (4202 um2), within the
-20 um column pitch. The bias generator, column load, level shifters and
-pixel are not drawn.
+The drawn core is 20 um wide and 226.6 um tall (4533 um2), within the
+20 um column pitch, and three abutted cores pass the kit's DRC and LVS.
+The bias generator, column load, level shifters and pixel are not drawn.
 
 .. image:: core.png
    :width: 120px
@@ -460,9 +494,12 @@ What was not run
   seeds. The crossings of the specification's ranges (slow and cold at high
   supply, fast and hot at low supply, passives against transistors) ran
   only the short block benches, by hand (design notes).
-- The fpn bench was not compared at reltol 1e-6.
-- The conventional order ran at tt only on transistors. The model runs it
-  at every corner.
+- The fpn bench was compared at reltol 1e-5 and 1e-6 on one seed only,
+  by hand (``make fpn-reltol``).
+- No supply-rejection bench and no overexposed row between dark rows were
+  run.
+- The conventional order ran at tt only on transistors (fpn and
+  crosstalk benches). The model runs it at every corner.
 - Nothing of the converter behind the slice was simulated beyond its
   200 fF input load.
 - Only the core is drawn. The bias generator, the column load, the level

@@ -662,37 +662,58 @@ FPN at tighter tolerances
 
 ``make fpn-reltol`` runs one seed of the fpn bench again with only the
 seed and reltol changed. We ran it on seed 6, the worst seed of the last
-sign-off run, on the drawn core of commit f28e6db (before the redraw),
-with the spread taken with ddof 1:
+sign-off run before this work, twice, with the spread taken with ddof 1.
+The first run was on the drawn core of commit f28e6db, before the core was
+redrawn and before the column load had bias lines of its own. The second
+was on commit 0b25845.
 
 .. list-table::
    :header-rows: 1
 
-   * - reltol
+   * - Design, reltol
      - FPN, our order (uV)
      - FPN, conventional (uV)
      - planted error (uV)
      - CPU (s)
-   * - 1e-4
+   * - f28e6db, 1e-4
      - 16.9
      - 16.8
      - 8.8
      - 329
-   * - 1e-5
+   * - f28e6db, 1e-5
      - 17.6
      - 16.8
      - 8.8
      - 475
-   * - 1e-6
+   * - f28e6db, 1e-6
      - 17.5
      - 16.7
      - 8.6
      - 737
+   * - 0b25845, 1e-4
+     - 5.06
+     - 38.0
+     - 7.2
+     - 285
+   * - 0b25845, 1e-5
+     - 4.41
+     - 37.1
+     - 6.9
+     - 419
+   * - 0b25845, 1e-6
+     - 4.40
+     - 37.1
+     - 6.8
+     - 635
 
-Our order's FPN does not move with the tolerance, so on this seed it is
-the circuit's and not the simulator's floor. At this seed it is as large
-as the conventional order's, and the ratio is 0.95 to 0.99. It rests on
-three plain pixels, so the spread of the estimate itself is large.
+On both designs the figure in our order agrees at 1e-5 and 1e-6, so it is
+the circuit's and not the simulator's floor. At the sign-off tolerance of
+1e-4 it reads within 0.7 uV of them. On the old design this seed read as
+much FPN in our order as in the conventional one (ratio 0.95 to 0.99), and
+on the new one 4.4 against 37.1 uV (ratio 8.4). The core was redrawn and
+the load's bias lines separated between the two runs, and these runs do
+not tell the two changes apart. Each figure rests on three plain pixels
+(four in the conventional order).
 
 Pixel steps at full scale
 -------------------------

@@ -7,10 +7,12 @@ cases (DR11, DR12). The first column was then read as built and the
 revised plan read again (DR13 to DR19). The change of the crowbar timing,
 the longer CMFB preset and the doubled bias decoupling were reviewed by a
 reader who had only the specification, the plan, the sequencer and the
-netlists, working by hand (DR20 to DR23). Each finding below gives the
+netlists, working by hand (DR20 to DR23). The drawn core, the model and
+the datasheet were then read as built, with three cores abutted at 20 um
+run through the kit's DRC (DR24 to DR38). Each finding below gives the
 failing case, its severity, the fix that went into the design and the
 test or run that covers it. Results come from the run of ``.ci/run`` on a
-fresh clone of commit bfe818f, with the core extracted and the rest of the
+fresh clone of commit 0b25845, with the core extracted and the rest of the
 column on its schematic, unless marked otherwise.
 
 .. list-table::
@@ -31,14 +33,14 @@ column on its schematic, unless marked otherwise.
        A_sf = 0.84.
      - gain bench at every corner prints A_sf and the row-select drop at VR
        and VS.
-     - Met. A_sf 0.832 to 0.853 and a row-select drop of 3.4 to 8.5 mV (ss_hot), gain x4 3.963 to 4.043 over the corners on the extracted core, after the feedback unit was re-centred (design notes).
+     - Met. A_sf 0.832 to 0.853 and a row-select drop of 3.4 to 8.5 mV (ss_hot), gain x4 3.961 to 4.043 over the corners on the extracted core, after the feedback unit was re-centred twice (design notes).
    * - DR2
      - high
      - Read noise at x4 and 85 C. A .noise deck in the hold state alone sees
        only the amplifier and would pass whatever the real figure is.
      - Four static .noise states, each term printed. Cs = 500 fF.
      - noise bench at every corner, at 85 C.
-     - Met. 324 to 343 uV at 85 C (ff_cold worst). At tt: column samples 62 and 69 uV (pixel and load only, see DR13), follower 1/f 114 uV, summing node, switches and bias 270 uV, hold 125 uV, total 332 uV. The schematic gave 354 to 374 uV before the bias decoupling was doubled.
+     - Met. 338 to 365 uV at 85 C (ff at 3.15 V worst). At tt: column samples 62 and 69 uV (pixel and load only, see DR13), follower 1/f 114 uV, summing node, switches and bias 293 uV, hold 124 uV, total 350 uV. The column load's own bias branch added about 18 uV at ff (design notes). The schematic gave 354 to 374 uV before the bias decoupling was doubled.
    * - DR3
      - medium
      - Start-up at x4. CMFB refreshes between the two sampling instants move
@@ -48,7 +50,7 @@ column on its schematic, unless marked otherwise.
      - startup bench at every corner prints rows_to_valid and the output
        common mode at the s_sig and s_rst falls of rows 1 to 3;
        Icarus self-check of the refresh windows.
-     - Met. rows_to_valid 2 at every corner, by design since the preset is held through the two rows before valid (DR18); the third row is within 0.09 to 0.57 mV. The output common mode moves by at most 0.22 mV between the s_sig and s_rst falls of rows 1 to 3.
+     - Met. rows_to_valid 2 at every corner, by design since the preset is held through the two rows before valid (DR18); the third row is within 0.11 to 0.63 mV.
    * - DR4
      - high
      - CPU time of the fpn bench (9 rows of 16 us, 8 seeds) fills the CI
@@ -57,7 +59,7 @@ column on its schematic, unless marked otherwise.
        Each bench prints its CPU seconds per row.
      - every row bench prints cpu_s_per_row; CI prints the wall time of
        ``signoff run``.
-     - 14 to 20 s of CPU a row at every corner, fpn 16.5 to 17.4 s a row. signoff run took 963 s of wall time on 8 cores for the column, the flow and the model included, and 8 s for the core.
+     - 14 to 22 s of CPU a row at every corner, fpn 17.8 to 18.7 s a row, the crosstalk bench 34 to 38 s a row of three columns. The two signoff runs went side by side on 8 cores: 1392 s of wall time for the column, the flow and the model included, and 856 s for the core with its crosstalk bench. .ci/run took 1423 s.
    * - DR5
      - medium
      - The fpn row cannot show the technique, and identical pixels repeat one
@@ -65,13 +67,13 @@ column on its schematic, unless marked otherwise.
      - Planted +-100 uV reset-to-signal offsets on two pixels; conventional
        order and a bright row before a dark row in both orders.
      - fpn bench at its 8 seeds; project row fpn_planted (within 15 uV).
-     - Met. FPN 1.6 to 10.4 uV in our order against 13.0 to 39.5 uV in the conventional order, with the extracted Cp of 0.758 fF. Planted error 3.5 to 13.6 uV. Bright-to-dark leak -0.004 to +0.0015 % in our order against -0.057 to -0.087 % conventional. reltol 1e-6 was not run.
+     - Met. FPN 1.6 to 6.5 uV in our order against 18.2 to 54.6 uV in the conventional order, with the extracted Cp of 1.084 fF. Planted error 0.7 to 7.8 uV. Bright-to-dark leak -0.0023 to +0.0006 % in our order against -0.075 to -0.124 % conventional. One seed at reltol 1e-6 agrees with 1e-5 (DR35).
    * - DR6
      - medium
      - Stability of the auto-zero configuration (unity gain) was not covered.
      - Both loops in auto-zero, x1 and x4.
      - stability bench at every corner.
-     - Met. pm_diff 84.0 deg and pm_cm 83.4 deg worst on the extracted core, auto-zero the lowest for the differential loop.
+     - Met. pm_diff 84.2 deg and pm_cm 83.9 deg worst on the extracted core, auto-zero the lowest for the differential loop.
    * - DR7
      - medium
      - Amplifier offset reaches the output at unity gain when Cf is shorted
@@ -79,21 +81,21 @@ column on its schematic, unless marked otherwise.
      - Cf's output-side plates held at VCM during auto-zero.
      - project row column_offset: spread of the column's dark offset over
        the fpn seeds.
-     - Met after a fix. A first run gave 754 uV (sigma of 8 seeds), from the level shifter edge order in the Cf switches (design notes). Now 42 uV against 150 uV at tt, and 39 to 60 uV at the extreme corners (DR14). The block bench with an offset at the amplifier input was run by hand only.
+     - Met after a fix. A first run gave 754 uV (sigma of 8 seeds), from the level shifter edge order in the Cf switches (design notes). Now 76 uV against 150 uV at tt, and 32 to 45 uV at the extreme corners (DR14). The block bench with an offset at the amplifier input was run by hand only.
    * - DR8
      - low
      - A model copying the reference's reciprocal Cp term is off by 2Cp/Cs.
      - The model takes Cs/(Cs + Cp).
      - model tests against the charge equations worked by hand in both
        orders; model bench at every corner.
-     - Met. The model's x4 gain is within 0.29 to 0.39 % of the transistors at the four corners (row model_gain_x4). The copy with 10 fF added between the column-side plates was not run; the sequencer bench runs the model with Cp = 5 fF against the charge equations.
+     - Met. The model's x4 gain is within 0.054 to 0.087 % of the transistors at the four corners (row model_gain_x4), down from 0.29 to 0.39 % once each summing node stopped running under the other sampling capacitor (DR28). The copy with 10 fF added between the column-side plates was not run; the sequencer bench runs the model with Cp = 5 fF against the charge equations.
    * - DR9
      - low
      - Loop-gain error budgeted at x1's feedback factor.
      - A0 at least 74 dB, budgeted at beta = 0.16.
      - stability bench prints a0_db at every corner; model bench prints A0,
        beta at x4 and the loop gain.
-     - Met. A0 80.0 to 81.1 dB in the stability bench at the four corners (printed, not a row). The model takes beta at x4 as 0.164 to 0.165 from the extracted capacitances and a loop gain of 64.4 to 65.4 dB, so the loop-gain term is under 0.06 %.
+     - Met. A0 80.0 to 81.1 dB in the stability bench at the four corners (printed, not a row). The model takes beta at x4 as 0.162 to 0.164 from the extracted capacitances and a loop gain of 64.3 to 65.3 dB, so the loop-gain term is under 0.06 %.
    * - DR10
      - low
      - Polarities of the PMOS reset, of Crst's input and of valid.
@@ -109,7 +111,7 @@ column on its schematic, unless marked otherwise.
      - cm1 and cm2 only in clocks 1 to 7, low while valid is high.
      - Icarus self-check; project row hold_still (peak-to-peak of the held
        output while valid is high); function rows judge the whole hold.
-     - Met. Hold wander 23 to 42 uV peak to peak at every corner.
+     - Met. Hold wander 43 to 52 uV peak to peak at every corner.
    * - DR12
      - medium
      - A bright row leaves both column-side plates low. At clock 5 they
@@ -120,7 +122,7 @@ column on its schematic, unless marked otherwise.
        a bright row, from a block run at each corner.
      - fpn bench prints the bright-to-dark leak in both orders; the model
        row residual is on the pending list.
-     - Met. The model's row block reads the common mode left at clock 20 after a bright row against a dark one (-2.5 to -3.1 mV) and the part of it that moves before Crst is released at clock 46 (-3.0 to -9.2 uV per volt of the bright row's column step), and the model adds that part to the previous row's memory. Its residual is 0.0003 to 0.0009 % in our order and 0.069 to 0.084 % in the conventional one. On transistors the leak in our order is under 0.004 %.
+     - Met. The model's row block reads the common mode left at clock 20 after a bright row against a dark one (-2.8 to -3.4 mV) and the part of it that moves before Crst is released at clock 46 (-3.6 to -10.8 uV per volt of the bright row's column step), and the model adds that part to the previous row's memory. Its residual is 0.0004 to 0.0011 % in our order and 0.099 to 0.120 % in the conventional one. On transistors the leak in our order is under 0.0023 %.
    * - DR13
      - medium
      - The stability bench carried its own sampling capacitors, switches,
@@ -140,7 +142,7 @@ column on its schematic, unless marked otherwise.
      - Rows fpn_x1_extremes and column_offset_extremes, 4 seeds at ss_hot,
        ss_cold and ff_cold on a dark-row bench of 7 rows.
      - dark bench, 12 runs, about 16 s of CPU a row.
-     - Met. FPN 2.2 to 9.7 uV, offset spread 39 to 60 uV (sigma of 4).
+     - Met. FPN 1.8 to 13.8 uV, offset spread 32 to 45 uV (sigma of 4).
    * - DR15
      - medium
      - The bench photodiode leaked up to 7 mV/us at 85 C, and the leak
@@ -148,7 +150,8 @@ column on its schematic, unless marked otherwise.
      - A MIM junction with a dark current of 10 fA at 85 C. The leak
        measure fits gain and offset to the reference and bright rows.
      - measure test with a planted 0.4 % gain error; readout x4 steps.
-     - Met. The x4 full-scale row steps 202 to 242 mV over the corners.
+     - Met. The x4 full-scale row steps 250.9 to 251.3 mV over the corners
+       (DR29).
        The fpn bench at the fast-hot crossing (ff, 85 C, 3.15 V, nominal
        devices, by hand) gave a leak of -0.0008 % in our order and
        -0.078 % in the conventional order.
@@ -158,14 +161,14 @@ column on its schematic, unless marked otherwise.
      - A design attempt above 380 uV: the crossing ss_hot_bcs read 385.6 uV
        on the extracted core, and VBN and VBP decoupling was doubled.
      - noise bench on the extracted core; ``make crossings``.
-     - Met. 324 to 343 uV at the corners, 313 to 354 uV at the crossings.
+     - Met. 338 to 365 uV at the corners. The crossings (313 to 354 uV) were run on the core before it was redrawn.
    * - DR17
      - medium
      - Wires between separately drawn blocks are in no netlist.
      - The four cells are drawn into one block, ``core``, the drawn leaf.
      - core configuration (DRC, LVS, pitch, plate coupling); every column
        bench on the extracted core.
-     - Met. SIGNOFF PASS for the core, 20 um wide, Cp 0.758 fF.
+     - Met. DRC, LVS and every row of the core's configuration but the crosstalk row's tool item pass (DR24), 20 um wide, Cp 1.084 fF.
    * - DR18
      - medium
      - More bias decoupling lengthens the bias settling, so a preset
@@ -181,7 +184,7 @@ column on its schematic, unless marked otherwise.
        from a block run.
      - model bench prints both FPNs and the ratio; a model test fails a
        zero FPN in our order.
-     - Met. Switch charge against the column level (-84 to -303 uV/V), the common-mode move and the auto-zero memory, each from a block run at the corner. The model's dark FPN is 0.83 to 2.9 uV in our order against 20.7 to 24.4 uV conventional, a ratio of 7.3 to 29.
+     - Met. Switch charge against the column level (-41 to -264 uV/V), the common-mode move and the auto-zero memory, each from a block run at the corner. The model's dark FPN is 0.45 to 2.7 uV in our order against 30.1 to 35.7 uV conventional, a ratio of 11.4 to 79.
    * - DR20
      - high
      - With the crowbar closed in the hold, Cs stays in the loop, beta
@@ -190,7 +193,7 @@ column on its schematic, unless marked otherwise.
      - None needed. The noise deck's hold state already has the crowbar
        closed and the output loads of the column.
      - noise bench, state D.
-     - Met. The hold term reads 122 to 129 uV in the totals above.
+     - Met. The hold term reads 120 to 128 uV in the totals above.
    * - DR21
      - medium
      - The preset ties the outputs to VCM through the first two rows, so a
@@ -198,7 +201,7 @@ column on its schematic, unless marked otherwise.
      - Every row bench skips its first two rows, and power and settling
        read row 2.
      - readout, gain, linearity, fpn, dark, settling and power decks.
-     - Met. Settling step 0.85 to 1.03 V and power over row 2.
+     - Met. Settling step 0.995 to 1.017 V and power over row 2.
    * - DR22
      - low
      - valid falls on the edge that opens the crowbar, whose step of about
@@ -214,3 +217,134 @@ column on its schematic, unless marked otherwise.
      - None. The preset counts rows after reset, as the sequencer does.
      - Icarus self-check, which runs holds of 0 and 1 clock.
      - Met.
+   * - DR24
+     - high
+     - The core does not tile. Three cores abutted at 20 um fail the kit's
+       DRC (M5.b in 8 places at the Cf units' Metal5 plates, 0.035 um from
+       the edge), while the core alone passes.
+     - Spaced shapes keep half their rule from the left and right edges.
+       ``core_array``, three cores at 20 um with each column's nets
+       labelled apart and VDDH, VSS and VCM shared, is drawn by the same
+       script and signed off beside the core.
+     - core configuration: DRC and LVS of core and core_array; planted
+       patch that moves the Cf units back to the edge, caught by
+       core_array's DRC.
+     - Met. DRC clean and LVS matched on core and core_array, core 20 um wide; the Cf-edge patch fails core_array's DRC. signoff run of the core configuration: 856 s, OPEN only on the crosstalk row's tool item.
+   * - DR25
+     - medium
+     - The sampling-switch gate lines couple unequally onto the two
+       column-side plates, -0.05 fC against +0.10 fC per edge pair.
+     - VSS sheets over both switch rows, both plate straps across both
+       rows, gate ports on the Metal2 stubs, and the inner NMOS gate stubs
+       trimmed on the extracted netlist.
+     - coupling bench; rows gate_charge_srst, _ssig and _xfer (within
+       0.01 fC).
+     - Met. 0.0009, 0.0004 and 0.0073 fC (SRST, SSIG, XFER), against 0.10 to 0.18 fC before.
+   * - DR26
+     - medium
+     - CMC runs beside OUTN only (4.63 against 0.75 fF).
+     - CMC shields beside both outputs, CMC and VCM tracks swapped in the
+       amplifier, VCM shields where the feedback straps end.
+     - coupling bench; rows outp_outn_cmc, _vss, _vddh (within 0.5 fF).
+     - Met. OUTP and OUTN differ by 0.27, 0.31 and 0.35 fF to CMC, VSS and VDDH.
+   * - DR27
+     - medium
+     - The halves sit over different rails (X1PLATEP 16.0 fF to VSS and
+       0.69 fF to VDDH, X1PLATEN 3.3 and 13.4 fF), so supply noise becomes
+       a differential output common to every column.
+     - The rails change sides twice along the Cf stack and under the hold
+       capacitors, and every shield is VSS.
+     - coupling bench; rows on PLATEP/N, X1PLATEP/N, X1INP/N and INP/N to
+       VSS and VDDH. The supply-rejection bench is not built yet.
+     - Met for the halves: every mirrored pair within 0.11 fF of its partner to VSS and VDDH. Supply rejection is open, not built yet.
+   * - DR28
+     - medium
+     - Each summing node runs under the other capacitor's plate (2.3 fF,
+       three times Cp), and the model takes Cp alone.
+     - Each summing node crosses to run beside its own crowbar terminal,
+       under a 3 um VSS shield below the other plate.
+     - coupling bench; rows crst_col_inp and csig_col_inn (under 0.5 fF).
+       The model's part is not built yet.
+     - Met for the layout: 0.429 and 0.448 fF against 2.30 fF before. With it the model's x4 gain gap fell to 0.054 to 0.087 %. The model's part is open, not built yet.
+   * - DR29
+     - medium
+     - The benches fall short of full scale at the slow corners (x4 step
+       0.861 V at ss_hot, linearity at 524 to 527 mV, readout 486 of
+       600 mV).
+     - The bench photodiode has a step mode that lands within about 1 mV
+       of the step at every corner. settling, linearity and readout print
+       their largest step and refuse one more than 2 % short.
+     - settling, linearity and readout at every corner; measure tests
+       with a step 3 % short.
+     - Met. Largest step 601.0 to 601.7 mV at x1 and 250.9 to 251.3 mV at x4 over the four corners. Linearity takes the column down to 0.976 V at ss_cold (1.04 V before).
+   * - DR30
+     - high
+     - A run cut short passes: a table cut on a line boundary is scored
+       with the full run's error.
+     - Every row measure takes the number of rows its bench runs and fails
+       on fewer or more.
+     - a test for each measure with a table cut on a line boundary.
+     - Met. 216 pytest cases pass, among them a cut table for every row measure.
+   * - DR31
+     - low
+     - ``make bench-NAME CORNER=bogus`` empties the bench's run folder
+       before the corner is refused, and an unset PDK_ROOT sends Magic to
+       /ihp-sg13g2.
+     - The Makefile refuses an unknown corner before anything runs,
+       defaults PDK_ROOT and names a missing kit.
+     - tests/test_makefile.py.
+     - Met. Tried by the tests with CORNER=tt,ss_warm and PDK_ROOT=/nokit.
+   * - DR32
+     - medium
+     - The model's slew rate is a switch spike, so it never slews and its
+       settling is a formula.
+     - Not built yet.
+     - model bench.
+     - Open, not built yet.
+   * - DR33
+     - low
+     - The model's read noise returns its input and is labelled a model
+       figure.
+     - Not built yet.
+     - datasheet row.
+     - Open, not built yet.
+   * - DR34
+     - medium
+     - The residual sits at the simulator's floor, and the column's return
+       from the crowbar level is not modelled.
+     - Not built yet.
+     - model bench.
+     - Open, not built yet.
+   * - DR35
+     - medium
+     - The FPN ratio is the model's alone; our order's transistor FPN may
+       be the simulator's floor; the spread used ddof 0.
+     - The fpn bench prints the ratio and the pixel count of each seed,
+       ``make fpn-seeds`` the RMS of each order over the seeds, and
+       ``make fpn-reltol`` one seed at reltol 1e-4, 1e-5 and 1e-6. ddof 1.
+     - fpn bench; make fpn-seeds in CI; make fpn-reltol by hand.
+     - Met. Per seed at tt the ratio is 5.3 to 32.6; over the 8 seeds 39.3 against 3.9 uV RMS, a ratio of 10.0 on 24 and 32 pixels. Seed 6 at reltol 1e-4, 1e-5 and 1e-6 gave 5.06, 4.41 and 4.40 uV in our order, so the figure is the circuit's (design notes).
+   * - DR36
+     - low
+     - cmsettle drives ideal gates and an ideal column; the noise hold
+       state keeps CM1 closed; the 85 C noise points repeat ss at 3.15 V
+       and never run ff at 3.15 V.
+     - cmsettle runs the real column behind the sequencer, kit buffers
+       and level shifters; CM1 and CM2 open in every noise state; the
+       noise bench reads ss at 3.15 V (ss_hot) and 3.45 V (ss_cold) and ff
+       at both (ff_cold).
+     - cmsettle and noise at every corner.
+     - Met. cm_move -13 to -20 uV after the column load got bias lines of its own (it read -102 to -216 uV with the real column before, design notes). Noise 341.5 uV (ss, 3.15 V), 338.4 uV (ss, 3.45 V), 365.3 and 362.0 uV (ff, 3.15 and 3.45 V), 350.4 uV (tt).
+   * - DR37
+     - low
+     - No circuit fault moves a model figure.
+     - Not built yet.
+     - a fault on a model row.
+     - Open, not built yet.
+   * - DR38
+     - medium
+     - A row that saturates the amplifier leaves 0.34 mV in the next dark
+       row at ss, -20 C and 3.45 V.
+     - Not built yet.
+     - an overexposure bench.
+     - Open, not built yet.

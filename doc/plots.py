@@ -145,11 +145,12 @@ def settling(folder):
 
 def noise(folder):
     check_extracted(folder)
-    figures = post_figures(folder, list(NOISE_TERMS) + [NOISE_TOTAL], log="run.log")
+    figures = post_figures(folder, list(NOISE_TERMS) + [NOISE_TOTAL], log="noise.log")
     terms = [figures[name] for name in NOISE_TERMS]
 
-    # The deck sums the terms itself, so a total that differs points to a garbled log.
-    if abs(quadrature(terms) - figures[NOISE_TOTAL]) > 1e-6 * figures[NOISE_TOTAL]:
+    # The deck sums the terms itself, so a total that differs points to a garbled log. It
+    # carries each supply's terms to six digits, which bounds the agreement.
+    if abs(quadrature(terms) - figures[NOISE_TOTAL]) > 1e-5 * figures[NOISE_TOTAL]:
         raise MeasureError(f"{folder}: the terms add up to {quadrature(terms):.6g} uV, "
                            f"{NOISE_TOTAL} is {figures[NOISE_TOTAL]:.6g}")
     return terms + [figures[NOISE_TOTAL]]

@@ -68,7 +68,7 @@ def make_run(run):
         post(folder, settling_script.main([str(path), "--rows", "3", "--full-scale", "0.25", "--row", "2"]))
 
         folder = bench(run, "noise", f"{corner}_temp_85")
-        shutil.copy(CASES / "noise_run.log", folder / "run.log")
+        shutil.copy(CASES / "noise_run.log", folder / "noise.log")
 
     for seed in range(1, SEEDS + 1):
         folder = bench(run, "fpn", f"tt_sample_{seed}")
@@ -205,7 +205,7 @@ def test_garbled_or_missing_figure_fails(run, tmp_path, capsys):
 
 
 def test_noise_terms_that_do_not_add_up_fail(run, tmp_path, capsys):
-    log = run / "spec/noise/tt_temp_85/run.log"
+    log = run / "spec/noise/tt_temp_85/noise.log"
     log.write_text(log.read_text().replace("noise_hold_uv = 1.235", "noise_hold_uv = 1.335"))
     assert "the terms add up to" in fails(run, tmp_path, capsys)
 

@@ -4,8 +4,8 @@ A column-parallel readout slice for a CMOS image sensor with 3T pixels, on
 IHP SG13G2. It takes a pixel column to a held differential voltage by
 correlated double sampling on two MIM capacitors, at a pin-selected gain of
 x1 (full well, 0.6 V pixel swing) or x4 (low light, 0.25 V), and it spends
-about 20 uW a column (20.2 uW at tt in the run below). Its main figure is the dark pixel-to-pixel fixed
-pattern noise after CDS.
+about 28 uW a column (27.7 uW at tt in the run below). Its main figure is
+the dark pixel-to-pixel fixed pattern noise after CDS.
 
 The sample order is parasitic-insensitive. Both capacitors are first
 connected to the column while it carries the pixel's signal level, so the
@@ -30,103 +30,147 @@ order is kept in the sequencer as a test mode.
 ## Results
 
 The CDS pair, the feedback network, the amplifier and its CMFB are drawn as
-one block, `core` (20 um wide, 210 um tall, 4202 um2). It passes the kit's
-DRC and LVS, and every transistor row below simulates its extracted netlist
-(wiring capacitance from Magic), with the pixel, column load, bias and level
-shifters on their schematics. Figures are from the run of `.ci/run` on a
-fresh clone of commit bfe818f: `signoff run signoff/core.toml` ended
-SIGNOFF PASS in 8 s, and `signoff run signoff/column.toml` ended
-SIGNOFF PASS in 963 s of wall time on 8 cores. The datasheet
-(`doc/datasheet.rst`) gives the same run's figures over the corners.
+one block, `core` (20 um wide, 226.6 um tall, 4533 um2), which tiles: the
+same script abuts three of them at the 20 um pitch as `core_array`. Both
+pass the kit's DRC and LVS, and every transistor row below simulates the
+extracted core (wiring capacitance from Magic), with the pixel, column
+load, bias and level shifters on their schematics. Figures are from the
+run of `.ci/run` on a fresh clone of commit 0b25845 with an empty HOME,
+which exited 0 after 1423 s on 8 cores. In it `signoff run
+signoff/column.toml` ended SIGNOFF PASS in 1392 s of wall time, and
+`signoff run signoff/core.toml` ended SIGNOFF OPEN in 856 s, beside it.
+The core configuration is open on one row only, the crosstalk row, for a
+reason of the tool's that stands in signoff/pending. The datasheet
+(`doc/datasheet.rst`) gives the figures over the corners.
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt: readout error | at most 2 %FS | 0.139 %FS | tt | extracted core | met |
-| function: readout error | at most 4 %FS | 0.918 %FS | ss_hot | extracted core | met |
-| fpn_x1: dark FPN at x1 | at most 150 uV | 10.4 uV | tt, seed 6 of 8 | extracted core | met |
-| gain_x1 | 0.97 to 1.03 | 0.992 to 1.010 | ss_hot, ff_cold | extracted core | met |
-| gain_x4 | 3.88 to 4.12 | 3.963 to 4.043 | ss_hot, ff_cold | extracted core | met |
-| inl_x1 | at most 1 %FS | 0.073 %FS | ff_cold | extracted core | met |
-| settling_x4 | at most 3 us | 1.36 us | ss_hot | extracted core | met |
-| read_noise_x4 (85 C, .noise estimate) | at most 400 uV | 343 uV | ff_cold | extracted core | met |
-| power | at most 70 uW | 20.2 uW | tt | extracted core | met |
-| power_stretch | at most 40 uW | 20.2 uW | tt | extracted core | met |
-| pm_diff | at least 60 deg | 84.0 deg | ff_cold | extracted core | met |
-| pm_cm | at least 45 deg | 83.4 deg | ss_cold | extracted core | met |
+| function_tt: readout error | at most 2 %FS | 0.212 %FS | tt | extracted core | met |
+| function: readout error | at most 4 %FS | 1.276 %FS | ss_hot | extracted core | met |
+| fpn_x1: dark FPN at x1 | at most 150 uV | 6.5 uV | tt, seed 8 of 8 | extracted core | met |
+| gain_x1 | 0.97 to 1.03 | 0.991 to 1.010 | ss_hot, ff_cold | extracted core | met |
+| gain_x4 | 3.88 to 4.12 | 3.961 to 4.043 | ss_hot, ff_cold | extracted core | met |
+| inl_x1 | at most 1 %FS | 0.123 %FS | ss_hot | extracted core | met |
+| settling_x4 | at most 3 us | 1.44 us | ss_hot | extracted core | met |
+| read_noise_x4 (85 C, .noise estimate) | at most 400 uV | 365 uV | ff_cold at 3.15 V | extracted core | met |
+| power | at most 70 uW | 27.7 uW | tt | extracted core | met |
+| power_stretch | at most 40 uW | 27.7 uW | tt | extracted core | met |
+| pm_diff | at least 60 deg | 84.2 deg | ff_cold | extracted core | met |
+| pm_cm | at least 45 deg | 83.9 deg | ss_cold | extracted core | met |
 | startup | at most 2 rows | 2 rows | every corner | extracted core | met |
 | core pitch: drawn width | at most 20 um | 20 um | | layout | met |
-| residual | at most 0.05 % | 0.00092 % | ss_hot | model | met |
-| model_gain_x4: model against transistors | at most 1 % | 0.39 % | ff_cold | model and extracted core | met |
-| fpn_ratio (stretch): conventional to ours | at least 3 | 7.3 | ss_hot | model, extracted Cp | met |
+| residual | at most 0.05 % | 0.0011 % | ss_hot | model | met |
+| model_gain_x4: model against transistors | at most 1 % | 0.087 % | ss_hot | model and extracted core | met |
+| fpn_ratio (stretch): conventional to ours | at least 3 | 11.4 | ss_hot | model, extracted Cp | met |
 | logic_bench: failures of the sequencer bench | 0 | 0 of 105649 checks | | Icarus | met |
 | logic_checks | at least 64 | 105649 | | Icarus | met |
 | logic_reset: outputs unknown after reset | 0 | 0 of 30 read | | Icarus | met |
 | flow_violations, slack_slow, slack_fast, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 0.382 ns, 0.147 ns, 5 % | slow and fast cell corners | OpenROAD flow | met (hold the worst check at both) |
 
 Start-up takes two rows by design: the CMFB preset is held through the two
-rows in which valid is low, and the third row's output is within 0.57 mV
-of its steady value at every corner.
+rows in which valid is low, and the third row's output is within 0.63 mV
+of its steady value at every corner. Every bench that names full scale
+reaches it at every corner: the largest step is 601.0 to 601.7 mV at x1
+and 250.9 to 251.3 mV at x4.
 
-Rows of the project's own:
+Rows of the project's own, in the column configuration:
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 |---|---|---|---|---|---|
-| plate_coupling: Cp between the column-side plates | 0.5 to 5 fF | 0.758 fF | | extracted core | met |
 | polarity: bright pixel gives OUTP - OUTN > 0 | 1 | 1 | every corner | extracted core | met |
-| fpn_planted: +-100 uV planted pixels recovered | at most 15 uV | 13.6 uV | tt, seed 7 of 8 | extracted core | met |
-| hold_still: held output peak to peak while valid | at most 0.25 mV | 0.042 mV | ff_cold | extracted core | met |
-| column_offset: column offset spread over seeds | at most 150 uV | 42 uV | tt, sigma of 8 | extracted core | met |
-| fpn_x1_extremes: dark FPN at the extreme corners | at most 150 uV | 9.7 uV | ss_hot, seed 3 of 4 | extracted core | met |
-| column_offset_extremes: offset spread at the extreme corners | at most 150 uV | 60 uV | ss_hot, sigma of 4 | extracted core | met |
-| cm_move: summing-node common mode between samples | -50 to 50 uV | -32 uV | ss_hot | extracted core | met |
+| fpn_planted: +-100 uV planted pixels recovered | at most 15 uV | 7.8 uV | tt, seed 4 of 8 | extracted core | met |
+| hold_still: held output peak to peak while valid | at most 0.25 mV | 0.052 mV | ff_cold | extracted core | met |
+| column_offset: column offset spread over seeds | at most 150 uV | 76 uV | tt, sigma of 8 | extracted core | met |
+| fpn_x1_extremes: dark FPN at the extreme corners | at most 150 uV | 13.8 uV | ss_hot, seed 2 of 4 | extracted core | met |
+| column_offset_extremes: offset spread at the extreme corners | at most 150 uV | 45 uV | ss_hot, sigma of 4 | extracted core | met |
+| cm_move: summing-node common mode between samples | -50 to 50 uV | -20 uV | tt | extracted core | met |
 | shift_rise, shift_fall: level shifter delay | at most 20 ns | 2.23 / 2.75 ns | ss_hot | schematic | met |
 
+And in the core configuration, read from the extracted core and
+core_array:
+
+| Row | Limit | Figure (worst) | Corner | Source | Status |
+|---|---|---|---|---|---|
+| DRC and LVS of core and core_array | clean, match | clean, match | | layout | met |
+| plate_coupling: Cp between the column-side plates | 0.5 to 5 fF | 1.084 fF | | extracted core | met |
+| gate_charge_srst, _ssig, _xfer: difference between the two plates' gate charge per 3.3 V edge pair | at most 0.01 fC | 0.0009, 0.0004, 0.0073 fC | | extracted core | met |
+| crst_col_inp, csig_col_inn: a plate to the other capacitor's summing node | at most 0.5 fF | 0.429, 0.448 fF | | extracted core | met |
+| outp_outn_cmc, _vss, _vddh: OUTP against OUTN | at most 0.5 fF apart | 0.27, 0.31, 0.35 fF | | extracted core | met |
+| the same for PLATEP/N, X1PLATEP/N, X1INP/N and INP/N to CMC, VSS and VDDH (12 rows) | at most 0.5 fF apart | 0.108 fF or less | | extracted core | met |
+| crosstalk: share of a neighbour's full-scale step, our order, x1 and x4 | at most 0.05 % | 0.034 % | ff_cold, x4 | extracted core_array | met as crosstalk/schematic; crosstalk itself open with a 'tool:' reason |
+| crosstalk_conventional (stretch, printed beside it) | at most 0.05 % | 0.016 % | tt | extracted core_array | met |
+
+The crosstalk bench runs three full columns (each with its bias, column
+load, level shifters, pixels and converter load) around the extracted
+core_array, at x1 and x4, and reads the middle column while both
+neighbours step full scale and the neighbours while the middle steps. In
+our order it gave 0.013 to 0.034 % over the four corners, and 0.015 to
+0.016 % in the conventional order at tt. signoff fails the row in a
+configuration of kind analog because the bias, column load, level
+shifters and pixel have no layout; they stay schematic in this IP, and
+the item crosstalk/schematic judges the same figure against the same
+limit. The extracted coupling from a column's summing nodes to its
+neighbours' column-side plates is 0.025 fF each, and 0.050 fF from each
+of its column-side plates to both neighbours' plates and summing nodes
+together.
+
 On the same extracted netlist the conventional sample order gave a dark
-FPN of 13.0 to 39.5 uV and a bright-to-dark leak of -0.057 to -0.087 % of
-the step over the 8 seeds at tt, against 1.6 to 10.4 uV and -0.004 to
-+0.0015 % in the parasitic-insensitive order. The extracted Cp is
-0.758 fF, so the conventional leak is close to Cp/(2 Cs) = 0.076 %.
+FPN of 18.2 to 54.6 uV and a bright-to-dark leak of -0.075 to -0.124 % of
+the step over the 8 seeds at tt, against 1.6 to 6.5 uV and -0.0023 to
++0.0006 % in the parasitic-insensitive order. Over the seeds (`make
+fpn-seeds`, RMS of each order) that is 39.3 against 3.9 uV, a ratio of
+10.0 on 24 pixels in our order and 32 in the conventional one, and 5.3
+at the least for one seed. The extracted Cp is 1.084 fF, so the
+conventional leak is close to Cp/(2 Cs) = 0.108 %. One seed run again at
+reltol 1e-5 and 1e-6 (`make fpn-reltol`, design notes) gave the same FPN
+in our order within 0.01 uV, so that figure is the circuit's and not the
+simulator's floor.
 
 The real-number model (`model/`) takes Cs, Cf, Cp, A_sf, loop gain,
 bandwidths, slew, the switch and common-mode terms of our order and the
 noise terms from short block runs at each corner, and never the x4 gain it
-is compared with. Over the four corners its x4 gain is within 0.39 %
-of a two-row transistor read, its dark FPN is 0.83 to 2.9 uV in our order
-against 20.7 to 24.4 uV in the conventional one, and it leaves 0.00092 %
-of a full-scale row in the next (0.069 to 0.084 % in the conventional order).
+is compared with. Over the four corners its x4 gain is within 0.087 % of
+a two-row transistor read, its dark FPN is 0.45 to 2.7 uV in our order
+against 30.1 to 35.7 uV in the conventional one, and it leaves 0.0011 %
+of a full-scale row in the next (0.099 to 0.120 % in the conventional
+order).
 
-Four planted faults are caught in that run: a missing via in the layout
-script fails the core's LVS, level-shifter latch loads drawn at 0.6/0.4 um
-fail shift_fall at ss_cold, a column-load sink drawn at l = 0.4 um (which
-also moves the model's follower block) fails power at tt, and xfer closing
-at clock 45 fails the sequencer bench.
+Five planted faults are caught in that run: a missing via in the layout
+script fails the core's LVS, Cf units moved back to the cell edge fail
+core_array's DRC, level-shifter latch loads drawn at 0.6/0.4 um fail
+shift_fall at ss_cold, a column-load sink drawn at l = 0.4 um (which also
+moves the model's follower block) fails power at tt, and xfer closing at
+clock 45 fails the sequencer bench.
 
 ![drawn core](doc/core.png)
 
-The picture is made from the built GDS by `make doc/core.png` (layout/core_png.py).
+The picture is made from the GDS of commit 0b25845 by `make doc/core.png`
+(layout/core_png.py).
 
 ## Blocks
 
 | file | block |
 |---|---|
 | `circuits/pixel.spice` | source follower 0.6/0.6 um and row select 2/0.5 um (PD COL RS VDDH VSS) |
-| `circuits/col_load.spice` | cascoded column sink, 3 uA (COL VBN VBNC VSS) |
+| `circuits/col_load.spice` | cascoded column sink, 3 uA, on the bias mirror's VBNL and VBNCL in the column (COL VBN VBNC VSS) |
 | `circuits/tgate.spice` | CMOS switch used everywhere (A B EN ENB VDDH VSS) |
 | `circuits/cds_pair.spice` | Crst and Csig, sampling and crowbar switches (COL INP INN SRST SRSTB SSIG SSIGB XFER XFERB VDDH VSS) |
 | `circuits/ota.spice` | folded-cascode amplifier, 3 uA (INP INN OUTP OUTN CMC VBN VBNC VBP VBPC VDDH VSS) |
 | `circuits/cmfb.spice` | switched-capacitor common-mode feedback (OUTP OUTN CMC VCM VBCM CM1 CM1B CM2 CM2B VDDH VSS) |
 | `circuits/feedback.spice` | Cf4 for x4, Cf1 added for x1, auto-zero and gain switches (INP INN OUTP OUTN AZ AZB G1 G1B VCM VDDH VSS) |
-| `circuits/bias.spice` | bias mirror from a 0.5 uA reference (IREF VBN VBNC VBP VBPC VBCM VDDH VSS) |
+| `circuits/bias.spice` | bias mirror from a 0.5 uA reference, with lines of their own for the column load (IREF VBN VBNC VBP VBPC VBCM VBNL VBNCL VDDH VSS) |
 | `circuits/level_shifter.spice` | 1.2 V to 3.3 V shifter with true and complement outputs (IN OUT OUTB VDDL VDDH VSS) |
 | `circuits/core.spice` | the drawn block: CDS pair, feedback, amplifier and CMFB (COL OUTP OUTN VCM VBN VBNC VBP VBPC VBCM, the switch controls and their complements, VDDH VSS) |
-| `circuits/column.spice` | the column: ports COL OUTP OUTN VCM IREF SRST SSIG AZ XFER CM1 CM2 G1 VDDL VDDH VSS |
-| `layout/core.tcl` | Magic script that draws the four cells from the kit's device generators and stacks them into `core` |
+| `circuits/core_array.spice` | three cores abutted at the 20 um pitch, each column's nets apart, VCM VDDH VSS shared |
+| `circuits/column.spice` | the column (COL OUTP OUTN VCM IREF SRST SSIG AZ XFER CM1 CM2 G1 VDDL VDDH VSS), and column_drive, its bias, column load and level shifters around the core |
+| `layout/core.tcl` | Magic script that draws the four cells from the kit's device generators, stacks them into `core` and abuts three cores into `core_array` |
 | `rtl/cds_sequencer.sv` | row sequencer, both sample orders, gain, order and hold length taken at row start |
 | `benches/sequencer_reset.sv` | Icarus reset test of the sequencer: every input known, reset, no output x or z |
 | `benches/sequencer_check.sv` | self-checking Icarus bench of the sequencer around four column models |
 | `model/column_model.sv`, `model/column_frame.sv` | real-number model of the column, and its frame-level run behind the sequencer |
 | `model/bench.py`, `model/blocks/` | the model's sign-off bench: block runs at the corner, the model's parameters, a two-row transistor x4 read, and the frame run in Icarus |
 | `flow/` | the sequencer through the stock OpenROAD flow on the SG13G2 cells: config.mk, constraint.sdc, and flow.py, which runs it and reads the routing violations and each corner's slack |
+| `benches/crosstalk.spice`, `measure/crosstalk.py` | three columns around the drawn core_array, and the share of a neighbour's step that a column reads |
 | `doc/plots.py` | the datasheet's plots, made from a sign-off run of the column |
 
 The row sequencer must hold rst_n low for at least 2.4 us after the
@@ -156,7 +200,8 @@ readout bench at tt: five rows at x1, x4, x1, x4 and x1, the first two
 dark while valid is low, the others stepping 0.6, 0.25 and 0.09 V at the
 pixel. It prints one line with the figures (error_pct_fs, the largest
 step at each gain, each row's step and held output in mV, hold_wander_mv,
-sign_ok, cpu_s) and the rows it judged. READ_TIME
+sign_ok, cpu_s) and the rows it judged. The readout bench takes about 110 s of CPU at tt (22 s a row), and the
+build about 10 s before it.
 
 Pass the tests (pytest, then both sign-offs side by side, the fpn figures
 over the seeds and the pending list):
