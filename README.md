@@ -196,12 +196,14 @@ Read a column at typical and print the held outputs:
     python3 -m pip install -r requirements.txt && make read
 
 This builds the sequencer model and the core's layout, then runs the
-readout bench at tt: five rows at x1, x4, x1, x4 and x1, the first two
-dark while valid is low, the others stepping 0.6, 0.25 and 0.09 V at the
-pixel. It prints one line with the figures (error_pct_fs, the largest
-step at each gain, each row's step and held output in mV, hold_wander_mv,
-sign_ok, cpu_s) and the rows it judged. The readout bench takes about 110 s of CPU at tt (22 s a row), and the
-build about 10 s before it.
+readout bench at tt: five rows at x1, x4, x1, x4 and x1 whose pixels step
+0, 0.1, 0.6, 0.25 and 0.09 V. The first two are read while valid is still
+low and are not judged. It prints one line of figures (cpu_s, error_pct_fs, hold_wander_mv,
+sign_ok, the largest step at each gain, and each judged row's error, step
+and held output), then one line for each row it judges (function_tt,
+function, polarity, hold_still) and the cells it took from their
+schematics. On commit e4cbbe3, with the build already made, it took 96 s
+of wall time (93 s of CPU, 19 s a row).
 
 Pass the tests (pytest, then both sign-offs side by side, the fpn figures
 over the seeds and the pending list):
