@@ -815,9 +815,13 @@ those nets do no harm.
   longer, which took crst_col to INP from 0.378 to 0.429 fF against
   0.5 fF.
 
-Each run of the crosstalk bench takes 370 to 400 s of CPU (62 to 67 s a
-row of three columns), against 270 s on the schematic array. The sign-off
-runs eight of them in our order and two in the conventional order at tt.
+On the first tileable core each run of the crosstalk bench took 370 to
+400 s of CPU (62 to 67 s a row of three columns), and 270 s on the
+schematic array (``signoff sim`` at tt, on a machine shared with other
+runs). In the CI run of commit 0b25845 a run took 203 to 226 s (34 to
+38 s a row). The sign-off runs eight of them in our order and two in the
+conventional order at tt, about 36 CPU minutes a corner set, which the
+core configuration's 856 s of wall time beside the column's covers.
 
 Column load on its own bias lines
 ---------------------------------
