@@ -819,9 +819,10 @@ On the first tileable core each run of the crosstalk bench took 370 to
 400 s of CPU (62 to 67 s a row of three columns), and 270 s on the
 schematic array (``signoff sim`` at tt, on a machine shared with other
 runs). In the CI run of commit 0b25845 a run took 203 to 226 s (34 to
-38 s a row). The sign-off runs eight of them in our order and two in the
-conventional order at tt, about 36 CPU minutes a corner set, which the
-core configuration's 856 s of wall time beside the column's covers.
+38 s a row). A corner costs two runs in our order, about 7 CPU minutes,
+and tt two more in the conventional order, 36 CPU minutes in all. They ran
+within the core configuration's 856 s of wall time, beside the column's
+sign-off.
 
 Column load on its own bias lines
 ---------------------------------
