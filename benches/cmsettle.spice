@@ -43,8 +43,8 @@ xrig col outp outn srst ssig az xfer cm1 cm2 g1 vcm vddl vddh 0 readout_rig
 * pixel at ss_hot), so row 3 is a bright row after a bright row and row 5 one after a dark row.
 * The bright pixels are exposed before their row, as in a sensor, so the column stays still
 * from the row start until s_sig opens. A pixel given an exact step moves the column in
-* clocks 9 to 17 instead. At ss_hot the common mode was then still settling at clock 20, and
-* the figure read +372 uV against -216 uV with the pixels exposed before their row.
+* clocks 9 to 17 instead, and at ss_hot the common mode was then still settling at clock 20
+* (0.6 mV apart from the same bench with pixels exposed before their row).
 xs0 col rs prst frst vddl vddh 0 pixel_slot row=0 signal=0
 xs1 col rs prst frst vddl vddh 0 pixel_slot row=1 signal=0
 xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 signal=0.5

@@ -4,7 +4,7 @@ xazp INP OUTN AZ AZB VDDH VSS tgate
 xazn INN OUTP AZ AZB VDDH VSS tgate
 
 * CF4
-* one unit (about 104 fF), Cs*A_sf/4 for x4 from the pixel node once the drawn wiring on the
+* one unit (about 103 fF), Cs*A_sf/4 for x4 from the pixel node once the drawn wiring on the
 * summing nodes is added, top plate on the summing node. 6.5 by 10.45 um instead of an 8.25 um
 * square keeps the plates 1.85 um and a shield from the cell edge, away from the next column.
 xcf4p INP PLATEP cap_cmim w=6.5u l=10.45u

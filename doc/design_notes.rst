@@ -327,11 +327,12 @@ Drawing the core
 - The half-width charge-cancelling dummies of the CMFB (w = 0.3 um) come
   out of the generator with the poly contact 0.17 um from the drain and
   source Metal1 (M1.b). They are generated with ``gate_to_polycont 0.28``.
-- Every summing-node corridor runs under the bottom plate of the other
-  sampling capacitor, because a 19.4 um plate covers the whole pitch. The
-  extraction gives 2.3 fF from INP to Crst's plate and from INN to Csig's,
-  equal within 0.02 fF. They are a gain term of about 0.5 % and no
-  offset, because they match.
+- Every summing-node corridor ran under the bottom plate of the other
+  sampling capacitor, because a 19.4 um plate covered the whole pitch. The
+  extraction gave 2.3 fF from INP to Crst's plate and from INN to Csig's,
+  equal within 0.02 fF, a gain term of about 0.5 % and no offset. The
+  redrawn core moves each node under its own capacitor (Mirrored halves,
+  below).
 
 Gain on the extracted core
 --------------------------
@@ -342,7 +343,7 @@ Gain on the extracted core
   drawn wiring adds about 2.6 fF to each Cf4 (INP to PLATEP and OUTN) and
   about 10 fF to each x1 feedback side, and the cross-coupling above takes
   a little off Cs.
-- Every feedback unit is now 8.23 um, which re-centres both gains. The
+- Every feedback unit became 8.23 um, which re-centred both gains. The
   same runs then gave 3.963 to 4.043 (x4) and 0.992 to 1.010 (x1) at
   ss_hot, ss_cold and ff_cold.
 - Shrinking the units first broke TopMetal1 width (TM1.a), where a top
@@ -773,8 +774,18 @@ bias lines and the load still kicking them it was -188 uV (hand runs at
 ss_hot on copies of the run deck).
 
 An exact-step pixel moves the column in clocks 9 to 17, and the common
-mode was still settling at clock 20 (+372 uV at ss_hot), so cmsettle keeps
-fixed-photocharge pixels, which leave the column still until s_sig opens.
+mode was still settling at clock 20 (+372 uV at ss_hot, against -216 uV
+with fixed-photocharge pixels, both before the fix below), so cmsettle
+keeps fixed-photocharge pixels, which leave the column still until s_sig
+opens. The readout, linearity and settling benches keep the exact steps,
+whose column movement inside the sample window no sensor's pixel makes,
+because it is exposed before its row. Whatever that movement leaves at
+clock 20 adds to their error, so their figures err on the pessimistic
+side. The readout error at ss_hot rose from 0.918 to 1.276 %FS between the
+sign-off runs of bfe818f and 0b25845, and these runs do not separate this
+from the longer x1 step (486 to 601 mV) and the redrawn core.
+
+The fix is the column load's own bias lines in the next section.
 
 Crosstalk between columns
 -------------------------
@@ -850,5 +861,7 @@ moves 28 to 30 uV between the two samples instead of 350 to 400 uV (hand
 run at ss_hot). The column offset's spread over two seeds fell from 151
 to 17 uV at tt and from 161 to 31 uV at ss_hot, while its mean moved from
 about -0.6 to -0.8 mV, which the kick therefore does not set. Power rose
-from 20.2 to 27.7 uW at tt (2.25 uA more), and the noise at ff_cold from
-346 to 364 uV.
+from 20.2 to 27.7 uW at tt (2.25 uA more), the noise at ff_cold from
+346 to 364 uV, and the bias decoupling by about 1460 um2 of MIM (2 pF on
+VBNL and 200 fF on VBNCL), drawn nowhere yet since the bias block stays a
+schematic.
