@@ -7,9 +7,16 @@ BUILD   := build
 # The kit's default place on these machines, as signoff assumes it too
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# PYTHON
+# Every target runs the project's Python from a virtual environment of its own under build/, because
+# the system python3 of these machines refuses pip outside one. signoff inherits this PATH, so the
+# measures that its benches call run there too.
+VENV := $(abspath $(BUILD))/venv
+export PATH := $(VENV)/bin:$(PATH)
+
 BENCHES := readout gain linearity settling fpn dark noise power stability startup levelshift cmsettle model sequencer flow
 
-.PHONY: all build layout test signoff check read pending crossings clean plots fpn-reltol fpn-seeds $(addprefix bench-,$(BENCHES))
+.PHONY: all build venv layout test signoff check read pending crossings clean plots fpn-reltol fpn-seeds $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -17,7 +24,14 @@ all: build
 SEQUENCER_SOURCES := rtl/cds_sequencer.sv benches/models/sequencer_cosim.sv
 SEQUENCER_MODELS  := $(BUILD)/sequencer/sequencer_cosim.vvp $(BUILD)/sequencer/sequencer_cosim_short.vvp
 
-build: $(SEQUENCER_MODELS) layout
+build: venv $(SEQUENCER_MODELS) layout
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q -r requirements.txt
+	touch $@
 
 comma := ,
 
@@ -74,7 +88,7 @@ signoff: build
 
 # FPN OVER THE SEEDS
 # The fpn bench's figures of every seed of the last sign-off run, taken together
-fpn-seeds:
+fpn-seeds: venv
 	python3 -m measure.fpn_seeds $(BUILD)/signoff/column --samples 8
 
 pending:
@@ -116,7 +130,7 @@ RUN_NAME ?= $(BUILD)/signoff/column
 doc/core.png: layout/core_png.py $(LAYOUT)
 	klayout -zz -r layout/core_png.py
 
-plots:
+plots: venv
 	python3 doc/plots.py --run $(BUILD)/signoff/column --out doc --name "$(RUN_NAME)"
 
 # FPN AT TIGHTER TOLERANCES
@@ -127,7 +141,7 @@ FPN_SEED ?= 6
 FPN_RUN  ?= $(BUILD)/signoff/column
 RELTOLS  := 1e-4 1e-5 1e-6
 
-fpn-reltol:
+fpn-reltol: venv
 	@deck=$$(ls -d $(FPN_RUN)/spec/fpn/tt_sample_* 2>/dev/null | head -1); \
 	test -n "$$deck" || { echo "no fpn run under $(FPN_RUN): run make bench-fpn first" >&2; exit 1; }; \
 	for reltol in $(RELTOLS); do \

@@ -193,7 +193,7 @@ there.
 
 Read a column at typical and print the held outputs:
 
-    python3 -m pip install -r requirements.txt && make read
+    make read
 
 This builds the sequencer model and the core's layout, then runs the
 readout bench at tt: five rows at x1, x4, x1, x4 and x1 whose pixels step
