@@ -13,13 +13,16 @@ power: one row of the column from every supply at 3.3 V and 27 C
 .include models/photodiode.spice
 .include models/pixel_slot.spice
 .include models/sequencer.spice
-.include models/rig.spice
 
 .param vdd=3.3 vddl=1.2 vreset=2.6 tclk=100n hold=82
 .param trow={(78+hold)*tclk} trst=3.15u
 
 * SUPPLIES AND REFERENCES
-vddh vddh 0 {vdd}
+* The column's blocks each draw VDDH from a source of their own, so that the power is read by
+* block. The reference current is counted with the bias.
+vddh_core vddh_core 0 {vdd}
+vddh_bias vddh_bias 0 {vdd}
+vddh_shift vddh_shift 0 {vdd}
 * the pixels' own 3.3 V source, so the follower and column-load branch is read apart
 vddpix vddpix 0 {vdd}
 vddl vddl 0 {vddl}
@@ -39,7 +42,23 @@ vconv conv 0 0
 vgain gain_x4 0 pwl(0 0 {trst+0.5*trow} {0*vddl} {trst+0.5*trow+2n} {1*vddl} {trst+2.5*trow} {1*vddl} {trst+2.5*trow+2n} {0*vddl})
 
 xseq clk rst_n gain_x4 conv rs prst srst ssig az xfer cm1 cm2 g1 valid vddl_seq 0 cds_seq
-xrig col outp outn srst ssig az xfer cm1 cm2 g1 vcm vddl vddh 0 readout_rig
+
+* COLUMN
+* the readout rig's column, with the blocks of column_drive on their own supplies
+iref vddh_bias iref 0.5u
+xcore col outp outn vcm vbn vbnc vbp vbpc vbcm srst_h srst_hb ssig_h ssig_hb xfer_h xfer_hb
++ az_h az_hb g1_h g1_hb cm1_h cm1_hb cm2_h cm2_hb vddh_core 0 core
+xbiasing col iref vbn vbnc vbp vbpc vbcm vddh_bias 0 column_bias
+xshifting srst ssig az xfer cm1 cm2 g1 srst_h srst_hb ssig_h ssig_hb xfer_h xfer_hb az_h az_hb
++ g1_h g1_hb cm1_h cm1_hb cm2_h cm2_hb vddl vddh_shift 0 column_shift
+xwire_col col 0 cparasitic c=1p
+xwire_vbn vbn 0 cparasitic c=20f
+xwire_vbp vbp 0 cparasitic c=20f
+xwire_outp outp 0 cparasitic c=20f
+xwire_outn outn 0 cparasitic c=20f
+* converter input, as in the rig
+xloadp outp 0 cap_cmim w=11.4u l=11.4u
+xloadn outn 0 cap_cmim w=11.4u l=11.4u
 
 * PIXELS
 xs0 col rs prst frst vddl vddpix 0 pixel_slot row=0 signal=0
@@ -49,13 +68,16 @@ xs3 col rs prst frst vddl vddpix 0 pixel_slot row=3 signal=0
 
 .tran 5n {trst+4*trow+tclk/2} 0 20n uic
 .control
-save v(outp) v(outn) v(ssig) v(srst) v(valid) i(vddh) i(vddpix) i(vddl) v(xs0.pd) v(xs1.pd) v(xs2.pd) v(xs3.pd)
+save v(outp) v(outn) v(ssig) v(srst) v(valid) v(col) i(vddh_core) i(vddh_bias) i(vddh_shift) i(vddpix) i(vddl) v(xs0.pd) v(xs1.pd) v(xs2.pd) v(xs3.pd)
 run
 let vdiff = v(outp) - v(outn)
 let ssig = v(ssig)
 let srst = v(srst)
 let valid = v(valid)
-let i_vddh = i(vddh)
+let col = v(col)
+let i_core = i(vddh_core)
+let i_bias = i(vddh_bias)
+let i_shift = i(vddh_shift)
 let i_vddpix = i(vddpix)
 let i_vddl = i(vddl)
 let pd0 = v(xs0.pd)
@@ -64,7 +86,7 @@ let pd2 = v(xs2.pd)
 let pd3 = v(xs3.pd)
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt vdiff ssig srst valid i_vddh i_vddpix i_vddl pd0 pd1 pd2 pd3
+wrdata power.txt vdiff ssig srst valid col i_core i_bias i_shift i_vddpix i_vddl pd0 pd1 pd2 pd3
 
 * CPU TIME
 * rusage reports wall time in this build, so the process's CPU ticks (100 per second) are read from /proc
