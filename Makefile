@@ -127,6 +127,9 @@ clean:
 # column's last sign-off run, which RUN_NAME names in each footnote.
 RUN_NAME ?= $(BUILD)/signoff/column
 
+doc/timing.png: doc/timing.py benches/sequencer_trace.sv rtl/cds_sequencer.sv venv
+	python3 doc/timing.py --out $@
+
 doc/core.png: layout/core_png.py $(LAYOUT)
 	klayout -zz -r layout/core_png.py
 
