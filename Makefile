@@ -16,7 +16,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 BENCHES := readout gain linearity settling fpn dark noise power stability startup levelshift cmsettle model sequencer flow
 
-.PHONY: all build venv layout test signoff check read pending crossings clean plots fpn-reltol fpn-seeds $(addprefix bench-,$(BENCHES))
+.PHONY: all build venv layout test signoff check read pending crossings clean plots fpn-reltol fpn-seeds iref-range $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -161,4 +161,28 @@ fpn-reltol: venv
 		run=$(BUILD)/fpn-reltol/seed$(FPN_SEED)_$$reltol; \
 		echo "reltol $$reltol:"; \
 		python3 -m measure.fpn $$run/fpn.txt --gain 1 --rows 15 --skip 2 --last 6 --planted 3:100e-6,5:-100e-6 --conventional 9:12 || exit 1; \
+	done
+
+# BIAS REFERENCE RANGE
+# Outside CI: the readout bench's deck from the last readout run at tt, run again with the
+# reference current at each of IREFS, read by the same measure as the sign-off row.
+IREF_RUN ?= $(BUILD)/signoff/column
+IREFS    := 0.25u 0.35u 0.5u 0.7u 1u
+
+iref-range: venv
+	@deck=$(IREF_RUN)/spec/readout/tt; \
+	test -f $$deck/run.sp || { echo "no readout run at tt under $(IREF_RUN): run make read first" >&2; exit 1; }; \
+	for iref in $(IREFS); do \
+		run=$(BUILD)/iref-range/$$iref; \
+		rm -rf $$run; mkdir -p $$run; \
+		cp $$deck/run.sp $$deck/cells.spice $$deck/cosim* $(IREF_RUN)/spice/.spiceinit $$run/; \
+		sed -i -E 's/^iref VDDH IREF 0\.5u$$/iref VDDH IREF '$$iref'/' $$run/run.sp; \
+		grep -q "^iref VDDH IREF $$iref$$" $$run/run.sp || { echo "$$run/run.sp: reference current not set" >&2; exit 1; }; \
+		echo "IREF $$iref in $$run"; \
+		(cd $$run && ngspice -b run.sp > run.log 2>&1) & \
+	done; \
+	wait; \
+	for iref in $(IREFS); do \
+		echo "IREF $$iref:"; \
+		python3 -m measure.readout $(BUILD)/iref-range/$$iref/readout.txt --gains 1,4,1,4,1 --fs 1:0.6,4:0.25 --rows 5 --skip 2 || exit 1; \
 	done
