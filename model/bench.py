@@ -8,11 +8,13 @@ import numpy as np
 
 from measure import gain as gain_measure
 from measure import openloop
+from measure import settling as settling_measure
 from measure.cli import Parser, printed_figures, run
 from measure.coupling import farads
 from measure.netlist import read_netlist, subcircuits
 from measure.spicerun import simulate
-from measure.table import MeasureError
+from measure.rows import logic_edges
+from measure.table import MeasureError, load
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "model" / "blocks"
@@ -34,17 +36,26 @@ SIDES = (
      "x1_summing": "xfb_x1inn", "x1_plate": "xfb_x1platen"},
 )
 PLATES = ("xcds_crst_col", "xcds_csig_col")
+COLUMN = "col"
+COUPLINGS = ["CP", "CX_RST", "CX_SIG", "CCOL_RST", "CCOL_SIG"]
 
 # PARAMETER NAMES
-SEQUENCE = ["move_a2", "move_a3", "move_a4", "move_b3", "cm_sig_a2", "cm_sig_a4", "out_a3", "out_b3",
-            "col_sig_a2", "col_rst_a2", "col_sig_a3", "col_sig_b3", "slew_v_per_us"]
+SEQUENCE = ["move_a3", "move_a4", "move_b3", "move_b4", "out_a3", "out_a5", "split_1", "split_3", "split_4",
+            "split_5", "col_sig_a2", "col_rst_a2", "col_sig_a4", "col_sig_b4", "col_sig_a5", "col_sig_b5",
+            "jump_sig_a4", "jump_sig_b4", "jump_rst_a4", "jump_rst_b4", "jump_sig_a5", "jump_sig_b5",
+            "slew_v_per_us", "slew_from_ns", "slew_to_ns"]
 LOOP = ["a0_db", "ugf_x4_mhz", "ugf_x1_mhz", "ugf_az_mhz"]
 NOISE_TERMS = ["noise_sig_uv", "noise_rst_uv", "noise_flicker_uv", "noise_az_uv", "noise_hold_uv"]
 FRAME = ["gain_x1", "gain_x4", "fpn_ours_uv", "fpn_conv_uv", "residual_x1_pct", "residual_x4_pct",
-         "residual_conv_x1_pct", "residual_conv_x4_pct", "noise_uv", "settling_us"]
-MODEL_PARAMETERS = ["A_SF_X1", "A_SF_X4", "COL_RESET", "CS", "CP", "CF_X4", "CF_X1", "LOOP_GAIN_X4",
-                    "LOOP_GAIN_X1", "TAU_X4", "TAU_X1", "SLEW", "TAU_AZ", "INJECTION", "CM_MOVE",
-                    "CM_RESIDUAL", "NOISE", "OFFSET_SEED", "OFFSET_SIGMA"]
+         "residual_conv_x1_pct", "residual_conv_x4_pct", "noise_uv", "settling_us", "settling_step_v"]
+MODEL_PARAMETERS = ["A_SF_X1", "A_SF_X4", "COL_RESET", "CS", "CP", "CX_RST", "CX_SIG", "CCOL_RST", "CCOL_SIG",
+                    "CTOT_RST", "CTOT_SIG", "CF_X4", "CF_X1", "LOOP_GAIN_X4", "LOOP_GAIN_X1", "TAU_X4", "TAU_X1",
+                    "SLEW", "TAU_AZ", "C_LINE", "TAU_COL", "JUMP_SIG", "JUMP_SIG_DARK", "JUMP_RST", "INJECTION", "CM_MOVE",
+                    "PREVIOUS_ROW", "NOISE", "OFFSET_SEED", "OFFSET_SIGMA", "SETTLE_STEP", "GAIN_ONLY"]
+SETTLE_ROW = 3          # full-scale x4 row of the transistor read
+RETURN_ROW = 2          # row of that read whose column is pulled up by the plates at clock 5
+FULL_SCALE_X4 = 0.25
+COLUMN_WINDOW = 1.5e-6  # clock 5 to the signal sample at clock 20
 OFFSET_SEED = 7
 VRST = 2.6
 
@@ -90,21 +101,36 @@ def between(wiring, devices, mim, first, second):
 
 def capacitor_parameters(wiring, devices, mim):
     sides = []
-    for side in SIDES:
+    for side, other in zip(SIDES, reversed(SIDES)):
         feedback_x4 = set(side["cf_x4"])
+        feedback_x1 = feedback_x4 | {side["x1_plate"]}
+        summing_x1 = [side["summing"], side["x1_summing"]]
         cs = between(wiring, devices, mim, [side["summing"]], [side["plate"]])
-        cf_x4 = between(wiring, devices, mim, [side["summing"]], feedback_x4)
-        cf_x1 = between(wiring, devices, mim, [side["summing"], side["x1_summing"]],
-                        feedback_x4 | {side["x1_plate"]})
+
+        # A summing node's coupling to the other side's output moves against its own Cf.
+        cf_x4 = (between(wiring, devices, mim, [side["summing"]], feedback_x4)
+                 - between(wiring, devices, mim, [side["summing"]], other["cf_x4"]))
+        cf_x1 = (between(wiring, devices, mim, summing_x1, feedback_x1)
+                 - between(wiring, devices, mim, summing_x1, set(other["cf_x4"]) | {other["x1_plate"]}))
         sides.append((cs, cf_x4, cf_x1))
-    cp = between(wiring, [], mim, [PLATES[0]], [PLATES[1]])
     for name, value in zip(("Cs", "Cf4", "Cf1 + Cf4"), zip(*sides)):
         if min(value) <= 0:
             raise MeasureError(f"{name} of the core came out as {min(value)}")
-    if cp <= 0:
-        raise MeasureError("no coupling between the column-side plates")
     cs, cf_x4, cf_x1 = (sum(values) / len(values) for values in zip(*sides))
-    return {"CS": cs, "CP": cp, "CF_X4": cf_x4, "CF_X1": cf_x1}
+    values = {"CS": cs, "CF_X4": cf_x4, "CF_X1": cf_x1}
+
+    # PLATE COUPLINGS
+    # Crst's top plate is on INN and Csig's on INP, so each plate's foreign summing node is the other one.
+    nets = {net for one, other, _ in wiring + devices for net in (one, other)}
+    for name, plate, summing in (("RST", PLATES[0], "inp"), ("SIG", PLATES[1], "inn")):
+        values[f"CX_{name}"] = between(wiring, [], mim, [plate], [summing])
+        values[f"CCOL_{name}"] = between(wiring, [], mim, [plate], [COLUMN])
+        values[f"CTOT_{name}"] = between(wiring, devices, mim, [plate], nets - {plate})
+    values["CP"] = between(wiring, [], mim, [PLATES[0]], [PLATES[1]])
+    for name in COUPLINGS:
+        if values[name] <= 0:
+            raise MeasureError(f"no {name} coupling on the column-side plates; is the core extracted?")
+    return values
 
 
 def capacitor_deck(sizes):
@@ -138,19 +164,85 @@ def follower_slopes(pd, column, x1=(2.0, 2.7), x4=(2.35, 2.7)):
 
 
 def sequence_terms(figures, ratio_x1):
-    """Per-volt terms that remain in our order, referred to the column."""
-    # Slices a and b differ only in the column level of their dark row 3.
-    step = figures["col_rst_a2"] - figures["col_sig_a2"]
-    dark = figures["col_sig_b3"] - figures["col_sig_a3"]
-    if abs(step) < 0.05 or abs(dark) < 0.005:
-        raise MeasureError(f"sequence steps too small: bright {step:.4f} V, dark {dark:.4f} V")
+    """Per-volt terms that remain in our order, referred to the column.
 
-    # A common-mode move between the samples reads as minus that move on the column.
-    cm_residual = -(figures["move_a2"] - figures["move_a4"]) / step
-    cm_move = -(figures["move_b3"] - figures["move_a3"]) / dark
-    injection = (figures["out_b3"] - figures["out_a3"]) / (ratio_x1 * dark) - cm_move
-    return {"CM_RESIDUAL": cm_residual, "CM_MOVE": cm_move, "INJECTION": injection,
-            "SLEW": figures["slew_v_per_us"] * 1e6}
+    Slices a and b differ in single rows: row 2 (bright in a, dark in b) is the previous row of
+    row 3, row 4 is a dark row 25 mV lower in b, row 5's signal level is higher in b. Through
+    row 1 they are identical, which gives the comparison's floor.
+    """
+    step = figures["col_rst_a2"] - figures["col_sig_a2"]
+    dark = figures["col_sig_b4"] - figures["col_sig_a4"]
+    signal = figures["col_sig_b5"] - figures["col_sig_a5"]
+    if abs(step) < 0.05 or abs(dark) < 0.005 or abs(signal) < 0.05:
+        raise MeasureError(f"sequence steps too small: bright {step:.4f} V, dark {dark:.4f} V, "
+                           f"signal {signal:.4f} V")
+
+    # Each plate's jump as its switch opens, against the column level: Csig's over the x4 signal
+    # range and at the reset level, Crst's at the reset level, where it always samples.
+    jump_sig = (figures["jump_sig_b5"] - figures["jump_sig_a5"]) / signal
+    jump_sig_dark = (figures["jump_sig_b4"] - figures["jump_sig_a4"]) / dark
+    jump_rst = (figures["jump_rst_b4"] - figures["jump_rst_a4"]) / dark
+
+    # A common-mode move between the samples reads as minus that move on the column. What the
+    # plate jumps do not explain of the dark rows' slope stays as the injection term.
+    cm_move = -(figures["move_b4"] - figures["move_a4"]) / dark
+    level = -figures["split_4"] / (ratio_x1 * dark) - cm_move
+    injection = level - (jump_rst - jump_sig_dark)
+
+    # row 3 of a less row 3 of b, so the previous row's share
+    previous = figures["split_3"] / (ratio_x1 * step)
+    return {"CM_MOVE": cm_move, "INJECTION": injection, "JUMP_SIG": jump_sig, "JUMP_SIG_DARK": jump_sig_dark,
+            "JUMP_RST": jump_rst, "PREVIOUS_ROW": previous, "SLEW": figures["slew_v_per_us"] * 1e6,
+            "floor": figures["split_1"] / (ratio_x1 * step), "level": level}
+
+
+def check_slew(slew, tau, step):
+    """A rate that would settle the step faster than its own time constant is no slewing."""
+    if slew <= 0 or tau <= 0:
+        raise MeasureError(f"slew rate {slew:g} V/s and time constant {tau:g} s must be positive")
+    if slew * tau > abs(step):
+        raise MeasureError(f"slew rate {slew * 1e-6:.3f} V/us times tau {tau * 1e9:.1f} ns is "
+                           f"{slew * tau:.3f} V, more than the {abs(step):.3f} V step: a switch spike, not slewing")
+
+
+def column_return(time, column, plate, rises, falls, row):
+    """COL's kick when the plates reconnect at clock 5 of a row, and its time constant back.
+
+    rises and falls are s_sig's edges of whole rows. The deviation from COL's level at the
+    signal sample is fitted as an exponential from its peak down to a tenth of it.
+    """
+    time, column, plate = (np.asarray(values, float) for values in (time, column, plate))
+    rises, falls = np.asarray(rises, float), np.asarray(falls, float)
+    if row >= len(rises):
+        raise MeasureError(f"no clock-5 edge of row {row}, {len(rises)} found")
+    start = rises[row]
+    later = falls[falls > start]
+    if not later.size:
+        raise MeasureError(f"row {row} has no signal sample after its clock-5 edge")
+    stop = later[0] - 10e-9
+    before = start - 5e-9
+    distance = np.interp(before, time, plate) - np.interp(before, time, column)
+    final = np.interp(stop, time, column)
+    inside = (time > start) & (time < stop)
+    times, deviation = time[inside], column[inside] - final
+    if abs(distance) < 5e-3 or len(times) < 8:
+        raise MeasureError(f"row {row}: plates {distance * 1e3:.2f} mV from COL and {len(times)} points, "
+                           "too little to read the column's return")
+    peak = int(np.argmax(deviation * np.sign(distance)))
+    size = deviation[peak] * np.sign(distance)
+    if size <= 0:
+        raise MeasureError(f"row {row}: COL does not move towards the plates at clock 5")
+    span = np.arange(len(times)) >= peak
+    fall = np.nonzero(span & (deviation * np.sign(distance) < 0.1 * size))[0]
+    if not fall.size:
+        raise MeasureError(f"row {row}: COL is not back within a tenth of its kick by the signal sample")
+    fitted = span & (np.arange(len(times)) < fall[0])
+    if fitted.sum() < 4:
+        raise MeasureError(f"row {row}: {fitted.sum()} points on the column's return")
+    slope, intercept = np.polyfit(times[fitted] - start, np.log(deviation[fitted] * np.sign(distance)), 1)
+    if slope >= 0:
+        raise MeasureError(f"row {row}: the column's return does not decay")
+    return {"TAU_COL": -1.0 / slope, "share": math.exp(intercept) / abs(distance), "distance": distance}
 
 
 def feedback_factors(wiring, devices, mim, capacitors):
@@ -224,12 +316,35 @@ def summary(frame, transistor_gain_x4):
         ("residual_conv_pct", abs(worst([frame["residual_conv_x1_pct"], frame["residual_conv_x4_pct"]]))),
         ("gain_x4_model", frame["gain_x4"]),
         ("gain_x4_transistors", transistor_gain_x4),
+        ("gain_x4_gap_pct", (frame["gain_x4"] / transistor_gain_x4 - 1) * 100),
         ("gain_x1_model", frame["gain_x1"]),
         ("fpn_ours_uv", frame["fpn_ours_uv"]),
         ("fpn_conv_uv", frame["fpn_conv_uv"]),
         ("noise_uv", frame["noise_uv"]),
         ("settling_us", frame["settling_us"]),
     ]
+
+
+def removed(parameters, names):
+    """The parameters with some couplings taken out of the core, and out of each plate's total."""
+    changed = dict(parameters)
+    for name in names:
+        for side in ("RST", "SIG"):
+            if name == "CP" or name.endswith(side):
+                changed[f"CTOT_{side}"] -= parameters[name]
+        changed[name] = 0.0
+    return changed
+
+
+def coupling_shares(folder, parameters, gain_x4, transistor_gain_x4):
+    """Each term's share of the x4 gain, as the model's gain with it removed, in % of the transistors'."""
+    shares = []
+    for label, names in (("cp", ["CP"]), ("cx", ["CX_RST", "CX_SIG"]), ("ccol", ["CCOL_RST", "CCOL_SIG"])):
+        without = gain_only(Path(folder) / f"without_{label}", removed(parameters, names))
+        shares.append((f"share_{label}_pct", (gain_x4 - without) / transistor_gain_x4 * 100))
+    without = gain_only(Path(folder) / "without_jump", parameters | {"JUMP_SIG": 0.0})
+    shares.append(("share_jump_sig_pct", (gain_x4 - without) / transistor_gain_x4 * 100))
+    return shares
 
 
 # RUNS
@@ -281,11 +396,12 @@ def mismatch_header(header, folder):
     return path
 
 
-def frame_run(folder, parameters):
+def frame_log(folder, parameters):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} is not installed")
     folder = Path(folder)
+    folder.mkdir(exist_ok=True)
     (folder / "model_parameters.svh").write_text(parameter_file(parameters))
     image = folder / "column_frame.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", "column_frame", "-o", str(image),
@@ -297,7 +413,17 @@ def frame_run(folder, parameters):
     (folder / "column_frame.log").write_text(log)
     if result.returncode != 0:
         raise MeasureError(f"vvp exited with {result.returncode}, see {folder / 'column_frame.log'}")
+    return log
+
+
+def frame_run(folder, parameters):
+    log = frame_log(folder, parameters | {"GAIN_ONLY": 0})
     return dict(printed_figures(log, ",".join(FRAME), float, "the model", unique=True))
+
+
+def gain_only(folder, parameters):
+    log = frame_log(folder, parameters | {"GAIN_ONLY": 1})
+    return dict(printed_figures(log, "gain_x4", float, "the model", unique=True))["gain_x4"]
 
 
 def main(argv=None):
@@ -344,29 +470,61 @@ def main(argv=None):
     # SEQUENCE OF ROWS
     log = simulate(prepared(BLOCKS / "sequence.spice", header, netlist), folder, "sequence")
     rows = figures_of(log, SEQUENCE)
-    parameters |= sequence_terms(rows, parameters["CS"] / parameters["CF_X1"])
+    terms = sequence_terms(rows, parameters["CS"] / parameters["CF_X1"])
+    parameters |= {name: terms[name] for name in ("CM_MOVE", "INJECTION", "JUMP_SIG", "JUMP_SIG_DARK", "JUMP_RST",
+                                                  "PREVIOUS_ROW", "SLEW")}
+    check_slew(parameters["SLEW"], parameters["TAU_X4"], rows["out_a5"])
 
     # NOISE
     log = simulate(prepared(ROOT / "benches" / "noise.spice", header, netlist), folder, "noise")
     parameters["NOISE"] = noise_total(figures_of(log, NOISE_TERMS))
 
     # TRANSISTOR X4 READ
+    # Besides the gain, the same run gives the transistors' settling on its full-scale row and
+    # the column's return after the plates reconnect.
     simulate(prepared(BLOCKS / "read_x4.spice", header, netlist), folder, "read_x4")
-    measured = dict(gain_measure.main([str(folder / "read_x4.txt"), "--gains", "4,4,4,4", "--rows", "4", "--skip", "2"]))
+    table = folder / "read_x4.txt"
+    measured = dict(gain_measure.main([str(table), "--gains", "4,4,4,4", "--rows", "4", "--skip", "2"]))
+    settled = dict(settling_measure.main([str(table), "--rows", "4", "--full-scale", str(FULL_SCALE_X4),
+                                          "--row", str(SETTLE_ROW), "--name", "settling_us"]))
+    columns = load(table, ["time", "col", "plate", "ssig"])
+    falls = logic_edges(columns, "ssig", rising=False)
+    rises = logic_edges(columns, "ssig", rising=True)
+    # s_sig rises at clock 5 of each row, and once more as the sequencer leaves reset
+    rises = np.array([rise for rise in rises if np.any((falls > rise + 1e-6) & (falls < rise + 2e-6))])
+    back = column_return(columns["time"], columns["col"], columns["plate"], rises, falls, RETURN_ROW)
+    plates = (parameters["CTOT_RST"] - parameters["CCOL_RST"]) + (parameters["CTOT_SIG"] - parameters["CCOL_SIG"])
+    if not 0 < back["share"] < 1:
+        raise MeasureError(f"the column took {back['share']:.3f} of the plates' distance at clock 5")
+    parameters |= {"TAU_COL": back["TAU_COL"], "C_LINE": plates * (1 - back["share"]) / back["share"],
+                   "SETTLE_STEP": settled["pixel_step_mv"] * 1e-3}
 
     # MODEL
     frame = frame_run(folder, parameters)
     figures = summary(frame, measured["gain_x4"])
-    figures += [("cp_ff", parameters["CP"] * 1e15), ("cs_ff", parameters["CS"] * 1e15),
+    figures += coupling_shares(folder, parameters, frame["gain_x4"], measured["gain_x4"])
+    figures += [("settling_transistors_us", settled["settling_us"]), ("settling_step_v", frame["settling_step_v"]),
+                ("settling_step_transistors_v", settled["step_v"]),
+                ("slew_v_per_us", parameters["SLEW"] * 1e-6), ("slew_from_ns", rows["slew_from_ns"]),
+                ("slew_to_ns", rows["slew_to_ns"]),
+                ("slew_tau_v", parameters["SLEW"] * parameters["TAU_X4"]), ("slew_step_v", rows["out_a5"]),
+                ("residual_floor_pct", terms["floor"] * 100), ("previous_row_pct", terms["PREVIOUS_ROW"] * 100),
+                ("column_return_pct", 100 * back["share"] / 2 * math.exp(-COLUMN_WINDOW / back["TAU_COL"])),
+                ("tau_col_ns", back["TAU_COL"] * 1e9), ("col_share", back["share"]),
+                ("cp_ff", parameters["CP"] * 1e15), ("cx_rst_ff", parameters["CX_RST"] * 1e15),
+                ("cx_sig_ff", parameters["CX_SIG"] * 1e15), ("ccol_rst_ff", parameters["CCOL_RST"] * 1e15),
+                ("ccol_sig_ff", parameters["CCOL_SIG"] * 1e15), ("ctot_rst_ff", parameters["CTOT_RST"] * 1e15),
+                ("ctot_sig_ff", parameters["CTOT_SIG"] * 1e15), ("cs_ff", parameters["CS"] * 1e15),
                 ("cf_x4_ff", parameters["CF_X4"] * 1e15), ("a_sf_x4", parameters["A_SF_X4"]),
                 ("a0_db", loop["a0_db"]), ("beta_x4", factors["BETA_X4"]),
                 ("loop_gain_x4_db", 20 * math.log10(parameters["LOOP_GAIN_X4"])),
-                ("tau_x4_ns", parameters["TAU_X4"] * 1e9), ("slew_v_per_us", parameters["SLEW"] * 1e-6),
-                ("offset_sigma_mv", parameters["OFFSET_SIGMA"] * 1e3),
+                ("tau_x4_ns", parameters["TAU_X4"] * 1e9), ("offset_sigma_mv", parameters["OFFSET_SIGMA"] * 1e3),
+                ("jump_sig_uv_per_v", parameters["JUMP_SIG"] * 1e6),
+                ("jump_sig_dark_uv_per_v", parameters["JUMP_SIG_DARK"] * 1e6),
+                ("jump_rst_uv_per_v", parameters["JUMP_RST"] * 1e6),
+                ("level_uv_per_v", terms["level"] * 1e6),
                 ("injection_uv_per_v", parameters["INJECTION"] * 1e6),
-                ("cm_move_uv_per_v", parameters["CM_MOVE"] * 1e6),
-                ("cm_residual_uv_per_v", parameters["CM_RESIDUAL"] * 1e6),
-                ("cm_left_uv", (rows["cm_sig_a2"] - rows["cm_sig_a4"]) * 1e6)]
+                ("cm_move_uv_per_v", parameters["CM_MOVE"] * 1e6)]
     return figures
 
 

@@ -13,7 +13,8 @@ module column_frame #(
     localparam real FULL_SCALE_X1 = 0.6;
     localparam real FULL_SCALE_X4 = 0.25;
     localparam real STEP_LOW_X4 = 0.06;      // the two rows of the transistor x4 read
-    localparam real STEP_HIGH_X4 = 0.2;
+    localparam real STEP_HIGH_X4 = 0.25;
+    localparam real SETTLED = 1e-3;          // settling band of the held output (V)
 
     // SEQUENCER
     logic       clk = 1'b0;
@@ -46,10 +47,14 @@ module column_frame #(
     for (genvar c = 0; c < COLUMNS; c++) begin : column
         column_model #(
             .A_SF_X1(`A_SF_X1), .A_SF_X4(`A_SF_X4), .COL_RESET(`COL_RESET),
-            .CS(`CS), .CP(`CP), .CF_X4(`CF_X4), .CF_X1(`CF_X1),
+            .CS(`CS), .CP(`CP), .CX_RST(`CX_RST), .CX_SIG(`CX_SIG),
+            .CCOL_RST(`CCOL_RST), .CCOL_SIG(`CCOL_SIG), .CTOT_RST(`CTOT_RST), .CTOT_SIG(`CTOT_SIG),
+            .CF_X4(`CF_X4), .CF_X1(`CF_X1),
             .LOOP_GAIN_X4(`LOOP_GAIN_X4), .LOOP_GAIN_X1(`LOOP_GAIN_X1),
             .TAU_X4(`TAU_X4), .TAU_X1(`TAU_X1), .SLEW(`SLEW), .TAU_AZ(`TAU_AZ),
-            .INJECTION(`INJECTION), .CM_MOVE(`CM_MOVE), .CM_RESIDUAL(`CM_RESIDUAL),
+            .C_LINE(`C_LINE), .TAU_COL(`TAU_COL),
+            .JUMP_SIG(`JUMP_SIG), .JUMP_SIG_DARK(`JUMP_SIG_DARK), .JUMP_RST(`JUMP_RST),
+            .INJECTION(`INJECTION), .CM_MOVE(`CM_MOVE), .PREVIOUS_ROW(`PREVIOUS_ROW),
             .NOISE(`NOISE), .SEED(1000 + c)
         ) model (
             .rs, .prst, .s_rst, .s_sig, .az, .xfer, .g1,
@@ -139,9 +144,50 @@ module column_frame #(
         slope = (row_mean() - at_low) / (high - low);
     endtask
 
+    // SETTLING
+    // The held output of column 0 is kept from the xfer rise of a full-scale x4 row to its read,
+    // and the settling time is where it last leaves the band around the value read.
+    localparam int SAMPLES = 4096;
+    realtime trace_time [SAMPLES];
+    real     trace_value [SAMPLES];
+    int      traced = 0;
+    logic    tracing = 1'b0;
+    realtime transfer_start;
+
+    always @(posedge xfer) if (tracing) begin
+        transfer_start = $realtime;
+        traced = 0;
+    end
+
+    always @(held[0]) if (tracing && xfer && traced < SAMPLES) begin
+        trace_time[traced] = $realtime;
+        trace_value[traced] = held[0];
+        traced++;
+    end
+
+    task automatic settling_time(input real step, output real settle, output real size);
+        int last;
+        real level, fraction;
+        read_row(1'b0, 1'b1, 0, 0.0);
+        tracing = 1'b1;
+        read_row(1'b0, 1'b1, 0, step);
+        tracing = 1'b0;
+        size = out[0];
+        last = -1;
+        for (int i = 0; i < traced; i++)
+            if ((trace_value[i] - size > SETTLED) || (size - trace_value[i] > SETTLED)) last = i;
+        if (last < 0)
+            $fatal(1, "column_frame: the held output never leaves %.1f mV of its final value", SETTLED * 1e3);
+        if (last >= traced - 1)
+            $fatal(1, "column_frame: the held output has not settled when it is read");
+        level = size + ((trace_value[last] > size) ? SETTLED : -SETTLED);
+        fraction = (level - trace_value[last]) / (trace_value[last + 1] - trace_value[last]);
+        settle = (trace_time[last] + fraction * (trace_time[last + 1] - trace_time[last]) - transfer_start) * 1e-9;
+    endtask
+
     real gain_x1, gain_x4_model, fpn_ours, fpn_conv, residual_ours_x1, residual_ours_x4;
     real residual_conv_x1, residual_conv_x4, noise, first [ROWS][COLUMNS], difference;
-    real full_step, linear, settling;
+    real full_step, settling;
 
     initial begin
         for (int c = 0; c < COLUMNS; c++) begin
@@ -150,8 +196,12 @@ module column_frame #(
         end
         #(PERIOD * 3.3) rst_n = 1'b1;
 
-        gain(1'b0, 0.1, 0.4, gain_x1);
         gain(1'b1, STEP_LOW_X4, STEP_HIGH_X4, gain_x4_model);
+        if (`GAIN_ONLY) begin
+            $display("gain_x4 = %.9f", gain_x4_model);
+            $finish(0);
+        end
+        gain(1'b0, 0.1, 0.4, gain_x1);
 
         dark_frame(1'b0, 1'b0);
         fpn_ours = dark_spread() / gain_x1;
@@ -176,11 +226,7 @@ module column_frame #(
                 difference += (dark[r][c] - first[r][c]) ** 2;
         noise = $sqrt(difference / (2.0 * ROWS * COLUMNS)) / gain_x4_model;
 
-        // x4 settling to 1 mV: slewing down to the linear range, then the time constant
-        full_step = FULL_SCALE_X4 * gain_x4_model;
-        linear = `SLEW * `TAU_X4;
-        settling = (full_step > linear) ? (full_step - linear) / `SLEW + `TAU_X4 * $ln(linear / 1e-3)
-                                        : `TAU_X4 * $ln(full_step / 1e-3);
+        settling_time(`SETTLE_STEP, settling, full_step);
 
         $display("gain_x1 = %.6f", gain_x1);
         $display("gain_x4 = %.6f", gain_x4_model);
@@ -192,6 +238,7 @@ module column_frame #(
         $display("residual_conv_x4_pct = %.6f", residual_conv_x4 * 100.0);
         $display("noise_uv = %.3f", noise * 1e6);
         $display("settling_us = %.4f", settling * 1e6);
+        $display("settling_step_v = %.6f", full_step);
         $finish(0);
     end
 

@@ -1,4 +1,4 @@
-// Real-number model of one column: follower, CDS pair with Cp, switched-capacitor amplifier and hold.
+// Real-number model of one column: follower, CDS pair with its plate couplings, switched-capacitor amplifier and hold.
 `timescale 1ns/1ps
 
 module column_model #(
@@ -8,6 +8,12 @@ module column_model #(
     parameter real COL_RESET    = 1.5,       // column level with PD at its reset level (V)
     parameter real CS           = 500e-15,   // Csig and Crst (F)
     parameter real CP           = 0.75e-15,  // coupling between the column-side plates (F)
+    parameter real CX_RST       = 0.0,       // Crst's plate to INP, the other summing node (F)
+    parameter real CX_SIG       = 0.0,       // Csig's plate to INN (F)
+    parameter real CCOL_RST     = 0.0,       // Crst's plate to COL (F)
+    parameter real CCOL_SIG     = 0.0,       // Csig's plate to COL (F)
+    parameter real CTOT_RST     = CS + CP,   // every capacitance on Crst's plate, CS and CP included (F)
+    parameter real CTOT_SIG     = CS + CP,   // the same for Csig's plate (F)
     parameter real CF_X4        = 105e-15,   // Cf4 with its drawn wiring (F)
     parameter real CF_X1        = 420e-15,   // Cf4 and Cf1 together (F)
     // amplifier
@@ -17,10 +23,16 @@ module column_model #(
     parameter real TAU_X1       = 80e-9,     // transfer time constant, x1 (s)
     parameter real SLEW         = 5e6,       // differential output slew rate (V/s)
     parameter real TAU_AZ       = 60e-9,     // auto-zero loop time constant (s)
+    // column line
+    parameter real C_LINE       = 1e-12,     // column line as the plates see it when they reconnect (F)
+    parameter real TAU_COL      = 0.0,       // column's return after the plates reconnect, 0 for none (s)
     // what remains in our order, as column volts per volt
-    parameter real INJECTION    = 0.0,       // switch charge against the column level
+    parameter real JUMP_SIG     = 0.0,       // Csig's plate jump as its switch opens, per volt of signal
+    parameter real JUMP_SIG_DARK = 0.0,      // the same per volt of the pixel's reset level
+    parameter real JUMP_RST     = 0.0,       // Crst's plate jump as its switch opens, per volt of column
+    parameter real INJECTION    = 0.0,       // rest of the switch charge against the column level
     parameter real CM_MOVE      = 0.0,       // summing-node common mode against the column level
-    parameter real CM_RESIDUAL  = 0.0,       // common mode left by the previous row's column step
+    parameter real PREVIOUS_ROW = 0.0,       // held output left by the previous row's column step
     // temporal noise
     parameter real NOISE        = 0.0,       // at the pixel node, RMS (V)
     parameter int  SEED         = 1
@@ -39,12 +51,14 @@ module column_model #(
     output real  held                        // OUTP - OUTN
 );
 
-    localparam real K = CP / (CS + CP);      // share of a plate's step that Cp puts on the other
-
     // STATE
-    real column;                             // column level while rs is high
+    real column;                             // level the follower drives COL to
+    real kick;                               // COL's distance from it when the plates last reconnected
+    realtime kick_time;
+    real column_seen;                        // COL when the plates were last brought up to date
     real sig_plate;                          // column-side plate of Csig
     real rst_plate;                          // column-side plate of Crst
+    logic sig_on, rst_on, merged;            // switch states the plates last saw
     real held_before;                        // previous row's held output
     real step_before;                        // previous row's column step
     real column_at_sig;
@@ -56,8 +70,12 @@ module column_model #(
 
     initial begin
         column = COL_RESET;
+        kick = 0.0;
+        kick_time = 0;
+        column_seen = COL_RESET;
         sig_plate = COL_RESET;
         rst_plate = COL_RESET;
+        {sig_on, rst_on, merged} = 3'b000;
         held = 0.0;
         held_before = 0.0;
         step_before = 0.0;
@@ -72,42 +90,127 @@ module column_model #(
         return COL_RESET + offset + slope * (pd - pd_reset);
     endfunction
 
+    // COLUMN LINE
+    // The follower brings COL back from a plate's kick with TAU_COL, which the block run reads
+    // on the whole column after the plates reconnect at clock 5.
+    function automatic real column_now();
+        if (TAU_COL <= 0.0)
+            return column;
+        return column + kick * $exp(-(($realtime - kick_time) * 1e-9) / TAU_COL);
+    endfunction
+
     // PLATES
-    // A plate on the column takes its level, a floating plate moves by K times the step of the
-    // other, and the crowbar shorts Cp, so the two plates move together.
-    task automatic drive_plates();
-        real sig_next, rst_next;
-        sig_next = sig_plate;
-        rst_next = rst_plate;
-        if (s_sig) sig_next = column;
-        if (s_rst) rst_next = column;
-        if (xfer && !s_sig && !s_rst) begin
-            sig_next = 0.5 * (sig_plate + rst_plate);
-            rst_next = sig_next;
-        end else if (xfer) begin
-            sig_next = column;
-            rst_next = column;
-        end else if (s_sig && !s_rst) begin
-            rst_next = rst_plate + K * (sig_next - sig_plate);
-        end else if (s_rst && !s_sig) begin
-            sig_next = sig_plate + K * (rst_next - rst_plate);
+    // Charge conservation on each floating plate: CTOT times its move equals the couplings
+    // times the moves of the nodes around it. Cs ends on a summing node, which auto-zero holds
+    // while the plates sample, so it counts as a fixed capacitance. With one plate floating
+    // and Crst following the column this is the reference's equation 16 with Cs/(Cs + Cp) in
+    // place of the printed form; with both floating the two equations are solved together.
+    task automatic float_plates(input real column_move, input real sig_move, input real rst_move);
+        real right_sig, right_rst, det;
+        if (merged)
+            return;
+        if (!sig_on && !rst_on) begin
+            right_sig = CCOL_SIG * column_move;
+            right_rst = CCOL_RST * column_move;
+            det = CTOT_SIG * CTOT_RST - CP * CP;
+            sig_plate = sig_plate + (CTOT_RST * right_sig + CP * right_rst) / det;
+            rst_plate = rst_plate + (CTOT_SIG * right_rst + CP * right_sig) / det;
+        end else if (!sig_on) begin
+            sig_plate = sig_plate + (CCOL_SIG * column_move + CP * rst_move) / CTOT_SIG;
+        end else if (!rst_on) begin
+            rst_plate = rst_plate + (CCOL_RST * column_move + CP * sig_move) / CTOT_RST;
         end
-        sig_plate = sig_next;
-        rst_plate = rst_next;
+    endtask
+
+    // Plates on the column follow COL, its steps and its return alike, and the floating ones
+    // move through their couplings. Every event first brings the plates up to the present.
+    task automatic follow();
+        real level, move, old_sig, old_rst;
+        level = column_now();
+        move = level - column_seen;
+        column_seen = level;
+        if (merged && !xfer)
+            merged = 1'b0;
+        if (merged) begin
+            sig_plate = sig_plate + (CCOL_SIG + CCOL_RST) * move / (CTOT_SIG + CTOT_RST - 2.0 * CP);
+            rst_plate = sig_plate;
+            return;
+        end
+        old_sig = sig_plate;
+        old_rst = rst_plate;
+        if (sig_on) sig_plate = level;
+        if (rst_on) rst_plate = level;
+        float_plates(move, sig_plate - old_sig, rst_plate - old_rst);
+    endtask
+
+    task automatic move_column(input real level);
+        follow();
+        column = level;
+        follow();
+    endtask
+
+    // Plates reconnecting share their charge with the column line, so COL jumps and the
+    // follower brings it back.
+    task automatic reconnect(input logic sig_new, input logic rst_new);
+        real charge, capacitance;
+        follow();
+        charge = C_LINE * column_seen;
+        capacitance = C_LINE;
+        if (sig_new && !sig_on) begin
+            charge += (CTOT_SIG - CCOL_SIG) * sig_plate;
+            capacitance += CTOT_SIG - CCOL_SIG;
+        end
+        if (rst_new && !rst_on) begin
+            charge += (CTOT_RST - CCOL_RST) * rst_plate;
+            capacitance += CTOT_RST - CCOL_RST;
+        end
+        if (TAU_COL > 0.0) begin
+            kick = charge / capacitance - column;
+            kick_time = $realtime;
+        end
+        sig_on = sig_new;
+        rst_on = rst_new;
+        follow();
+    endtask
+
+    // A plate leaving the column takes the column's present level and its switch's charge.
+    // Csig's jump is curved over the column range, so it is taken as a slope at the pixel's
+    // reset level and a chord over the signal below it.
+    task automatic open_switches(input logic sig_new, input logic rst_new);
+        real jump, reset_level;
+        reset_level = follower(pd_reset);
+        follow();
+        if (sig_on && !sig_new) begin
+            sig_on = 1'b0;
+            jump = JUMP_SIG_DARK * (reset_level - COL_RESET) + JUMP_SIG * (sig_plate - reset_level);
+            sig_plate += jump;
+            if (!rst_on) rst_plate += CP * jump / CTOT_RST;
+        end
+        if (rst_on && !rst_new) begin
+            rst_on = 1'b0;
+            jump = JUMP_RST * (rst_plate - COL_RESET);
+            rst_plate += jump;
+            if (!sig_on) sig_plate += CP * jump / CTOT_SIG;
+        end
+    endtask
+
+    task automatic drive_plates();
+        if (merged && !xfer)
+            merged = 1'b0;
+        open_switches(s_sig, s_rst);
+        if ((s_sig && !sig_on) || (s_rst && !rst_on))
+            reconnect(s_sig || sig_on, s_rst || rst_on);
     endtask
 
     // COLUMN
     // g1 changes on the clock edge that raises rs, so the column is taken a nanosecond later
     always @(posedge rs) begin
         #1;
-        column = follower(pd_signal);
         drive_plates();
+        move_column(follower(pd_signal));
     end
 
-    always @(posedge prst) begin
-        column = follower(pd_reset);
-        drive_plates();
-    end
+    always @(posedge prst) move_column(follower(pd_reset));
 
     // SWITCHES
     always @(s_sig or s_rst) drive_plates();
@@ -135,28 +238,41 @@ module column_model #(
     endfunction
 
     // TRANSFER
+    // The crowbar shorts the plates at their charge-weighted mean. The charge each summing node
+    // then takes is Cs times its own plate's move plus the other plate's coupling times that
+    // plate's move, so the crossed couplings take (CX_RST + CX_SIG)/2 off Cs.
     always @(posedge xfer) begin
-        real cf, loop_gain, tau, slope, target, error, memory, start;
+        real cf, loop_gain, tau, slope, target, error, memory, start, mean, charge;
         cf = g1 ? CF_X1 : CF_X4;
         loop_gain = g1 ? LOOP_GAIN_X1 : LOOP_GAIN_X4;
         tau = g1 ? TAU_X1 : TAU_X4;
         slope = g1 ? A_SF_X1 : A_SF_X4;
         xfer_start = $realtime;
+        open_switches(s_sig, s_rst);
 
         // charge onto Cf
-        target = (CS / cf) * (rst_plate - sig_plate) / (1.0 + 1.0 / loop_gain);
+        if (sig_on || rst_on) begin
+            mean = column_now();
+        end else begin
+            mean = ((CTOT_SIG - CP) * sig_plate + (CTOT_RST - CP) * rst_plate) / (CTOT_SIG + CTOT_RST - 2.0 * CP);
+        end
+        charge = CS * (rst_plate - sig_plate) + CX_RST * (mean - rst_plate) - CX_SIG * (mean - sig_plate);
+        target = charge / cf / (1.0 + 1.0 / loop_gain);
 
         // remaining error terms
-        // Switch charge against the column is taken at the pixel's reset level, so it adds an
-        // offset a pixel and no gain. The summing nodes are pushed at clock 5 from the signal level.
+        // The rest of the switch charge against the column is taken at the pixel's reset level,
+        // so it adds an offset a pixel and no gain. The summing nodes are pushed at clock 5 from
+        // the signal level.
         error = INJECTION * (column_at_rst - COL_RESET) + CM_MOVE * (column_at_sig - COL_RESET)
-                + CM_RESIDUAL * step_before;
+                + PREVIOUS_ROW * step_before;
         if (noisy && NOISE > 0.0)
             error = error + NOISE * slope * (CS / (CS + CP)) * $dist_normal(seed, 0, 1000000) / 1.0e6;
         memory = held_before * $exp(-((sig_end - az_start) * 1e-9) / TAU_AZ);
         target = target + (CS / cf) * error / (1.0 + 1.0 / loop_gain) + memory;
 
-        drive_plates();
+        sig_plate = mean;
+        rst_plate = mean;
+        merged = !sig_on && !rst_on;
         step_before = column_at_rst - column_at_sig;
         held_before = target;
 

@@ -14,11 +14,17 @@ CASES = ROOT / "tests" / "cases" / "model"
 # A parameter set with every error term of our order at zero
 PARAMETERS = {
     "A_SF_X1": 0.8, "A_SF_X4": 0.8, "COL_RESET": 1.5, "CS": 500e-15, "CP": 5e-15,
+    "CX_RST": 0.0, "CX_SIG": 0.0, "CCOL_RST": 0.0, "CCOL_SIG": 0.0, "CTOT_RST": 505e-15, "CTOT_SIG": 505e-15,
     "CF_X4": 100e-15, "CF_X1": 400e-15, "LOOP_GAIN_X4": 1e12, "LOOP_GAIN_X1": 1e12,
-    "TAU_X4": 1e-9, "TAU_X1": 1e-9, "SLEW": 1e12, "TAU_AZ": 1e-9, "INJECTION": 0.0,
-    "CM_MOVE": 0.0, "CM_RESIDUAL": 0.0, "NOISE": 0.0, "OFFSET_SEED": 7, "OFFSET_SIGMA": 10e-3,
+    "TAU_X4": 1e-9, "TAU_X1": 1e-9, "SLEW": 1e12, "TAU_AZ": 1e-9, "C_LINE": 1e-12, "TAU_COL": 0.0,
+    "JUMP_SIG": 0.0, "JUMP_SIG_DARK": 0.0, "JUMP_RST": 0.0, "INJECTION": 0.0, "CM_MOVE": 0.0,
+    "PREVIOUS_ROW": 0.0, "NOISE": 0.0, "OFFSET_SEED": 7, "OFFSET_SIGMA": 10e-3, "SETTLE_STEP": 0.25,
 }
 K = 5e-15 / 505e-15
+
+# extracted couplings of the same order as the drawn core's, ten times larger
+COUPLED = {"CX_RST": 4e-15, "CX_SIG": 5e-15, "CCOL_RST": 9e-15, "CCOL_SIG": 8e-15,
+           "CTOT_RST": 540e-15, "CTOT_SIG": 530e-15}
 
 
 def icarus():
@@ -27,11 +33,13 @@ def icarus():
             pytest.fail(f"{tool} is not installed")
 
 
-def plates(tmp_path, conventional):
+def plates(tmp_path, conventional, **couplings):
     icarus()
     image = tmp_path / "plates.vvp"
+    overrides = [f"-Pplates.{name}={value!r}" for name, value in couplings.items()]
     build = subprocess.run(["iverilog", "-g2012", "-s", "plates", "-P", f"plates.CONVENTIONAL={int(conventional)}",
-                            "-o", str(image), str(CASES / "plates.sv"), str(ROOT / "model" / "column_model.sv")],
+                            *overrides, "-o", str(image), str(CASES / "plates.sv"),
+                            str(ROOT / "model" / "column_model.sv")],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
@@ -73,6 +81,61 @@ def test_conventional_order_by_hand(tmp_path):
     assert abs(third - 5 * 0.16 * (1 - K)) > 1e-3
 
 
+def test_our_order_with_every_coupling_by_hand(tmp_path):
+    held = plates(tmp_path, conventional=False, **COUPLED)
+
+    # Csig floats at 1.34 V while the column and Crst rise to 1.5 V (equation 16, charge form)
+    sig = 1.34 + (COUPLED["CCOL_SIG"] + 5e-15) * 0.16 / COUPLED["CTOT_SIG"]
+    rst = 1.5
+    weights = COUPLED["CTOT_SIG"] - 5e-15, COUPLED["CTOT_RST"] - 5e-15
+    mean = (weights[0] * sig + weights[1] * rst) / sum(weights)
+    charge = 500e-15 * (rst - sig) + COUPLED["CX_RST"] * (mean - rst) - COUPLED["CX_SIG"] * (mean - sig)
+    assert held[2] == pytest.approx(charge / 100e-15, rel=1e-9)
+
+    # to first order the column's coupling adds to Cp and the crossed ones come off Cs, 2.4 % here
+    first_order = (1 - 13e-15 / 530e-15) * (1 - 4.5e-15 / 500e-15) / (1 - K)
+    assert held[2] / (5 * 0.16 * (1 - K)) == pytest.approx(first_order, abs=2e-4)
+
+
+def test_conventional_order_with_every_coupling_by_hand(tmp_path):
+    held = plates(tmp_path, conventional=True, **COUPLED)
+    cp, ctot_sig, ctot_rst = 5e-15, COUPLED["CTOT_SIG"], COUPLED["CTOT_RST"]
+    ccol_sig, ccol_rst = COUPLED["CCOL_SIG"], COUPLED["CCOL_RST"]
+
+    def both_float(sig, rst, column_move):
+        # the two floating plates' charge equations solved together
+        det = ctot_sig * ctot_rst - cp * cp
+        right_sig, right_rst = ccol_sig * column_move, ccol_rst * column_move
+        return (sig + (ctot_rst * right_sig + cp * right_rst) / det,
+                rst + (ctot_sig * right_rst + cp * right_sig) / det)
+
+    def row(merged, previous, signal, reset):
+        sig, rst = both_float(merged, merged, signal - previous)
+        rst += cp * (signal - sig) / ctot_rst
+        sig = signal
+        sig, rst = both_float(sig, rst, reset - signal)
+        sig += cp * (reset - rst) / ctot_sig
+        rst = reset
+        weights = ctot_sig - cp, ctot_rst - cp
+        mean = (weights[0] * sig + weights[1] * rst) / sum(weights)
+        charge = 500e-15 * (rst - sig) + COUPLED["CX_RST"] * (mean - rst) - COUPLED["CX_SIG"] * (mean - sig)
+        return charge / 100e-15, mean
+
+    # rows of plates.sv: offsets of 10 and -5 mV, then a bright row
+    first, merged = row(1.5, 1.5, 1.51, 1.51)
+    second, merged = row(merged, 1.51, 1.495, 1.495)
+    third, _ = row(merged, 1.495, 1.34, 1.5)
+    assert held == pytest.approx([first, second, third], rel=1e-9, abs=1e-15)
+
+
+def test_jump_of_csig_is_a_gain_term(tmp_path):
+    # a plate that jumps by 2e-3 of its column level below the reset level reads 0.2 % more signal
+    plain = plates(tmp_path, conventional=False)
+    jumped = plates(tmp_path, conventional=False, JUMP_SIG=2e-3)
+    assert jumped[:2] == [0.0, 0.0]
+    assert jumped[2] / plain[2] == pytest.approx(1 + 2e-3 * (1 - K), rel=1e-6)
+
+
 # FRAME RECORDS
 def frame(tmp_path, **changes):
     icarus()
@@ -98,9 +161,9 @@ def test_frame_residual_is_the_memory(tmp_path):
     assert figures["residual_x4_pct"] == pytest.approx(100 * math.exp(-3.8), rel=2e-3)
 
 
-def test_frame_residual_takes_the_common_mode_left(tmp_path):
-    # the bright row's column step times CM_RESIDUAL, against that step through Cs/(Cs + Cp)
-    figures = frame(tmp_path, CM_RESIDUAL=-2e-5)
+def test_frame_residual_takes_the_previous_row(tmp_path):
+    # the bright row's column step times PREVIOUS_ROW, against that step through Cs/(Cs + Cp)
+    figures = frame(tmp_path, PREVIOUS_ROW=-2e-5)
     assert figures["residual_x1_pct"] == pytest.approx(100 * -2e-5 / (1 - K), rel=1e-3)
     assert figures["residual_x4_pct"] == pytest.approx(100 * -2e-5 / (1 - K), rel=1e-3)
 
@@ -119,11 +182,40 @@ def test_frame_conventional_residual_is_half_the_coupling(tmp_path):
 
 
 def test_frame_settling_slews_then_settles(tmp_path):
-    # a full-scale x4 step slews at 1 V/us down to 0.5 V, then settles as tau ln(0.5 V / 1 mV)
+    # Read on the held waveform: a full-scale x4 step slews at 1 V/us down to 0.5 V, then
+    # settles as tau ln(0.5 V / 1 mV).
     figures = frame(tmp_path, SLEW=1e6, TAU_X4=0.5e-6)
-    step = 0.25 * figures["gain_x4"]
-    assert step > 0.9
-    assert figures["settling_us"] == pytest.approx(step - 0.5 + 0.5 * math.log(500), rel=1e-3)
+    step = figures["settling_step_v"]
+    assert step == pytest.approx(0.25 * figures["gain_x4"], rel=1e-6)
+    assert figures["settling_us"] == pytest.approx(step - 0.5 + 0.5 * math.log(500), rel=2e-3)
+
+
+def test_frame_settling_follows_the_step(tmp_path):
+    # without slewing the time is tau ln(step / 1 mV), so a step of a fifth takes tau ln(5) less
+    full = frame(tmp_path / "full", TAU_X4=0.2e-6)
+    small = frame(tmp_path / "small", TAU_X4=0.2e-6, SETTLE_STEP=0.05)
+    assert full["settling_us"] - small["settling_us"] == pytest.approx(0.2 * math.log(5), rel=5e-3)
+
+
+def test_frame_unsettled_output_fails(tmp_path):
+    with pytest.raises(MeasureError, match="vvp exited"):
+        frame(tmp_path, TAU_X4=2e-6)
+    assert "has not settled" in (tmp_path / "column_frame.log").read_text()
+
+
+def test_frame_column_return_leaves_a_residual(tmp_path):
+    # With the column back in 0.3 us, clock 5 to clock 20 leaves exp(-5) of the kick. The plates
+    # sit half the bright step below the dark column, and share it with C_LINE.
+    figures = frame(tmp_path, TAU_COL=0.3e-6, C_LINE=1010e-15)
+    share = 1010e-15 / 2020e-15
+    expected = -share * 0.5 * math.exp(-1.5 / 0.3) * (1 - K)
+    assert figures["residual_x1_pct"] == pytest.approx(100 * expected, rel=0.02)
+    assert figures["residual_x4_pct"] == pytest.approx(100 * expected, rel=0.02)
+
+
+def test_gain_only_run_matches_the_frame(tmp_path):
+    figures = frame(tmp_path / "frame", **COUPLED)
+    assert bench.gain_only(tmp_path / "gain", PARAMETERS | COUPLED) == pytest.approx(figures["gain_x4"], rel=1e-6)
 
 
 def test_frame_noise_is_referred_to_the_pixel(tmp_path):

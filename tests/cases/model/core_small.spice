@@ -21,4 +21,11 @@ C8 VSS inp 20f
 C9 inp xfb_x1inp 3f
 C10 VSS inn 20f
 C11 inn xfb_x1inn 3f
+C12 xcds_crst_col inp 0.4f
+C13 inn xcds_csig_col 0.45f
+C14 COL xcds_crst_col 0.9f
+C15 xcds_csig_col COL 0.85f
+C16 inp OUTP 0.1f
+C17 OUTN inn 0.1f
+C18 VSS xcds_crst_col 10f
 .ends core

@@ -4,6 +4,8 @@
 module plates;
 
     parameter bit CONVENTIONAL = 1'b0;
+    parameter real CX_RST = 0.0, CX_SIG = 0.0, CCOL_RST = 0.0, CCOL_SIG = 0.0;
+    parameter real CTOT_RST = 505e-15, CTOT_SIG = 505e-15, JUMP_SIG = 0.0;
 
     logic rs = 1'b0, prst = 1'b0, s_rst = 1'b0, s_sig = 1'b0, az = 1'b0, xfer = 1'b0;
     logic g1 = 1'b0;
@@ -11,6 +13,8 @@ module plates;
 
     column_model #(
         .A_SF_X1(0.8), .A_SF_X4(0.8), .COL_RESET(1.5), .CS(500e-15), .CP(5e-15),
+        .CX_RST(CX_RST), .CX_SIG(CX_SIG), .CCOL_RST(CCOL_RST), .CCOL_SIG(CCOL_SIG),
+        .CTOT_RST(CTOT_RST), .CTOT_SIG(CTOT_SIG), .JUMP_SIG(JUMP_SIG),
         .CF_X4(100e-15), .CF_X1(400e-15), .LOOP_GAIN_X4(1e12), .LOOP_GAIN_X1(1e12),
         .TAU_X4(1e-9), .TAU_X1(1e-9), .SLEW(1e12), .TAU_AZ(1e-9)
     ) model (
