@@ -62,7 +62,7 @@ module sequencer_check;
             .CS(CS), .CP(CP), .CF_X4(CF_X4), .CF_X1(CF_X1),
             .LOOP_GAIN_X4(LOOP_GAIN_X4), .LOOP_GAIN_X1(LOOP_GAIN_X1),
             .TAU_X4(TAU), .TAU_X1(TAU), .SLEW(SLEW), .TAU_AZ(TAU_AZ),
-            .INJECTION(0.0), .CM_MOVE(0.0), .CM_RESIDUAL(0.0),
+            .INJECTION(0.0), .CM_MOVE(0.0), .PREVIOUS_ROW(0.0),
             .NOISE(0.0), .SEED(1 + c)
         ) model (
             .rs, .prst, .s_rst, .s_sig, .az, .xfer, .g1,

@@ -145,8 +145,9 @@ module column_frame #(
     endtask
 
     // SETTLING
-    // The held output of column 0 is kept from the xfer rise of a full-scale x4 row to its read,
-    // and the settling time is where it last leaves the band around the value read.
+    // The held output of column 0 is kept from the xfer rise of a full-scale x4 row to the end
+    // of its hold. The settling time is where it last leaves the band around its value at the
+    // end, and it must come before the output is read.
     localparam int SAMPLES = 4096;
     realtime trace_time [SAMPLES];
     real     trace_value [SAMPLES];
@@ -156,10 +157,13 @@ module column_frame #(
 
     always @(posedge xfer) if (tracing) begin
         transfer_start = $realtime;
-        traced = 0;
+        #1;
+        traced = 1;
+        trace_time[0] = $realtime;
+        trace_value[0] = held[0];
     end
 
-    always @(held[0]) if (tracing && xfer && traced < SAMPLES) begin
+    always @(held[0]) if (tracing && xfer && traced > 0 && traced < SAMPLES) begin
         trace_time[traced] = $realtime;
         trace_value[traced] = held[0];
         traced++;
@@ -168,21 +172,24 @@ module column_frame #(
     task automatic settling_time(input real step, output real settle, output real size);
         int last;
         real level, fraction;
+        realtime read_at;
         read_row(1'b0, 1'b1, 0, 0.0);
         tracing = 1'b1;
         read_row(1'b0, 1'b1, 0, step);
+        read_at = $realtime;
+        @(negedge xfer);
         tracing = 1'b0;
-        size = out[0];
+        size = trace_value[traced - 1];
         last = -1;
         for (int i = 0; i < traced; i++)
             if ((trace_value[i] - size > SETTLED) || (size - trace_value[i] > SETTLED)) last = i;
         if (last < 0)
             $fatal(1, "column_frame: the held output never leaves %.1f mV of its final value", SETTLED * 1e3);
-        if (last >= traced - 1)
-            $fatal(1, "column_frame: the held output has not settled when it is read");
         level = size + ((trace_value[last] > size) ? SETTLED : -SETTLED);
         fraction = (level - trace_value[last]) / (trace_value[last + 1] - trace_value[last]);
         settle = (trace_time[last] + fraction * (trace_time[last + 1] - trace_time[last]) - transfer_start) * 1e-9;
+        if (transfer_start + settle * 1e9 > read_at)
+            $fatal(1, "column_frame: the held output has not settled when it is read");
     endtask
 
     real gain_x1, gain_x4_model, fpn_ours, fpn_conv, residual_ours_x1, residual_ours_x4;

@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from measure.table import MeasureError
@@ -129,11 +130,12 @@ def test_conventional_order_with_every_coupling_by_hand(tmp_path):
 
 
 def test_jump_of_csig_is_a_gain_term(tmp_path):
-    # a plate that jumps by 2e-3 of its column level below the reset level reads 0.2 % more signal
+    # a plate that jumps by 2e-3 of its column level below the reset level reads 0.2 % more signal,
+    # which Cp does not share
     plain = plates(tmp_path, conventional=False)
     jumped = plates(tmp_path, conventional=False, JUMP_SIG=2e-3)
     assert jumped[:2] == [0.0, 0.0]
-    assert jumped[2] / plain[2] == pytest.approx(1 + 2e-3 * (1 - K), rel=1e-6)
+    assert jumped[2] / plain[2] == pytest.approx(1 + 2e-3 / (1 - K), rel=1e-6)
 
 
 # FRAME RECORDS
@@ -182,12 +184,12 @@ def test_frame_conventional_residual_is_half_the_coupling(tmp_path):
 
 
 def test_frame_settling_slews_then_settles(tmp_path):
-    # Read on the held waveform: a full-scale x4 step slews at 1 V/us down to 0.5 V, then
-    # settles as tau ln(0.5 V / 1 mV).
-    figures = frame(tmp_path, SLEW=1e6, TAU_X4=0.5e-6)
+    # Read on the held waveform: a full-scale x4 step slews at 1 V/us down to 0.3 V, then
+    # settles as tau ln(0.3 V / 1 mV).
+    figures = frame(tmp_path, SLEW=1e6, TAU_X4=0.3e-6)
     step = figures["settling_step_v"]
-    assert step == pytest.approx(0.25 * figures["gain_x4"], rel=1e-6)
-    assert figures["settling_us"] == pytest.approx(step - 0.5 + 0.5 * math.log(500), rel=2e-3)
+    assert step == pytest.approx(0.25 * 0.8 * 5 * (1 - K), rel=1e-6)
+    assert figures["settling_us"] == pytest.approx(step - 0.3 + 0.3 * math.log(300), rel=2e-3)
 
 
 def test_frame_settling_follows_the_step(tmp_path):
@@ -205,10 +207,11 @@ def test_frame_unsettled_output_fails(tmp_path):
 
 def test_frame_column_return_leaves_a_residual(tmp_path):
     # With the column back in 0.3 us, clock 5 to clock 20 leaves exp(-5) of the kick. The plates
-    # sit half the bright step below the dark column, and share it with C_LINE.
+    # sit half the bright step below the dark column and share it with C_LINE, so Csig holds a
+    # level below the dark one, which reads as light.
     figures = frame(tmp_path, TAU_COL=0.3e-6, C_LINE=1010e-15)
     share = 1010e-15 / 2020e-15
-    expected = -share * 0.5 * math.exp(-1.5 / 0.3) * (1 - K)
+    expected = share * 0.5 * math.exp(-1.5 / 0.3)
     assert figures["residual_x1_pct"] == pytest.approx(100 * expected, rel=0.02)
     assert figures["residual_x4_pct"] == pytest.approx(100 * expected, rel=0.02)
 
@@ -226,7 +229,7 @@ def test_frame_noise_is_referred_to_the_pixel(tmp_path):
 def test_frame_watchdog_stops_a_run_without_valid(tmp_path):
     # a watchdog shorter than the run stands in for a sequencer that never raises valid
     icarus()
-    (tmp_path / "model_parameters.svh").write_text(bench.parameter_file(PARAMETERS))
+    (tmp_path / "model_parameters.svh").write_text(bench.parameter_file(PARAMETERS | {"GAIN_ONLY": 0}))
     image = tmp_path / "frame.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-s", "column_frame",
                             "-P", "column_frame.WATCHDOG_CLOCKS=500", "-o", str(image), *map(str, bench.SOURCES)],
@@ -257,10 +260,26 @@ def test_capacitors_of_a_small_core():
     values = bench.capacitor_parameters(wiring, devices, mim)
     assert values["CP"] == pytest.approx(0.8e-15)
     assert values["CS"] == pytest.approx(501e-15)
-    assert values["CF_X4"] == pytest.approx(102e-15)
-    assert values["CF_X1"] == pytest.approx(402.5e-15)
+    # each summing node's 0.1 fF to the other output comes off its Cf
+    assert values["CF_X4"] == pytest.approx(101.9e-15)
+    assert values["CF_X1"] == pytest.approx(402.4e-15)
+    assert values["CX_RST"] == pytest.approx(0.4e-15)
+    assert values["CX_SIG"] == pytest.approx(0.45e-15)
+    assert values["CCOL_RST"] == pytest.approx(0.9e-15)
+    assert values["CCOL_SIG"] == pytest.approx(0.85e-15)
+    assert values["CTOT_RST"] == pytest.approx(513.1e-15)
+    assert values["CTOT_SIG"] == pytest.approx(503.1e-15)
     factors = bench.feedback_factors(wiring, devices, mim, values)
-    assert factors["BETA_X4"] == pytest.approx(102 / (102 + 501 + 20 + 3 + 0.5))
+    assert factors["BETA_X4"] == pytest.approx(101.9 / 627.0)
+
+
+def test_capacitors_need_every_coupling(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("".join(line for line in (CASES / "core_small.spice").read_text().splitlines(True)
+                               if not line.startswith("C15")))
+    wiring, devices = bench.core_capacitors(netlist)
+    with pytest.raises(MeasureError, match="CCOL_SIG"):
+        bench.capacitor_parameters(wiring, devices, {("18.2u", "18.2u"): 500e-15, ("8.23u", "8.23u"): 100e-15})
 
 
 def test_capacitors_need_an_extracted_core(tmp_path):
@@ -291,27 +310,92 @@ def test_follower_slopes_need_levels():
         bench.follower_slopes([2.6, 2.5], [1.5, 1.4])
 
 
-def test_sequence_terms_by_hand():
-    figures = {"move_a2": 10e-6, "move_a3": 1e-6, "move_a4": 0.0, "move_b3": 2.5e-6, "out_a3": 1e-4,
-               "out_b3": 1.3e-4, "col_sig_a2": 1.0, "col_rst_a2": 1.5, "col_sig_a3": 1.5, "col_sig_b3": 1.475,
-               "slew_v_per_us": 20.0}
-    terms = bench.sequence_terms(figures, ratio_x1=1.25)
-    assert terms["CM_RESIDUAL"] == pytest.approx(-10e-6 / 0.5)
-    assert terms["CM_MOVE"] == pytest.approx(-1.5e-6 / -0.025)
-    assert terms["INJECTION"] == pytest.approx(3e-5 / (1.25 * -0.025) - 1.5e-6 / 0.025)
-    assert terms["SLEW"] == pytest.approx(20e6)
+SEQUENCE = {"move_a3": 7.0e-6, "move_a4": 1.0e-6, "move_b3": 7.0e-6, "move_b4": 2.5e-6, "out_a3": -2e-4,
+            "out_a5": 1.0, "split_1": 1e-9, "split_3": -5e-8, "split_4": -3e-5, "split_5": 0.76,
+            "col_sig_a2": 1.0, "col_rst_a2": 1.5, "col_sig_a4": 1.5, "col_sig_b4": 1.475, "col_sig_a5": 1.29,
+            "col_sig_b5": 1.45, "jump_sig_a4": -2.50e-3, "jump_sig_b4": -2.58e-3, "jump_rst_a4": -2.40e-3,
+            "jump_rst_b4": -2.47e-3, "jump_sig_a5": -2.98e-3, "jump_sig_b5": -2.60e-3,
+            "slew_v_per_us": 3.0, "slew_from_ns": 50.0, "slew_to_ns": 2900.0}
 
-    # the slices swapped give the same slopes
-    swapped = figures | {"move_a3": 2.5e-6, "move_b3": 1e-6, "out_a3": 1.3e-4, "out_b3": 1e-4,
-                         "col_sig_a3": 1.475, "col_sig_b3": 1.5}
-    assert bench.sequence_terms(swapped, 1.25)["INJECTION"] == pytest.approx(terms["INJECTION"])
+
+def test_sequence_terms_by_hand():
+    terms = bench.sequence_terms(SEQUENCE, ratio_x1=1.25)
+    assert terms["JUMP_SIG"] == pytest.approx(0.38e-3 / 0.16)
+    assert terms["JUMP_SIG_DARK"] == pytest.approx(-0.08e-3 / -0.025)
+    assert terms["JUMP_RST"] == pytest.approx(-0.07e-3 / -0.025)
+    assert terms["CM_MOVE"] == pytest.approx(-1.5e-6 / -0.025)
+    level = 3e-5 / (1.25 * -0.025) - 1.5e-6 / 0.025
+    assert terms["INJECTION"] == pytest.approx(level - (2.8e-3 - 3.2e-3))
+    assert terms["PREVIOUS_ROW"] == pytest.approx(-5e-8 / (1.25 * 0.5))
+    assert terms["floor"] == pytest.approx(1e-9 / (1.25 * 0.5))
+    assert terms["SLEW"] == pytest.approx(3e6)
+
+
+def test_sequence_terms_in_either_order_of_the_slices():
+    # b's rows above a's instead of below give the same slopes
+    swapped = SEQUENCE | {"col_sig_b4": 1.525, "jump_sig_b4": -2.42e-3, "jump_rst_b4": -2.33e-3,
+                          "move_b4": -0.5e-6, "split_4": 3e-5}
+    first = bench.sequence_terms(SEQUENCE, 1.25)
+    second = bench.sequence_terms(swapped, 1.25)
+    for name in ("JUMP_SIG_DARK", "JUMP_RST", "CM_MOVE", "INJECTION"):
+        assert second[name] == pytest.approx(first[name])
 
 
 def test_sequence_terms_need_a_step():
-    figures = {"move_a2": 0.0, "move_a3": 0.0, "move_a4": 0.0, "move_b3": 0.0, "out_a3": 0.0, "out_b3": 0.0,
-               "col_sig_a2": 1.5, "col_rst_a2": 1.5, "col_sig_a3": 1.5, "col_sig_b3": 1.475, "slew_v_per_us": 1.0}
     with pytest.raises(MeasureError, match="too small"):
-        bench.sequence_terms(figures, 1.25)
+        bench.sequence_terms(SEQUENCE | {"col_sig_b5": 1.30}, 1.25)
+    with pytest.raises(KeyError):
+        bench.sequence_terms({name: value for name, value in SEQUENCE.items() if name != "split_3"}, 1.25)
+
+
+def test_slew_against_its_time_constant():
+    bench.check_slew(3e6, 150e-9, 1.0)
+    bench.check_slew(3e6, 150e-9, -1.0)
+    # the crowbar spike of the first model, 59 V/us, would settle 1 V within its own tau
+    with pytest.raises(MeasureError, match="spike"):
+        bench.check_slew(59e6, 156e-9, 1.0)
+    with pytest.raises(MeasureError, match="positive"):
+        bench.check_slew(-3e6, 150e-9, 1.0)
+
+
+def column_run(kick, tau, share=0.3):
+    """COL and a plate around the clock-5 edge at 2 us: the plates distance away, COL kicked towards them."""
+    time = np.linspace(0, 4e-6, 4001)
+    level = 1.45 + 2e-4 * time / 4e-6
+    column = level + np.where(time >= 2e-6, share * kick * np.exp(-(time - 2e-6) / tau), 0.0)
+    plate = np.where(time < 2e-6, level + kick, column)
+    return time, column, plate
+
+
+@pytest.mark.parametrize("kick", [0.07, -0.05])
+def test_column_return_by_hand(kick):
+    time, column, plate = column_run(kick, 90e-9)
+    back = bench.column_return(time, column, plate, [0.5e-6, 2e-6], [1.0e-6, 3.5e-6], 1)
+    assert back["TAU_COL"] == pytest.approx(90e-9, rel=0.02)
+    assert back["share"] == pytest.approx(0.3, rel=0.02)
+
+
+def test_column_return_needs_its_row_and_a_return():
+    time, column, plate = column_run(0.07, 90e-9)
+    with pytest.raises(MeasureError, match="row 2"):
+        bench.column_return(time, column, plate, [0.5e-6, 2e-6], [1.0e-6, 3.5e-6], 2)
+    # a column that stays where the plates pulled it
+    time, column, plate = column_run(0.07, 1.0)
+    with pytest.raises(MeasureError, match="does not move"):
+        bench.column_return(time, column, plate, [0.5e-6, 2e-6], [1.0e-6, 3.5e-6], 1)
+    time, column, plate = column_run(0.001, 90e-9)
+    with pytest.raises(MeasureError, match="too little"):
+        bench.column_return(time, column, plate, [0.5e-6, 2e-6], [1.0e-6, 3.5e-6], 1)
+
+
+def test_removed_coupling_leaves_the_plate_totals():
+    changed = bench.removed(PARAMETERS | COUPLED, ["CCOL_RST", "CCOL_SIG"])
+    assert changed["CCOL_RST"] == changed["CCOL_SIG"] == 0.0
+    assert changed["CTOT_RST"] == pytest.approx(531e-15)
+    assert changed["CTOT_SIG"] == pytest.approx(522e-15)
+    changed = bench.removed(PARAMETERS | COUPLED, ["CP"])
+    assert changed["CTOT_RST"] == pytest.approx(535e-15)
+    assert changed["CTOT_SIG"] == pytest.approx(525e-15)
 
 
 def test_loop_terms_by_hand():
@@ -355,7 +439,7 @@ def test_summary_needs_a_denominator():
 
 
 def test_parameter_file_lists_every_parameter():
-    text = bench.parameter_file(PARAMETERS)
+    text = bench.parameter_file(PARAMETERS | {"GAIN_ONLY": 0})
     assert "`define CP 5e-15" in text
     assert len(text.splitlines()) == len(bench.MODEL_PARAMETERS)
 
