@@ -102,9 +102,15 @@ module column_model #(
     // PLATES
     // Charge conservation on each floating plate: CTOT times its move equals the couplings
     // times the moves of the nodes around it. Cs ends on a summing node, which auto-zero holds
-    // while the plates sample, so it counts as a fixed capacitance. With one plate floating
-    // and Crst following the column this is the reference's equation 16 with Cs/(Cs + Cp) in
-    // place of the printed form; with both floating the two equations are solved together.
+    // while the plates sample, so it counts as a fixed capacitance.
+    // In our order Csig floats alone while the column and Crst rise from VS to VR, which is the
+    // reference's equation 16 with COL's coupling beside Cp: Csig keeps
+    // 1 - (CP + CCOL_SIG)/CTOT_SIG of the step, Cs/(Cs + Cp) with Cp alone. The reference writes
+    // Cp/Cs for the floating plate's move, and its equation 17 then prints (Cs + Cp)/Cs, the
+    // reciprocal of the conserved charge's Cs/(Cs + Cp), which would put the gain 2 Cp/Cs high.
+    // In the conventional order the plates float with the previous row's crowbar level, and the
+    // same two equations give the reference's equations 9 (plates starting from the previous
+    // row's samples) and 12 (from its crowbar level), with the column's couplings added.
     task automatic float_plates(input real column_move, input real sig_move, input real rst_move);
         real right_sig, right_rst, det;
         if (merged)
