@@ -91,8 +91,9 @@ module column_model #(
     endfunction
 
     // COLUMN LINE
-    // The follower brings COL back from a plate's kick with TAU_COL, which the block run reads
-    // on the whole column after the plates reconnect at clock 5.
+    // The follower brings COL back from a plate's kick with TAU_COL. The block run reads it
+    // where the plates pull COL up and the load alone brings it back down, the slower of the two
+    // directions, and the model takes it for both.
     function automatic real column_now();
         if (TAU_COL <= 0.0)
             return column;
