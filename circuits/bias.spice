@@ -19,11 +19,14 @@ xnccopy VBNC VBPC VDDH VDDH sg13_hv_pmos w=0.5u l=12u
 xncdiode VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=14u
 
 * PMOS SOURCE GATE
-* one 0.25 uA unit of the reference mirrored into a PMOS diode that matches the ota sources
-xpsinkcas VBP VBNC PSINKS VSS sg13_hv_nmos w=1u l=1u
-xpsink PSINKS VBN VSS VSS sg13_hv_nmos w=1u l=4u
-xpdiodecas VBP VBPC PDIODEM VDDH sg13_hv_pmos w=1u l=1u
-xpdiode PDIODEM VBP VDDH VDDH sg13_hv_pmos w=1u l=4u
+* Three 0.25 uA units of the reference into a PMOS diode three units wide, at the ota sources'
+* density. An amplifier recovering from the rail kicks VBP through the sources' gates, and at one
+* unit its 1 pF settled with a time constant near 0.7 us, so the row after an overexposed row
+* read the tail between its two samples.
+xpsinkcas VBP VBNC PSINKS VSS sg13_hv_nmos w=3u l=1u
+xpsink PSINKS VBN VSS VSS sg13_hv_nmos w=3u l=4u
+xpdiodecas VBP VBPC PDIODEM VDDH sg13_hv_pmos w=3u l=1u
+xpdiode PDIODEM VBP VDDH VDDH sg13_hv_pmos w=3u l=4u
 
 * COMMON-MODE GATE
 * Replica of the ota's CMC devices at their current density. A source unit (a sixth of the ota's)
@@ -54,11 +57,15 @@ xlncdiode VBNCL VBNCL VSS VSS sg13_hv_nmos w=0.5u l=14u
 * Each line is bypassed to the rail its gates are referred to, 1 pF on the source and sink
 * gates and 200 fF on the cascode gates. The branches carry a quarter of a microamp, and without
 * these their thermal noise reaches the summing nodes as common mode over several MHz. The
-* second 500 fF unit on VBN and VBP is for read-noise margin on the drawn core. The bias lines
+* second 500 fF unit on VBP is for read-noise margin on the drawn core. The bias lines
 * then take several microseconds to settle after power-up, which the CMFB preset through the
 * first two rows covers.
+* VBN takes four units. The faster VBP line passes more of VBN's noise to the ota sources, and
+* with two units the read noise rose from 365 to 379 uV at ff_cold and 85 C.
 xdecapvbn1 VBN VSS cap_cmim w=18.2u l=18.2u
 xdecapvbn2 VBN VSS cap_cmim w=18.2u l=18.2u
+xdecapvbn3 VBN VSS cap_cmim w=18.2u l=18.2u
+xdecapvbn4 VBN VSS cap_cmim w=18.2u l=18.2u
 xdecapvbnc VBNC VSS cap_cmim w=11.5u l=11.5u
 xdecapvbp1 VDDH VBP cap_cmim w=18.2u l=18.2u
 xdecapvbp2 VDDH VBP cap_cmim w=18.2u l=18.2u
