@@ -7,7 +7,7 @@ BUILD   := build
 # The kit's default place on these machines, as signoff assumes it too
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-BENCHES := readout gain linearity settling fpn dark noise power stability startup levelshift cmsettle model sequencer flow
+BENCHES := readout gain linearity settling fpn dark overexposure noise power stability startup levelshift cmsettle model sequencer flow
 
 .PHONY: all build layout test signoff check read pending crossings clean plots fpn-reltol fpn-seeds $(addprefix bench-,$(BENCHES))
 

@@ -19,14 +19,14 @@ xnccopy VBNC VBPC VDDH VDDH sg13_hv_pmos w=0.5u l=12u
 xncdiode VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=14u
 
 * PMOS SOURCE GATE
-* Three 0.25 uA units of the reference into a PMOS diode three units wide, at the ota sources'
-* density. An amplifier recovering from the rail kicks VBP through the sources' gates, and at one
+* Three 0.25 uA units of the reference into a PMOS diode of three 1 um fingers, as in the ota
+* sources. An amplifier recovering from the rail kicks VBP through the sources' gates, and at one
 * unit its 1 pF settled with a time constant near 0.7 us, so the row after an overexposed row
 * read the tail between its two samples.
-xpsinkcas VBP VBNC PSINKS VSS sg13_hv_nmos w=3u l=1u
-xpsink PSINKS VBN VSS VSS sg13_hv_nmos w=3u l=4u
-xpdiodecas VBP VBPC PDIODEM VDDH sg13_hv_pmos w=3u l=1u
-xpdiode PDIODEM VBP VDDH VDDH sg13_hv_pmos w=3u l=4u
+xpsinkcas VBP VBNC PSINKS VSS sg13_hv_nmos w=3u l=1u ng=3
+xpsink PSINKS VBN VSS VSS sg13_hv_nmos w=3u l=4u ng=3
+xpdiodecas VBP VBPC PDIODEM VDDH sg13_hv_pmos w=3u l=1u ng=3
+xpdiode PDIODEM VBP VDDH VDDH sg13_hv_pmos w=3u l=4u ng=3
 
 * COMMON-MODE GATE
 * Replica of the ota's CMC devices at their current density. A source unit (a sixth of the ota's)
