@@ -34,8 +34,7 @@ vclk clk 0 pulse(0 {vddl} 50n 2n 2n 48n 100n)
 vrstn rst_n 0 pwl(0 0 2.9u 0 2.902u {vddl})
 vfrst frst 0 pwl(0 {vddl} 0.8u {vddl} 0.802u 0)
 * gain and order of a row are set half a row ahead, because the sequencer takes them at row start
-vgain gain_x4 0 pwl(0 0 {trst+5.5*trow} 0 {trst+5.5*trow+2n} {vddl} {trst+9.5*trow} {vddl} {trst+9.5*trow+2n} 0
-+ {trst+13.5*trow} 0 {trst+13.5*trow+2n} {vddl})
+vgain gain_x4 0 pwl(0 0 {trst+5.5*trow} 0 {trst+5.5*trow+2n} {vddl} {trst+13.5*trow} {vddl} {trst+13.5*trow+2n} 0)
 vconv conv 0 pwl(0 0 {trst+9.5*trow} 0 {trst+9.5*trow+2n} {vddl})
 
 xseq clk rst_n gain_x4 conv rs prst srst ssig az xfer cm1 cm2 g1 valid vddl_seq 0 cds_seq_short
@@ -44,8 +43,11 @@ xrig col outp outn srst ssig az xfer cm1 cm2 g1 vcm vddl vddh 0 readout_rig
 * PIXELS
 * Rows 0 and 1 start the column. Each group of four rows has two dark rows, an overexposed
 * row and a dark row after it: x1 and x4 in the parasitic-insensitive order from row 2, then
-* x1 and x4 in the conventional order from row 10. An overexposed pixel takes 60 fC in the
+* x4 and x1 in the conventional order from row 10. An overexposed pixel takes 60 fC in the
 * exposure, more than twice its charge at reset, so its junction clamps PD below VSS.
+* In the conventional order the second and third dark rows after an overexposed row still
+* differ by up to 17 uV at the pixel (ff_cold), so the x1 group, whose wider full scale leaves
+* room for that drift in its reference, comes last.
 
 xs0 col rs prst frst vddl vddh 0 pixel_slot row=0 signal=0
 xs1 col rs prst frst vddl vddh 0 pixel_slot row=1 signal=0
