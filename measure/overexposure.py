@@ -35,9 +35,10 @@ def dark(rows, index):
 def marks(rows, overexposed, full_scale):
     """Mark of each overexposed row on the dark row after it, in % of its gain's full scale.
 
-    The nominal gain refers each output to the pixel node. The dark rows' own steps differ
-    by a few millivolts at most, so a gain error of a few percent moves a mark by well
-    under a microvolt.
+    The nominal gain refers each output to the pixel node, so a gain error e adds e times
+    the difference of the two dark rows' own steps. In our order those agree within
+    0.05 mV (about 1 uV at e = 3 %). In the conventional order the row after an overexposed
+    row steps up to 9 mV more, so its printed figure may be off by a few tenths of a mV.
     """
     found = []
     for index, gain in sorted(overexposed.items()):
@@ -52,8 +53,8 @@ def marks(rows, overexposed, full_scale):
                                f"its junction never clamped")
         drift = (residual(references[-1], gain) - residual(references[-2], gain)) / scale * 100
         if abs(drift) > SETTLED:
-            raise MeasureError(f"dark rows {index - 2} and {index - 1} differ by {drift:.4f} % of full scale, "
-                               f"the reference before row {index} is not settled")
+            raise MeasureError(f"dark rows {references[-2].index} and {references[-1].index} differ by "
+                               f"{drift:.4f} % of full scale, the reference before row {index} is not settled")
         mark = residual(after, gain) - residual(references[-1], gain)
         found.append({"row": index, "gain": gain, "pct": mark / scale * 100, "volts": mark,
                       "drift": drift, "pd": over.vs, "vout": over.vout})
