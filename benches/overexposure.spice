@@ -15,7 +15,6 @@ overexposure: dark rows around an overexposed row, x1 and x4, both sample orders
 .include models/sequencer.spice
 .include models/rig.spice
 
-
 .param vdd=3.3 vddl=1.2 vreset=2.6 tclk=100n hold=20
 .param trow={(78+hold)*tclk} trst=3.15u
 
@@ -48,7 +47,6 @@ xrig col outp outn srst ssig az xfer cm1 cm2 g1 vcm vddl vddh 0 readout_rig
 * In the conventional order the second and third dark rows after an overexposed row still
 * differ by up to 17 uV at the pixel (ff_cold), so the x1 group, whose wider full scale leaves
 * room for that drift in its reference, comes last.
-
 xs0 col rs prst frst vddl vddh 0 pixel_slot row=0 signal=0
 xs1 col rs prst frst vddl vddh 0 pixel_slot row=1 signal=0
 xs2 col rs prst frst vddl vddh 0 pixel_slot row=2 signal=0
