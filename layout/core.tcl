@@ -682,7 +682,7 @@ proc draw_ota {} {
     ota_gate_tap 13.44 3.77 horizontal
     rect m3 1.95 3.67 18.05 3.87
     via via3 5.05 3.77
-    foreach x {2.1 17.9} {via via3 $x 3.77}
+    foreach x {2.375 17.625} {via via3 $x 3.77}
 
     # NMOS CASCODES AND TAIL
     mirror_rect m3 2.8 8.45 4.24 8.65
@@ -995,7 +995,7 @@ proc draw_cmfb {} {
     # The top plates leave below both capacitors to the CMC shields that run between each output
     # and its rail, so that the CMC and VCM corridors need not pass under either bottom plate.
     rect metal6 8.5 5.6 11.5 7.4
-    foreach {x shield} {5.05 2.1  14.95 17.9} {
+    foreach {x shield} {5.05 2.375  14.95 17.625} {
         rect metal6 [expr {$x - 0.82}] 0.54 [expr {$x + 0.82}] 3.0
         cmfb_square via5 $x 1.17 0.31
         cmfb_square via4 $x 1.17 0.1
@@ -1107,7 +1107,8 @@ proc draw_core {} {
     # CORRIDORS
     # Each runs from the first to the last cell that uses it. The rails change sides inside the
     # cells and are joined across the gaps only. CMC also runs as a shield beside each output up
-    # through the amplifier.
+    # through the amplifier, and a VSS strip runs between it and the rail. CMC beside the VDDH
+    # rail took 11 fF to VDDH, and a VDDH step then moved the auto-zero level by 57 mV/V.
     lassign $::cmc_swap cmc_low vcm_swap cmc_high
     foreach {lower upper} {cmfb ota  ota feedback  feedback cds_pair} {
         rect metal4 0.4 [expr {$end($lower) - 0.5}] 1.4 [expr {$start($upper) + 0.5}]
@@ -1119,12 +1120,17 @@ proc draw_core {} {
         CMC 14.7 15.2 [expr {$base(ota) + $cmc_high - 0.3}] $end(ota) \
         VCM 14.7 15.2 $::inner_start [expr {$base(ota) + $vcm_swap + 0.3}] \
         VCM 4.8 5.3 [expr {$base(ota) + $vcm_swap - 0.3}] [expr {$base(feedback) + 0.6}] \
-        CMC 1.8 2.4 0 $end(ota)  CMC 17.6 18.2 0 $end(ota) \
+        CMC 2.2 2.55 0 $end(ota)  CMC 17.45 17.8 0 $end(ota) \
+        VSS 1.65 1.95 0 $end(ota)  VSS 18.05 18.35 0 $end(ota) \
         INP 8.75 9.25 $base(ota) [expr {$start(cds_pair) + 0.5}] \
         INN 10.75 11.25 $base(ota) [expr {$start(cds_pair) + 0.5}] \
     ] {
         rect metal4 $x1 $from $x2 $to
     }
+    # The strips join the rail where it is VSS: the left one in the amplifier, the right one
+    # between the two rail swaps of the CMFB cell.
+    rect metal4 1.4 [expr {$base(ota) + 1.0}] 1.65 [expr {$base(ota) + 1.6}]
+    rect metal4 18.35 4.8 18.6 5.4
 
     # PORTS
     # Corridor ports are labelled in the first gap, pads where each cell has them.
