@@ -94,36 +94,42 @@ def main(argv=None):
                 disturbed.add(row.index)
 
     # READINGS
-    # The held output of each stepped row less the mean of its two references,
-    # referred to the pixel by the nominal gain.
+    # The dark pixels leak between the frame reset and their own row, so their steps drift
+    # from row to row (about 16 uV a row at ss_hot). The references are judged settled on
+    # their outputs less their own steps, and the stepped row is read against the line
+    # through them, which takes out a steady drift and keeps whatever the supply did to
+    # the stepped pixel itself.
     worst = {}
     spread = 0.0
     for supply, at, moved, row in steps:
         gain = args.gains[row.index % len(args.gains)]
         before, after = references(rows, row, args.gains, disturbed)
-        apart = abs(after.vout - before.vout) / gain
+        apart = abs((after.vout / gain - after.step) - (before.vout / gain - before.step))
         spread = max(spread, apart)
         if apart > args.settled:
             raise MeasureError(f"reference rows {before.index} and {after.index} of row {row.index} differ by "
                                f"{apart * 1e6:.1f} uV at the pixel, more than {args.settled * 1e6:g} uV")
-        change = (row.vout - 0.5 * (before.vout + after.vout)) / gain
+        share = (row.index - before.index) / (after.index - before.index)
+        change = row.vout / gain - ((1 - share) * before.vout + share * after.vout) / gain
+        pixel_move = row.step - ((1 - share) * before.step + share * after.step)
         if change == 0:
             raise MeasureError(f"row {row.index} reads exactly its references, so no rejection follows")
         rejection = 20 * math.log10(abs(moved) / abs(change))
         cm_per_volt = (cm_move(time, cm, row) - 0.5 * (cm_move(time, cm, before) + cm_move(time, cm, after))) / moved
         key = (supply, gain)
         if key not in worst or rejection < worst[key][0]:
-            worst[key] = (rejection, change, cm_per_volt, row.index)
+            worst[key] = (rejection, change, cm_per_volt, pixel_move, row.index)
 
     figures = []
     for supply in supplies:
         for gain in sorted({gain for name, gain in worst if name == supply}, reverse=True):
-            rejection, change, cm_per_volt, index = worst[(supply, gain)]
+            rejection, change, cm_per_volt, pixel_move, index = worst[(supply, gain)]
             name = f"{supply}_{label(gain)}"
             figures += [
                 (f"psrr_{name}_db", rejection),
                 (f"{name}_uv", change * 1e6),
                 (f"{name}_cm_mv_per_v", cm_per_volt * 1e3),
+                (f"{name}_pd_uv", pixel_move * 1e6),
                 (f"{name}_row", index),
             ]
     figures += [("reference_spread_uv", spread * 1e6), ("steps", len(steps))]

@@ -18,18 +18,22 @@ def step_at(row, clock=32):
     return row_start(row) + clock * CLOCK
 
 
-def psrr_table(path, moves=None, steps=None, cm_slope=None, sizes=None):
+def psrr_table(path, moves=None, steps=None, cm_slope=None, sizes=None, leak=0.0, lifted=None):
     """Dark rows, each supply up in one x4 row and down in the next x1 row.
 
     moves maps a row to its pixel-referred change of the held output, steps a supply
     to its (up, down) rows, cm_slope a supply to the summing-node move per volt.
     """
-    moves = moves or {}
     steps = steps if steps is not None else {"vddh": (4, 5), "vss": (8, 9), "vddpix": (12, 13)}
+    # every stepped row moves a little, because a row that reads exactly its references is refused
+    moves = {row: 1e-6 for pair in steps.values() for row in pair} | (moves or {})
     cm_slope = cm_slope or {}
     sizes = sizes or {}
-    vout = [BASE + GAINS[row % 2] * moves.get(row, 0.0) for row in range(ROWS)]
-    columns = row_columns([DARK] * ROWS, [DARK] * ROWS, vout)
+    lifted = lifted or {}
+    vs = [DARK - leak * row for row in range(ROWS)]
+    vr = [DARK + lifted.get(row, 0.0) for row in range(ROWS)]
+    vout = [BASE + GAINS[row % 2] * (vr[row] - vs[row] + moves.get(row, 0.0)) for row in range(ROWS)]
+    columns = row_columns(vr, vs, vout)
     time = columns["time"]
     columns["sumcm"] = np.full_like(time, 1.65)
     for supply, nominal in NOMINAL.items():
@@ -71,6 +75,17 @@ def test_worst_of_two_readings_in_either_order(tmp_path, capsys, changes):
     assert result["psrr_vddh_x4_db"] == pytest.approx(20 * math.log10(0.01 / 300e-6), abs=0.01)
     assert result["vddh_x4_uv"] == pytest.approx(300, abs=0.5)
     assert result["vddh_x4_row"] == (4 if changes[0] > 0 else 8)
+
+
+def test_leaking_pixels_and_a_lifted_pixel(tmp_path, capsys):
+    path = psrr_table(tmp_path / "t.txt", moves={4: 100e-6}, leak=16e-6, lifted={12: 300e-6})
+    result = call(main, [path] + ARGS, capsys)
+    assert result["vddh_x4_uv"] == pytest.approx(100, abs=0.5)
+    assert result["vddh_x4_pd_uv"] == pytest.approx(0, abs=0.5)
+    assert result["vddpix_x4_uv"] == pytest.approx(301, abs=0.5)
+    assert result["vddpix_x4_pd_uv"] == pytest.approx(300, abs=0.5)
+    assert result["psrr_vddpix_x4_db"] == pytest.approx(20 * math.log10(0.01 / 301e-6), abs=0.01)
+    assert result["reference_spread_uv"] < 0.5
 
 
 def test_unsettled_reference_fails(tmp_path, capsys):
