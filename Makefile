@@ -14,7 +14,7 @@ export PDK_ROOT
 VENV := $(abspath $(BUILD))/venv
 export PATH := $(VENV)/bin:$(PATH)
 
-BENCHES := readout gain linearity settling fpn dark overexposure noise power stability startup levelshift cmsettle model sequencer flow
+BENCHES := readout gain linearity settling fpn dark overexposure psrr noise power stability startup levelshift cmsettle model sequencer flow
 
 .PHONY: all build venv layout test signoff check read pending crossings clean plots fpn-reltol fpn-seeds iref-range $(addprefix bench-,$(BENCHES))
 
