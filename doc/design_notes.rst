@@ -865,3 +865,115 @@ from 20.2 to 27.7 uW at tt (2.25 uA more), the noise at ff_cold from
 346 to 364 uV, and the bias decoupling by about 1460 um2 of MIM (2 pF on
 VBNL and 200 fF on VBNCL), drawn nowhere yet since the bias block stays a
 schematic.
+
+Overexposed rows
+----------------
+
+The bench photodiode was a MIM with a current source, so an overexposed
+node fell to about -9.5 V. It now has a forward clamp, an ideal diode law
+with a 1.2 V bandgap (0.70 V at 10 nA and 27 C) whose reverse current is
+0.03 fA at 85 C, 300 times below the dark current there. The kit's
+``dantenna`` and an off hv NMOS drain were not used again, for their
+leakage (see the photodiode section). With the clamp the readout at tt read
+as before (0.21156 %FS, steps 601.03 and 250.95 mV).
+
+The overexposure bench (dark rows, an overexposed row, a dark row after
+it, at x1 and x4 in both orders) reproduced the review's case at ss, -20 C,
+3.45 V: the dark row after an overexposed x4 row read -411 uV at the pixel
+(0.164 % of the x4 full scale), and -281 uV at x1 (``signoff sim
+benches/crossings.toml overexposure --corner ss_cold_high`` on the old
+bias). We traced it on a copy of that deck with the inner nodes saved:
+
+- At x4 the held output clips (OUTP 3.39 V, OUTN 0 V). At the next
+  row's auto-zero the amplifier slews back from the rails for about
+  0.6 us, and both fold nodes collapse by 2.9 V, which kicks the bias
+  lines through the amplifier's gates.
+- Every line but VBP is back within 0.2 mV by clock 20. VBP (1 pF, fed by
+  a 0.25 uA diode) settles with a time constant near 0.7 us, so it is
+  still 0.64 mV off when s_sig opens and 0.02 mV off when s_rst opens.
+  The output common mode, which is the summing nodes' level in auto-zero,
+  rises 0.34 mV between the two samples, and Csig's floating plate carries
+  that into the held output.
+- With VBP held by an ideal source (a diagnostic only) the mark was
+  +8.5 uV, and with all five amplifier lines held -1.0 uV. The CMFB's
+  stored charge, the column's return from 0 V and the Cf plates leave
+  about 1 uV together.
+- On the old bias the new row would have failed at the sign-off corners
+  too: 0.081 % at tt and ss_cold, 0.042 % at ss_hot.
+
+Attempts, each on the bias alone (the core is untouched):
+
+1. The VBP branch at two units (0.5 uA), to halve VBP's time constant:
+   mark -91 uV (0.036 %), but read noise at ff and 85 C rose from 365.3
+   to 375.3 uV.
+2. Three units (0.75 uA): 0.0047 % at ss, -20 C, 3.45 V, but noise
+   379.0 uV. The faster VBP line passes more of VBN's noise to the
+   amplifier's sources (the auto-zero term rose from 308.9 to 324.2 uV).
+3. VBN decoupling from 1 to 2 pF (two more 18.2 um units): noise
+   363.6 uV, mark 0.0061 %. Power came out at 30.56 uW, because the single
+   3 um fingers set VBP apart from the amplifier sources' 1 um fingers.
+4. The four branch devices in 1 um fingers (ng=3): 29.26 uW at tt, noise
+   363.1 uV at ff and 85 C, and marks of 0.0136, 0.0366, 0.0094 and
+   0.0022 % at tt, ss_hot, ss_cold and ff_cold (0.0083 % at ss, -20 C,
+   3.45 V). We kept this.
+
+At ff_cold the measure first refused the conventional x4 group's reference
+rows, which differed by 16.5 uV, because in the conventional order an
+overexposed x1 row two rows earlier still moves the dark rows after it.
+The conventional groups now run x4 first and x1 last, where the drift meets
+the wider x1 full scale. Nothing in the measure was loosened.
+
+What is left at ss_hot (-91.6 uV at x4) comes from the same slow return
+from the rail by two other paths: the column-side plates, left at odd
+levels by the slewing summing nodes, pull COL down by 0.1 V when they
+rejoin it at clock 5, and the cascode gates VBPC and VBNC are still
+0.16 mV off at clock 20. A switch that equalises the outputs while CM1 is
+high would remove both at the source. It is a core and layout change, and
+we did not make it. An overexposed row's own CM2 refresh also leaves the
+output common mode 31 mV high for that row and 17 mV in the next, which
+costs output headroom for two or three rows but no differential error that
+we could measure.
+
+Model terms
+-----------
+
+Runs of ``signoff sim signoff/column.toml model`` at each corner, core
+extracted, made while the model changed:
+
+- The model took Cp alone and read the x4 gain 0.054 to 0.087 % from the
+  transistors. Adding each plate's coupling to COL (0.88 fF) and to the
+  other summing node (0.43 and 0.45 fF) moved it 0.25 % further below
+  them. The term that remained was Csig's own switch charge, which follows
+  the signal: the sequence block reads Csig's plate half a clock after
+  s_sig opens at two column levels, and it jumps by a further 1960 to
+  2560 uV per volt of column over the corners. With that jump, and Cf less
+  each summing node's 0.09 fF to the other output, the gap is 0.002 to
+  0.052 %.
+- Csig's jump is curved (2882 uV/V at the reset level against 2386 uV/V
+  over the x4 range at tt). Using the x4 chord for dark rows too pushed the
+  remaining injection term from -226 to -723 uV/V. The model now takes the
+  slope at the reset level for a pixel's offset and the chord for its
+  signal.
+- The first model of the column's return moved a connected plate with the
+  column but did not pass that move through Cp to the floating plate. In
+  the conventional order that cut the FPN from 32.9 to 26.5 uV with no
+  physical cause. Every event now first brings the plates to the column's
+  present level.
+- The slew rate was the crowbar spike (59 V/us). It is now the largest
+  rate from 50 ns after xfer rises, 2.67 to 3.22 V/us, and slew times tau
+  is 0.40 to 0.51 V against a 1 V step, so the model slews. The bench
+  refuses a product above the step.
+- The residual was one common-mode term at the simulator's floor. It is
+  now the held-output difference of two slices that differ only in the
+  previous row, with the floor (two identical slices) printed beside it,
+  plus the column's return with its time constant (73 to 126 ns) fitted
+  on the transistor read, plus the auto-zero memory. The time constant is
+  read in the slower direction (the load pulling COL down) and used for
+  both, so the residual is an upper bound.
+- The first planted load fault, the sink at l = 40 um, failed every model
+  row by far (residual 0.44 %, transistor x4 gain 2.33 at ss_hot). The
+  fault now draws it at l = 20 um, which the residual catches at ss_hot
+  alone (0.129 %).
+- ngspice lowercases the path in d_cosim's ``sim_args``, so a checkout at
+  a path with capitals finds no sequencer image. Keep checkouts at
+  lowercase paths.
