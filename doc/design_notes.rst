@@ -977,3 +977,56 @@ extracted, made while the model changed:
 - ngspice lowercases the path in d_cosim's ``sim_args``, so a checkout at
   a path with capitals finds no sequencer image. Keep checkouts at
   lowercase paths.
+
+Supply rejection and the auto-zero level
+----------------------------------------
+
+The psrr bench steps the column's VDDH, the column's VSS and the pixels'
+supply, each by 10 mV through 0.5 ohm, between the two samples of a dark
+row, at x4 and at x1, and reads each stepped row against the settled dark
+rows of the same gain around it.
+
+- Before the mend (commit 8e3d305 with the bench added, ``signoff sim
+  signoff/column.toml psrr --corner tt``) a VDDH step gave 525.9 uV at the
+  pixel at x4 (25.58 dB) and 25.61 dB at x1, and the summing nodes' common
+  mode moved -56.5 mV/V during auto-zero.
+- We traced it on a six-row copy of that deck at tt. The step moved the
+  summing nodes by -565.5 uV and Csig's column-side plate by -464.8 uV,
+  while Crst's plate and COL moved 1.8 uV. VBP and VBPC followed VDDH as
+  their decoupling intends, VBN moved 0.4 uV and CMC 12 uV. Because the
+  common-mode loop holds CMC, charge coupled onto CMC from VDDH is balanced
+  by moving the outputs, by about -C(CMC to VDDH)/(2 Chold). The extracted
+  core had 10.97 fF from CMC to VDDH against about 2 x 113 fF of hold
+  capacitance, which gives -49 mV/V. The coupling was the CMC shield beside
+  OUTP, which ran 0.4 um from the VDDH rail on Metal4 through the amplifier
+  and most of the CMFB cell.
+- As a check (not a mend), the same deck with that one capacitor deleted
+  from the extracted netlist moved the summing nodes by -100.5 uV and gave
+  62.5 dB.
+- The mend is in the layout alone: a Metal4 VSS strip between each CMC
+  shield and its rail, with the shields narrowed and moved 0.2 to 0.35 um
+  inwards. CMC to VDDH fell from 10.97 to 1.03 fF and CMC to VSS rose from
+  31.5 to 52.6 fF. The outputs' couplings barely moved, and core and
+  core_array pass DRC and LVS. At tt the bench then gave 51.09 dB at x4
+  and 52.28 dB at x1, with the common mode at -13.0 mV/V.
+- The -13 mV/V that remains comes from CMC's couplings to nets that follow
+  VDDH (1.03 fF to VDDH, 0.42 fF to VBP, 0.84 fF to the fold nodes) and a
+  small shift of the current balance (VBNC moves +5 mV/V). Csig's plate
+  also takes +7 to 8 mV/V of its own through its PMOS switch junctions and
+  3.3 fF of wiring to VDDH, and the two partly cancel.
+- The first run at ss_hot was refused by the measure, because its
+  reference rows differed by 63.5 uV at x4. The dark pixels leak at 85 C,
+  so each VR - VS falls by about 16 uV a row. The measure now judges the
+  references with each pixel's own step taken out (they agree within
+  2.1 uV) and reads the stepped row against the line through them.
+- A step of the column's VSS is not rejected: -1.56 dB at x4 at tt, with
+  the summing nodes following VSS at +1019 mV/V. The CMFB's sinks are
+  referred to VSS, so the auto-zero level follows the column's own ground
+  while Crst's plate follows COL, which the pixel holds to its own ground.
+  Only a common-mode loop referred to VCM during auto-zero would reject
+  it. No row of the specification judges it, and the datasheet states it
+  as a requirement on the ground.
+- The pixels' supply gives 24.4 dB at x4 and 20.6 dB at x1 at tt, and most
+  of it happens at PD itself (the reset PMOS's well and the follower's
+  drain). That is the pixel's own rejection, which the column passes on as
+  signal.
