@@ -24,6 +24,8 @@ LIBRARY = {"tgate", "pixel", "col_load", "cds_pair", "ota", "cmfb", "feedback", 
            "level_shifter"}
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 CORE_PATH = re.compile(r"\bxcore\.([\w.]+)", re.IGNORECASE)
+TEMPERATURE = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE | re.MULTILINE)
+NOISE_TEMP = 85
 MOS_SECTION = re.compile(r"^(\.lib\s+\S+cornerMOS[hl]v\.lib\s+mos_[a-z]+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 # NETS OF THE DRAWN CORE
@@ -396,6 +398,17 @@ def mismatch_header(header, folder):
     return path
 
 
+def noise_header(header, folder):
+    """The corner's header at 85 C, where the read-noise row is judged."""
+    text = Path(header).read_text()
+    changed, count = TEMPERATURE.subn(f".temp {NOISE_TEMP:g}", text)
+    if count != 1:
+        raise MeasureError(f"{header}: found {count} .temp lines, expected 1")
+    path = Path(folder) / "header_noise.spice"
+    path.write_text(changed)
+    return path
+
+
 def frame_log(folder, parameters):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -476,7 +489,9 @@ def main(argv=None):
     check_slew(parameters["SLEW"], parameters["TAU_X4"], rows["out_a5"])
 
     # NOISE
-    log = simulate(prepared(ROOT / "benches" / "noise.spice", header, netlist), folder, "noise")
+    # The model carries the .noise estimate at 85 C, the temperature of the read-noise row, and
+    # not at the corner's own. At ff and -20 C the noise deck's operating point did not converge.
+    log = simulate(prepared(ROOT / "benches" / "noise.spice", noise_header(header, folder), netlist), folder, "noise")
     parameters["NOISE"] = noise_total(figures_of(log, NOISE_TERMS))
 
     # TRANSISTOR X4 READ

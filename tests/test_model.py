@@ -463,3 +463,13 @@ def test_prepared_deck_missing_include_fails(tmp_path):
     deck.write_text("title\n.include nowhere.spice\n.end\n")
     with pytest.raises(MeasureError, match="nowhere"):
         bench.prepared(deck, header, tmp_path / "cells.spice")
+
+
+def test_noise_header_is_at_85_c(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_ff\n.temp -20\n.param vdd=3.45\n")
+    text = bench.noise_header(header, tmp_path).read_text()
+    assert ".temp 85\n" in text and "-20" not in text and ".param vdd=3.45" in text
+    header.write_text(".lib models mos_ff\n.param vdd=3.45\n")
+    with pytest.raises(MeasureError, match="0 .temp lines"):
+        bench.noise_header(header, tmp_path)

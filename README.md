@@ -171,6 +171,10 @@ The picture is made from the GDS of commit 0b25845 by `make doc/core.png`
 | `model/bench.py`, `model/blocks/` | the model's sign-off bench: block runs at the corner, the model's parameters, a two-row transistor x4 read, and the frame run in Icarus |
 | `flow/` | the sequencer through the stock OpenROAD flow on the SG13G2 cells: config.mk, constraint.sdc, and flow.py, which runs it and reads the routing violations and each corner's slack |
 | `benches/crosstalk.spice`, `measure/crosstalk.py` | three columns around the drawn core_array, and the share of a neighbour's step that a column reads |
+| `benches/psrr.spice`, `measure/psrr.py` | 10 mV steps on the column's VDDH, its VSS and the pixels' supply between the two samples of dark rows, and the rejection of each |
+| `benches/overexposure.spice`, `measure/overexposure.py` | an overexposed row between dark rows at x1 and x4 in both orders, and the mark it leaves in the next row |
+| `measure/conversion.py` | the pixel node's capacitance and conversion gain, from a power-bench row of known charge |
+| `benches/sequencer_trace.sv`, `doc/timing.py` | a trace of the sequencer's outputs in Icarus, and the datasheet's timing diagram made from it |
 | `doc/plots.py` | the datasheet's plots, made from a sign-off run of the column |
 
 The row sequencer must hold rst_n low for at least 2.4 us after the
@@ -189,21 +193,26 @@ SIGNOFF PASS is signed off. ngspice 45 with the d_cosim Icarus library,
 Icarus Verilog, Magic, KLayout and the IHP SG13G2 kit must be installed.
 The kit is looked for under `PDK_ROOT` (default `/opt/pdk`), and every
 make target but `clean` and `pending` stops with a message when it is not
-there.
+there. The Makefile makes a Python virtual environment under build/venv
+from the system's python3, installs requirements.txt into it and puts it
+first on the PATH of every target, so nothing is installed into the
+system's Python. ngspice lowercases the path of the sequencer's Icarus
+image, so the project must sit at a path without capitals.
 
 Read a column at typical and print the held outputs:
 
     make read
 
-This builds the sequencer model and the core's layout, then runs the
+This builds the Python environment, the sequencer model and the core's
+layout, then runs the
 readout bench at tt: five rows at x1, x4, x1, x4 and x1 whose pixels step
 0, 0.1, 0.6, 0.25 and 0.09 V. The first two are read while valid is still
 low and are not judged. It prints one line of figures (cpu_s, error_pct_fs, hold_wander_mv,
 sign_ok, the largest step at each gain, and each judged row's error, step
 and held output), then one line for each row it judges (function_tt,
 function, polarity, hold_still) and the cells it took from their
-schematics. On commit e4cbbe3, with the build already made, it took 96 s
-of wall time (93 s of CPU, 19 s a row).
+schematics. On commit f579442, with the build already made, it took 97 s
+of wall time (95 s of CPU, 19 s a row).
 
 Pass the tests (pytest, then both sign-offs side by side, the fpn figures
 over the seeds and the pending list):
@@ -218,7 +227,7 @@ them: every column bench simulates the extracted core.
 
 | target | what it does |
 |---|---|
-| `make` or `make build` | the sequencer's Icarus models and the layout |
+| `make` or `make build` | the Python environment under build/venv, the sequencer's Icarus models and the layout |
 | `make layout` | core.gds and core_array.gds under build/layout |
 | `make test` | pytest |
 | `make signoff` | `signoff run` on signoff/core.toml and signoff/column.toml at once, each with its wall time |
@@ -226,11 +235,13 @@ them: every column bench simulates the extracted core.
 | `make pending` | prints signoff/pending |
 | `make check` | test, signoff, fpn-seeds and pending, as CI runs them |
 | `make read` | the readout bench at tt |
-| `make bench-NAME CORNER=ss_hot` | one bench of column.toml at one or more corners (tt, ss_hot, ss_cold, ff_cold, with commas): readout, gain, linearity, settling, fpn, dark, noise, power, stability, startup, levelshift, cmsettle, model, sequencer, flow |
+| `make bench-NAME CORNER=ss_hot` | one bench of column.toml at one or more corners (tt, ss_hot, ss_cold, ff_cold, with commas): readout, gain, linearity, settling, fpn, dark, overexposure, psrr, noise, power, stability, startup, levelshift, cmsettle, model, sequencer, flow |
 | `make crossings` | the short block benches at the crossings of the specification's ranges, outside CI |
+| `make iref-range` | the last readout run at tt again with the reference current at 0.25, 0.35, 0.5, 0.7 and 1 uA, outside CI |
 | `make fpn-reltol` | one seed (FPN_SEED, 6) of the last fpn run again at reltol 1e-4, 1e-5 and 1e-6, outside CI |
 | `make plots RUN_NAME="..."` | the datasheet's plots from build/signoff/column |
 | `make doc/core.png` | the picture of the drawn core from the built GDS |
+| `make doc/timing.png` | the timing diagram of one row from an Icarus run of the sequencer |
 | `make clean` | removes build/ |
 
 The plots need matplotlib. Open items stand in `signoff/pending`. The
