@@ -136,6 +136,12 @@ doc/core.png: layout/core_png.py $(LAYOUT)
 plots: venv
 	python3 doc/plots.py --run $(BUILD)/signoff/column --out doc --name "$(RUN_NAME)"
 
+# RUNS AGAIN BY HAND
+# A signoff run folder's deck, cells, co-simulation images and .spiceinit are copied to $$run, and
+# ngspice runs the deck there once the recipe has changed it.
+copy_run = rm -rf $$run; mkdir -p $$run; cp $$deck/run.sp $$deck/cells.spice $$deck/cosim* $(1)/spice/.spiceinit $$run/
+start_run = (cd $$run && ngspice -b run.sp > run.log 2>&1)
+
 # FPN AT TIGHTER TOLERANCES
 # Outside CI: one seed of the fpn bench at the sign-off reltol of 1e-4 and again at 1e-5 and 1e-6.
 # The deck is the one that signoff configured for the last fpn run in FPN_RUN, with only its seed
@@ -149,12 +155,11 @@ fpn-reltol: venv
 	test -n "$$deck" || { echo "no fpn run under $(FPN_RUN): run make bench-fpn first" >&2; exit 1; }; \
 	for reltol in $(RELTOLS); do \
 		run=$(BUILD)/fpn-reltol/seed$(FPN_SEED)_$$reltol; \
-		rm -rf $$run; mkdir -p $$run; \
-		cp $$deck/run.sp $$deck/cells.spice $$deck/cosim* $(FPN_RUN)/spice/.spiceinit $$run/; \
+		$(call copy_run,$(FPN_RUN)); \
 		sed -i -E 's/^\.option seed=[0-9]+ (.*)reltol=[^ ]+/.option seed=$(FPN_SEED) \1reltol='$$reltol'/' $$run/run.sp; \
 		grep -q "^\.option seed=$(FPN_SEED) .*reltol=$$reltol" $$run/run.sp || { echo "$$run/run.sp: seed or reltol not set" >&2; exit 1; }; \
 		echo "seed $(FPN_SEED) at reltol $$reltol in $$run"; \
-		(cd $$run && ngspice -b run.sp > run.log 2>&1) & \
+		$(start_run) & \
 	done; \
 	wait; \
 	for reltol in $(RELTOLS); do \
@@ -174,12 +179,11 @@ iref-range: venv
 	test -f $$deck/run.sp || { echo "no readout run at tt under $(IREF_RUN): run make read first" >&2; exit 1; }; \
 	for iref in $(IREFS); do \
 		run=$(BUILD)/iref-range/$$iref; \
-		rm -rf $$run; mkdir -p $$run; \
-		cp $$deck/run.sp $$deck/cells.spice $$deck/cosim* $(IREF_RUN)/spice/.spiceinit $$run/; \
+		$(call copy_run,$(IREF_RUN)); \
 		sed -i -E 's/^iref VDDH IREF 0\.5u$$/iref VDDH IREF '$$iref'/' $$run/run.sp; \
 		grep -q "^iref VDDH IREF $$iref$$" $$run/run.sp || { echo "$$run/run.sp: reference current not set" >&2; exit 1; }; \
 		echo "IREF $$iref in $$run"; \
-		(cd $$run && ngspice -b run.sp > run.log 2>&1) & \
+		$(start_run) & \
 	done; \
 	wait; \
 	for iref in $(IREFS); do \

@@ -30,7 +30,7 @@ Figures
 -------
 
 Every figure on this page is from the run of ``.ci/run`` on a fresh clone
-of commit 0b25845 (``signoff run signoff/column.toml``), unless a section
+of commit 82e8118 (``signoff run signoff/column.toml``), unless a section
 names another run. The source column says where each figure comes from:
 ``extracted`` is a transistor simulation with the drawn core's extracted
 netlist (wiring capacitance from Magic) and the pixel, column load, bias
@@ -149,11 +149,25 @@ Clocks are counted from row start.
      - hold, valid high, rs low, xfer stays high
      - same
 
+.. image:: timing.png
+
+The diagram is plotted by ``doc/timing.py`` from an Icarus run of the
+sequencer (``benches/sequencer_trace.sv``), the first row with valid high
+after reset, at the default hold. The shaded window is where the converter
+takes the held output.
+
 cm1 is high in clocks 1 to 3 and cm2 in clocks 5 to 7. While rst_n is
 low, and through the two rows after it in which valid is low, cm1 and cm2
 are both high, which presets the CMFB capacitors. The crowbar opens on the
 clock edge that starts the next row, where valid falls, so a converter
 must take the held output before valid falls.
+
+The row cannot be shorter than its 78 clocks plus the converter's hold,
+7.8 us plus the hold at 10 MHz (9.8 us with the 20-clock hold of the fpn
+bench, 16 us by default). The crowbar has clocks 48 to 77, 3.0 us, to
+settle, against {{SETTLE_MAX}} us at the worst corner (ss_hot, x4 full scale), and
+the output is not read until valid rises at clock 78. The row sequence
+itself is fixed in the sequencer, so only the hold can be shortened.
 
 Operating conditions
 --------------------
@@ -196,6 +210,46 @@ Operating conditions
      - 200
      -
      - fF
+
+Absolute maximum ratings
+------------------------
+
+These are the limits that the kit's process specification gives for the
+devices of the column. We did not stress any device beyond the operating
+conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - From
+   * - Gate-source voltage of every thick-oxide device (VDDH, every
+       switch gate)
+     - 3.3 V at 27 C
+     - sg13_hv_nmos and sg13_hv_pmos, VGS maximum
+   * - Drain-source breakdown of the thick-oxide devices
+     - 5.3 V (least)
+     - BVDSS, NMOS at 0.45 um and PMOS at 0.4 um
+   * - Well and junction breakdown
+     - 12 V
+     - BVNPW, BVPNW (hv)
+   * - MIM capacitor breakdown
+     - 15 V (least)
+     - BVMIM
+   * - Gate-source voltage of the 1.2 V cells (sequencer, buffers on
+       VDDL)
+     - 1.65 V at 125 C
+     - thin-oxide devices, VGS maximum
+   * - Temperature of the models
+     - -40 to 125 C
+     - range over which the kit's parameters are extracted
+
+Note that the specification's supply range reaches 3.45 V, 0.15 V above
+the kit's stated VGS maximum for its thick-oxide devices. The kit gives no
+lifetime figure at 3.45 V, and we have none of our own. Every analog pin
+(COL, OUTP, OUTN, VCM, IREF) must stay between VSS and VDDH, since the
+switches' junctions forward-bias outside that range.
 
 Electrical characteristics
 --------------------------
@@ -354,13 +408,10 @@ names them), typ is tt.
      - 1.33
      - us
      - model
-   * - Read noise, x4, model
-     - .noise terms at the corner's own temperature
-     - 273
-     - 311
-     - 339
-     - uV
-     - model
+
+The model's read noise adds the .noise estimate at 85 C to each read and
+recovers it, so it is not a figure of its own; the read noise above is
+the .noise estimate.
 
 Parasitic-insensitive and conventional order
 --------------------------------------------
@@ -404,6 +455,125 @@ dark FPN comes from the switch charge against the column level (-264 to
 8.8 mV). The transistor figure in our order is the circuit's: one seed
 gave 4.41 and 4.40 uV at reltol 1e-5 and 1e-6 (design notes).
 
+Pixel node and conversion gain
+------------------------------
+
+The bench pixel's node is a 2.5 um cap_cmim (about 10 fF), the reset
+PMOS's drain and the follower's gate. The power bench reads a row whose
+pixel collected 1.44 fC against a dark row, and the difference of their
+reset-to-signal steps gives the node's capacitance with the row selected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Pixel node capacitance
+     - {{CPD}} fF
+     - schematic pixel, tt
+   * - Conversion gain at the pixel node
+     - {{CG}} uV per electron
+     - schematic pixel, tt
+   * - Full well at x1 (0.6 V swing)
+     - {{FW_X1}} electrons
+     - from the conversion gain
+   * - Full scale at x4 (0.25 V swing)
+     - {{FW_X4}} electrons
+     - from the conversion gain
+   * - Read noise at x4, 85 C (.noise estimate)
+     - {{RN_E}} electrons ({{RN_UV}} uV)
+     - extracted core, worst corner
+   * - Dark FPN at x1
+     - {{FPN_E}} electrons ({{FPN_UV}} uV)
+     - extracted core, worst seed at tt
+
+The conversion gain is read at tt only, so the electron figures at other
+corners carry the MIM's corner spread of about 10 % on top.
+
+Supply rejection
+----------------
+
+A 10 mV step with 10 ns edges, through 0.5 ohm, is placed between the
+signal and reset samples of a dark row, on the column's VDDH, on its VSS
+(ground bounce) and on the pixels' own supply, each at x4 and at x1. Each
+stepped row is read against the settled dark rows of the same gain around
+it, and the held output's change is referred to the pixel node at the
+nominal gain. A supply disturbance is common to every column of a sensor,
+so what passes shows as row banding. Parasitic-insensitive order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply stepped
+     - x4 (dB)
+     - x1 (dB)
+     - Summing nodes in auto-zero
+     - Source
+{{PSRR_ROWS}}
+
+The column's VSS is not rejected: the CMFB's sinks refer the auto-zero
+level to the column's VSS, while Crst's plate follows the column, which
+the pixel holds to its own ground. The column's VSS and the pixel array's
+ground must therefore be one net, with no step between them within a row.
+Most of the pixels' supply figure happens at the pixel node itself
+({{PIX_PD}} uV of {{PIX_UV}} uV at x4, tt), which is the pixel's own
+rejection. {{PSRR_CONV}}
+
+Overexposed rows
+----------------
+
+A pixel exposed until its junction clamps (the pixel node at -0.37 to
+-0.61 V, the column at 0 V) is read between dark rows at x1 and x4 in
+both orders. The figure is the change of the dark row just after it, at
+the pixel node, as a share of that gain's full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ours, x1
+     - Ours, x4
+     - Conventional, x1
+     - Conventional, x4
+     - Source
+{{OVER_ROWS}}
+
+The x4 output of the overexposed row sits at the rail ({{OVER_VOUT}} V
+differential). What is left in our order comes from the amplifier's return
+from the rail at the next row's auto-zero (design notes, overexposed rows).
+
+Ranges
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Range
+     - Run
+     - Source
+   * - Held differential output
+     - {{OUT_RANGE}}
+     - readout bench, four corners
+     - extracted core
+   * - OUTP and OUTN
+     - VCM plus or minus half the differential output
+     - readout bench
+     - extracted core
+   * - Output common mode
+     - VCM, 1.65 V; no other VCM was run
+     - every bench
+     - extracted core
+   * - COL over the x1 swing
+     - {{COL_RANGE}}
+     - linearity bench, four corners
+     - extracted core
+   * - IREF
+     - {{IREF_RANGE}}
+     - ``make iref-range``, tt
+     - extracted core
+
 Column-to-column crosstalk
 --------------------------
 
@@ -436,31 +606,54 @@ steps.
 These figures are from the core configuration's run in the same CI run
 (``signoff run signoff/core.toml``).
 
-Power by branch
----------------
+Power by block
+--------------
 
-At 3.3 V and 27 C, averaged over row 2 of the power bench:
+At 3.3 V and 27 C from the power bench, averaged over row 2 (x4, a
+pixel with 1.44 fC) and row 3 (x1, dark). Each block draws VDDH from a
+source of its own in that bench. The pixel's and the column load's shares
+split the pixels' supply at the column line: the load's is the current
+times the column's voltage, and the follower and row select take the
+rest. The CMFB draws no static current, and the charge that its switches
+move comes from the amplifier's outputs and the level shifters, so it is
+counted there.
 
 .. list-table::
    :header-rows: 1
 
-   * - Branch
+   * - Block
      - Supply
-     - Power (uW)
-   * - core, bias and level shifters
+     - x4 (uW)
+     - x1 (uW)
+   * - amplifier and CMFB (the core)
      - VDDH
-     - 22.49
-   * - pixel follower and column load
-     - VDDH, read from a source of its own
-     - 5.16
-   * - level-shifter inputs
-     - VDDL
-     - 0.0063
+     - {{P_CORE_X4}}
+     - {{P_CORE_X1}}
+   * - bias mirror and its 0.5 uA reference
+     - VDDH
+     - {{P_BIAS_X4}}
+     - {{P_BIAS_X1}}
+   * - level shifters
+     - VDDH and VDDL
+     - {{P_SHIFT_X4}}
+     - {{P_SHIFT_X1}}
+   * - column load
+     - pixels' supply
+     - {{P_LOAD_X4}}
+     - {{P_LOAD_X1}}
+   * - pixel follower and row select
+     - pixels' supply
+     - {{P_PIXEL_X4}}
+     - {{P_PIXEL_X1}}
    * - total
      -
-     - 27.65
+     - {{P_X4}}
+     - {{P_X1}}
 
-The sequencer's own supply serves the whole sensor and is not counted.
+The sequencer's own supply serves the whole sensor and is not counted. The
+bias now takes about half of the column's power, because its VBP branch
+carries three units so that VBP recovers from an overexposed row (design
+notes, overexposed rows).
 
 Area
 ----
@@ -496,12 +689,19 @@ What was not run
   only the short block benches, by hand (design notes).
 - The fpn bench was compared at reltol 1e-5 and 1e-6 on one seed only,
   by hand (``make fpn-reltol``).
-- No supply-rejection bench and no overexposed row between dark rows were
-  run.
-- The conventional order ran at tt only on transistors (fpn and
-  crosstalk benches). The model runs it at every corner.
+- The supply-rejection bench steps each supply once up and once down,
+  with 10 ns edges, at one instant of the row (clock 32). No sine ripple,
+  no other instant and no other step size were run{{PSRR_CONV_NOTE}}.
+- The overexposure bench runs one overexposed row at a time, with its
+  pixel clamped. Several overexposed rows in a row were not run.
+- The conventional order ran on transistors in the fpn and crosstalk
+  benches at tt and in the overexposure bench at every corner. The model
+  runs it at every corner.
+- The conversion gain, the power by block and the IREF range were read at
+  tt only.
 - Nothing of the converter behind the slice was simulated beyond its
   200 fF input load.
+- No VCM other than 1.65 V was run.
 - Only the core is drawn. The bias generator, the column load, the level
   shifters and the pixel are simulated from their schematics, with
   estimated wire loads.

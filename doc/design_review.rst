@@ -9,11 +9,14 @@ the longer CMFB preset and the doubled bias decoupling were reviewed by a
 reader who had only the specification, the plan, the sequencer and the
 netlists, working by hand (DR20 to DR23). The drawn core, the model and
 the datasheet were then read as built, with three cores abutted at 20 um
-run through the kit's DRC (DR24 to DR38). Each finding below gives the
+run through the kit's DRC (DR24 to DR38), and the tileable core was read
+as built, with a supply step and an overexposed row run on it (DR39 to
+DR42). Each finding below gives the
 failing case, its severity, the fix that went into the design and the
 test or run that covers it. Results come from the run of ``.ci/run`` on a
-fresh clone of commit 0b25845, with the core extracted and the rest of the
-column on its schematic, unless marked otherwise.
+fresh clone of commit 82e8118, with the core extracted and the rest of the
+column on its schematic, unless marked otherwise. Earlier results that
+the later work did not touch keep the run of commit 0b25845.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +43,7 @@ column on its schematic, unless marked otherwise.
        only the amplifier and would pass whatever the real figure is.
      - Four static .noise states, each term printed. Cs = 500 fF.
      - noise bench at every corner, at 85 C.
-     - Met. 338 to 365 uV at 85 C (ff at 3.15 V worst). At tt: column samples 62 and 69 uV (pixel and load only, see DR13), follower 1/f 114 uV, summing node, switches and bias 293 uV, hold 124 uV, total 350 uV. The column load's own bias branch added about 18 uV at ff (design notes). The schematic gave 354 to 374 uV before the bias decoupling was doubled.
+     - Met. 336.9 to 363.7 uV at 85 C on 82e8118, after the bias mend of DR38 (ff at 3.15 V worst); 338 to 365 uV on 0b25845. At tt: column samples 62 and 69 uV (pixel and load only, see DR13), follower 1/f 114 uV, summing node, switches and bias 293 uV, hold 124 uV, total 350 uV. The column load's own bias branch added about 18 uV at ff (design notes). The schematic gave 354 to 374 uV before the bias decoupling was doubled.
    * - DR3
      - medium
      - Start-up at x4. CMFB refreshes between the two sampling instants move
@@ -88,7 +91,7 @@ column on its schematic, unless marked otherwise.
      - The model takes Cs/(Cs + Cp).
      - model tests against the charge equations worked by hand in both
        orders; model bench at every corner.
-     - Met. The model's x4 gain is within 0.054 to 0.087 % of the transistors at the four corners (row model_gain_x4), down from 0.29 to 0.39 % once each summing node stopped running under the other sampling capacitor (DR28). The copy with 10 fF added between the column-side plates was not run; the sequencer bench runs the model with Cp = 5 fF against the charge equations.
+     - Met. The model's x4 gain is within 0.0005 to 0.057 % of the transistors at the four corners on 82e8118 (row model_gain_x4, DR28), and was within 0.054 to 0.087 % on 0b25845, down from 0.29 to 0.39 % once each summing node stopped running under the other sampling capacitor (DR28). The copy with 10 fF added between the column-side plates was not run; the sequencer bench runs the model with Cp = 5 fF against the charge equations.
    * - DR9
      - low
      - Loop-gain error budgeted at x1's feedback factor.
@@ -122,7 +125,7 @@ column on its schematic, unless marked otherwise.
        a bright row, from a block run at each corner.
      - fpn bench prints the bright-to-dark leak in both orders; the model
        row residual is on the pending list.
-     - Met. The model's row block reads the common mode left at clock 20 after a bright row against a dark one (-2.8 to -3.4 mV) and the part of it that moves before Crst is released at clock 46 (-3.6 to -10.8 uV per volt of the bright row's column step), and the model adds that part to the previous row's memory. Its residual is 0.0004 to 0.0011 % in our order and 0.099 to 0.120 % in the conventional one. On transistors the leak in our order is under 0.0023 %.
+     - Met. On 0b25845 the model's row block read the common mode left between a bright and a dark row and added the part that moves before Crst is released; DR34 replaced that term with two slices that differ only in the previous row. On 82e8118 the residual is 6e-6 to 9.3e-5 % in our order and 0.095 to 0.115 % in the conventional order.
    * - DR13
      - medium
      - The stability bench carried its own sampling capacitors, switches,
@@ -161,7 +164,7 @@ column on its schematic, unless marked otherwise.
      - A design attempt above 380 uV: the crossing ss_hot_bcs read 385.6 uV
        on the extracted core, and VBN and VBP decoupling was doubled.
      - noise bench on the extracted core; ``make crossings``.
-     - Met. 338 to 365 uV at the corners. The crossings (313 to 354 uV) were run on the core before it was redrawn.
+     - Met. 336.9 to 363.7 uV at the corners. The crossings (313 to 354 uV) were run on the core before it was redrawn.
    * - DR17
      - medium
      - Wires between separately drawn blocks are in no netlist.
@@ -184,7 +187,7 @@ column on its schematic, unless marked otherwise.
        from a block run.
      - model bench prints both FPNs and the ratio; a model test fails a
        zero FPN in our order.
-     - Met. Switch charge against the column level (-41 to -264 uV/V), the common-mode move and the auto-zero memory, each from a block run at the corner. The model's dark FPN is 0.45 to 2.7 uV in our order against 30.1 to 35.7 uV conventional, a ratio of 11.4 to 79.
+     - Met. Switch charge against the column level, each plate's jump as its switch opens, the previous row from two slices and the column's return, each from a block run at the corner. On 82e8118 the model's dark FPN is 0.58 to 2.73 uV in our order against 29.4 to 34.6 uV conventional, a ratio of 11.0 to 59.7.
    * - DR20
      - high
      - With the crowbar closed in the hold, Cs stays in the loop, beta
@@ -256,7 +259,7 @@ column on its schematic, unless marked otherwise.
        capacitors, and every shield is VSS.
      - coupling bench; rows on PLATEP/N, X1PLATEP/N, X1INP/N and INP/N to
        VSS and VDDH. The supply-rejection bench is not built yet.
-     - Met for the halves: every mirrored pair within 0.11 fF of its partner to VSS and VDDH. Supply rejection is open, not built yet.
+     - Met. Every mirrored pair within 0.11 fF of its partner to VSS and VDDH. The psrr bench rejects a VDDH step by 46.1 to 48.1 dB at x4 (DR42).
    * - DR28
      - medium
      - Each summing node runs under the other capacitor's plate (2.3 fF,
@@ -264,8 +267,10 @@ column on its schematic, unless marked otherwise.
      - Each summing node crosses to run beside its own crowbar terminal,
        under a 3 um VSS shield below the other plate.
      - coupling bench; rows crst_col_inp and csig_col_inn (under 0.5 fF).
-       The model's part is not built yet.
-     - Met for the layout: 0.429 and 0.448 fF against 2.30 fF before. With it the model's x4 gain gap fell to 0.054 to 0.087 %. The model's part is open, not built yet.
+       The model takes Cp, each plate's coupling to the other summing node
+       and to COL, and Csig's own switch charge, and prints each one's
+       share of the x4 gain.
+     - Met. 0.429 and 0.448 fF against 2.30 fF before. The model's x4 gain is within 0.0005 to 0.057 % of the transistors (ss_hot the widest). At tt the shares are Cp -0.208 %, plate to the other summing node -0.087 %, plate to COL -0.168 % and Csig's switch charge +0.240 %.
    * - DR29
      - medium
      - The benches fall short of full scale at the slow corners (x4 step
@@ -298,23 +303,34 @@ column on its schematic, unless marked otherwise.
      - medium
      - The model's slew rate is a switch spike, so it never slews and its
        settling is a formula.
-     - Not built yet.
-     - model bench.
-     - Open, not built yet.
+     - The slew rate is read from 50 ns after xfer rises, past the
+       crowbar's spike (about 2 ns), and the bench fails a slew rate whose
+       product with tau exceeds the step. The model's settling is read on
+       its held waveform and printed beside the transistors' settling of
+       the same step, read by the model bench itself.
+     - model bench at every corner.
+     - Met. Slew 2.66 to 3.18 V/us (59 V/us before), slew times tau 0.40 to 0.52 V against a 1 V step. Model settling 0.98 to 1.40 us against 0.95 to 1.45 us on transistors over the corners (ss_hot the slowest in both).
    * - DR33
      - low
      - The model's read noise returns its input and is labelled a model
        figure.
-     - Not built yet.
-     - datasheet row.
-     - Open, not built yet.
+     - The model runs the noise deck at 85 C, where the row is judged, and
+       the datasheet gives read noise as the .noise estimate at 85 C with
+       no model row. The model's noise figure adds that estimate to each
+       read and is not an independent figure.
+     - datasheet.
+     - Met by labelling. The model's per-sample white and 1/f terms are not carried apart.
    * - DR34
      - medium
      - The residual sits at the simulator's floor, and the column's return
        from the crowbar level is not modelled.
-     - Not built yet.
-     - model bench.
-     - Open, not built yet.
+     - The residual is the held-output difference of two slices that
+       differ only in the previous row, with the floor (two identical
+       slices) printed beside it, plus the column's return after the
+       plates rejoin it at clock 5, with its time constant fitted on the
+       transistor read, plus the auto-zero memory.
+     - model bench at every corner.
+     - Met. Residual 6e-6 to 9.3e-5 % of a full-scale row (ss_hot the largest), floor within 1.9e-6 %, column return time constant 73 to 126 ns.
    * - DR35
      - medium
      - The FPN ratio is the model's alone; our order's transistor FPN may
@@ -334,17 +350,61 @@ column on its schematic, unless marked otherwise.
        noise bench reads ss at 3.15 V (ss_hot) and 3.45 V (ss_cold) and ff
        at both (ff_cold).
      - cmsettle and noise at every corner.
-     - Met. cm_move -13 to -20 uV after the column load got bias lines of its own (it read -102 to -216 uV with the real column before, design notes). Noise 341.5 uV (ss, 3.15 V), 338.4 uV (ss, 3.45 V), 365.3 and 362.0 uV (ff, 3.15 and 3.45 V), 350.4 uV (tt).
+     - Met. cm_move -1 to +2 uV on 82e8118 after the bias mend of DR38, and -13 to -20 uV on 0b25845 after the column load got bias lines of its own (it read -102 to -216 uV with the real column before, design notes). Noise 341.5 uV (ss, 3.15 V), 338.4 uV (ss, 3.45 V), 365.3 and 362.0 uV (ff, 3.15 and 3.45 V), 350.4 uV (tt).
    * - DR37
      - low
      - No circuit fault moves a model figure.
-     - Not built yet.
-     - a fault on a model row.
-     - Open, not built yet.
+     - A planted slip draws the column load's sink at l = 20 um, about a
+       fifth of its current, so the column comes back slowly after the
+       plates rejoin it.
+     - [[fault]] col_load_long_sink on the residual row.
+     - Met. FAULTRESULT
    * - DR38
      - medium
      - A row that saturates the amplifier leaves 0.34 mV in the next dark
        row at ss, -20 C and 3.45 V.
-     - Not built yet.
-     - an overexposure bench.
+     - The VBP branch of the bias carries three units (0.75 uA, 1 um
+       fingers) so that VBP recovers from the amplifier's return from the
+       rail before the first sample, and VBN has 2 pF of decoupling to hold
+       the read noise. The bench photodiode clamps below VSS like a
+       junction.
+     - overexposure bench at every corner, x1 and x4 in both orders; row
+       overexposure at 0.05 % of full scale in our order.
+     - Met. 0.0022 to 0.036 % (ss_hot, x4, -91 uV at the pixel); 0.164 % at ss, -20 C, 3.45 V before the mend and 0.0083 % after. Conventional order 0.41 to 0.53 %.
+   * - DR39
+     - medium
+     - The crosstalk figure carries the column's own settling, so it is
+       read against an unsettled reference.
+     - Not built yet; it comes with the drawn rest of the column.
+     - crosstalk bench and measure.
      - Open, not built yet.
+   * - DR40
+     - low
+     - The pending crosstalk row named a tool fault where signoff works as
+       its help describes.
+     - The pending reason names the four undrawn blocks it waits for.
+     - signoff/pending.
+     - Met for the wording. The row stays pending until the pixel, column load, bias and level shifters are drawn.
+   * - DR41
+     - low
+     - The README's first command fails on a system Python that refuses
+       pip outside a virtual environment.
+     - The Makefile makes a virtual environment under build/venv from
+       python3, installs requirements.txt into it, and puts it first on
+       every target's PATH. .ci/run installs python3-venv and no Python
+       package itself.
+     - .ci/run with an empty HOME.
+     - Met. ``make venv`` with /usr/bin first on the PATH and an empty HOME built the environment from Debian's python3, and .ci/run ran through it.
+   * - DR42
+     - high
+     - A 10 mV VDDH step between the two samples of a dark x4 row moved the
+       held output by 527 uV at the pixel (25.6 dB), because the auto-zero
+       level followed VDDH at about -57 mV/V and Csig's floating plate
+       carried the move.
+     - The CMC shield beside OUTP ran 0.4 um from the VDDH rail (10.97 fF
+       from CMC to VDDH, which the common-mode loop balances by moving the
+       outputs). A Metal4 VSS strip now runs between each CMC shield and
+       its rail (1.03 fF).
+     - psrr bench at every corner, x1 and x4, with the column's VSS and the
+       pixels' supply stepped too; row psrr_vddh_x4 at 40 dB.
+     - Met. 46.1 to 48.1 dB at x4 (ff_cold the worst) and 46.4 to 48.2 dB at x1, the summing nodes at -13.3 to -16.0 mV/V. The column's VSS is not rejected (-1.6 dB), which no row judges and the datasheet states.

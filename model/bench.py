@@ -388,25 +388,24 @@ def figures_of(log, names):
     return dict(printed_figures(log, ",".join(names), float, "ngspice"))
 
 
-def mismatch_header(header, folder):
+def changed_header(header, folder, pattern, replacement, expected, name):
+    """A copy of the corner's header with one kind of line changed."""
     text = Path(header).read_text()
-    changed, count = MOS_SECTION.subn(r"\1_mismatch", text)
-    if count != 2:
-        raise MeasureError(f"{header}: found {count} MOS model sections, expected 2")
-    path = Path(folder) / "header_mismatch.spice"
+    changed, count = pattern.subn(replacement, text)
+    if count != expected:
+        raise MeasureError(f"{header}: found {count} lines to change for {name}, expected {expected}")
+    path = Path(folder) / f"header_{name}.spice"
     path.write_text(changed)
     return path
+
+
+def mismatch_header(header, folder):
+    return changed_header(header, folder, MOS_SECTION, r"\1_mismatch", 2, "mismatch")
 
 
 def noise_header(header, folder):
     """The corner's header at 85 C, where the read-noise row is judged."""
-    text = Path(header).read_text()
-    changed, count = TEMPERATURE.subn(f".temp {NOISE_TEMP:g}", text)
-    if count != 1:
-        raise MeasureError(f"{header}: found {count} .temp lines, expected 1")
-    path = Path(folder) / "header_noise.spice"
-    path.write_text(changed)
-    return path
+    return changed_header(header, folder, TEMPERATURE, f".temp {NOISE_TEMP:g}", 1, "noise")
 
 
 def frame_log(folder, parameters):

@@ -471,5 +471,5 @@ def test_noise_header_is_at_85_c(tmp_path):
     text = bench.noise_header(header, tmp_path).read_text()
     assert ".temp 85\n" in text and "-20" not in text and ".param vdd=3.45" in text
     header.write_text(".lib models mos_ff\n.param vdd=3.45\n")
-    with pytest.raises(MeasureError, match="0 .temp lines"):
+    with pytest.raises(MeasureError, match="found 0 lines to change for noise"):
         bench.noise_header(header, tmp_path)

@@ -35,40 +35,42 @@ same script abuts three of them at the 20 um pitch as `core_array`. Both
 pass the kit's DRC and LVS, and every transistor row below simulates the
 extracted core (wiring capacitance from Magic), with the pixel, column
 load, bias and level shifters on their schematics. Figures are from the
-run of `.ci/run` on a fresh clone of commit 0b25845 with an empty HOME,
-which exited 0 after 1423 s on 8 cores. In it `signoff run
-signoff/column.toml` ended SIGNOFF PASS in 1392 s of wall time, and
-`signoff run signoff/core.toml` ended SIGNOFF OPEN in 856 s, beside it.
-The core configuration is open on one row only, the crosstalk row, for a
-reason of the tool's that stands in signoff/pending. The datasheet
-(`doc/datasheet.rst`) gives the figures over the corners.
+run of `.ci/run` on a fresh clone of commit 82e8118 with an empty HOME,
+which exited 0 after {{CI_S}} s on 8 cores. In it `signoff run
+signoff/column.toml` ended SIGNOFF PASS in {{COL_S}} s of wall time, and
+`signoff run signoff/core.toml` ended SIGNOFF OPEN in {{CORE_S}} s, beside it.
+That is longer than the 30 minutes CI aims at (design notes, CI time).
+The core configuration is open on one row only, the crosstalk row, which
+waits for the pixel, column load, bias and level shifters to be drawn
+(signoff/pending). The datasheet (`doc/datasheet.rst`) gives the figures
+over the corners.
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt: readout error | at most 2 %FS | 0.212 %FS | tt | extracted core | met |
-| function: readout error | at most 4 %FS | 1.276 %FS | ss_hot | extracted core | met |
-| fpn_x1: dark FPN at x1 | at most 150 uV | 6.5 uV | tt, seed 8 of 8 | extracted core | met |
+| function_tt: readout error | at most 2 %FS | 0.216 %FS | tt | extracted core | met |
+| function: readout error | at most 4 %FS | 1.289 %FS | ss_hot | extracted core | met |
+| fpn_x1: dark FPN at x1 | at most 150 uV | 6.8 uV | tt, seed 8 of 8 | extracted core | met |
 | gain_x1 | 0.97 to 1.03 | 0.991 to 1.010 | ss_hot, ff_cold | extracted core | met |
 | gain_x4 | 3.88 to 4.12 | 3.961 to 4.043 | ss_hot, ff_cold | extracted core | met |
-| inl_x1 | at most 1 %FS | 0.123 %FS | ss_hot | extracted core | met |
-| settling_x4 | at most 3 us | 1.44 us | ss_hot | extracted core | met |
-| read_noise_x4 (85 C, .noise estimate) | at most 400 uV | 365 uV | ff_cold at 3.15 V | extracted core | met |
-| power | at most 70 uW | 27.7 uW | tt | extracted core | met |
-| power_stretch | at most 40 uW | 27.7 uW | tt | extracted core | met |
+| inl_x1 | at most 1 %FS | 0.127 %FS | ss_hot | extracted core | met |
+| settling_x4 | at most 3 us | 1.45 us | ss_hot | extracted core | met |
+| read_noise_x4 (85 C, .noise estimate) | at most 400 uV | 363.7 uV | ff_cold, worse of 3.15 and 3.45 V | extracted core | met |
+| power | at most 70 uW | 29.3 uW | tt | extracted core | met |
+| power_stretch | at most 40 uW | 29.3 uW | tt | extracted core | met |
 | pm_diff | at least 60 deg | 84.2 deg | ff_cold | extracted core | met |
-| pm_cm | at least 45 deg | 83.9 deg | ss_cold | extracted core | met |
+| pm_cm | at least 45 deg | 84.0 deg | ss_cold | extracted core | met |
 | startup | at most 2 rows | 2 rows | every corner | extracted core | met |
 | core pitch: drawn width | at most 20 um | 20 um | | layout | met |
-| residual | at most 0.05 % | 0.0011 % | ss_hot | model | met |
-| model_gain_x4: model against transistors | at most 1 % | 0.087 % | ss_hot | model and extracted core | met |
-| fpn_ratio (stretch): conventional to ours | at least 3 | 11.4 | ss_hot | model, extracted Cp | met |
+| residual | at most 0.05 % | 0.00009 % | ss_hot | model | met |
+| model_gain_x4: model against transistors | at most 1 % | 0.057 % | ss_hot | model and extracted core | met |
+| fpn_ratio (stretch): conventional to ours | at least 3 | 11.0 | ss_hot | model, extracted Cp | met |
 | logic_bench: failures of the sequencer bench | 0 | 0 of 105649 checks | | Icarus | met |
 | logic_checks | at least 64 | 105649 | | Icarus | met |
 | logic_reset: outputs unknown after reset | 0 | 0 of 30 read | | Icarus | met |
 | flow_violations, slack_slow, slack_fast, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 0.382 ns, 0.147 ns, 5 % | slow and fast cell corners | OpenROAD flow | met (hold the worst check at both) |
 
 Start-up takes two rows by design: the CMFB preset is held through the two
-rows in which valid is low, and the third row's output is within 0.63 mV
+rows in which valid is low, and the third row's output is within {{STARTUP_MV}} mV
 of its steady value at every corner. Every bench that names full scale
 reaches it at every corner: the largest step is 601.0 to 601.7 mV at x1
 and 250.9 to 251.3 mV at x4.
@@ -78,12 +80,14 @@ Rows of the project's own, in the column configuration:
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 |---|---|---|---|---|---|
 | polarity: bright pixel gives OUTP - OUTN > 0 | 1 | 1 | every corner | extracted core | met |
-| fpn_planted: +-100 uV planted pixels recovered | at most 15 uV | 7.8 uV | tt, seed 4 of 8 | extracted core | met |
+| fpn_planted: +-100 uV planted pixels recovered | at most 15 uV | 5.7 uV | tt, seed 7 of 8 | extracted core | met |
 | hold_still: held output peak to peak while valid | at most 0.25 mV | 0.052 mV | ff_cold | extracted core | met |
-| column_offset: column offset spread over seeds | at most 150 uV | 76 uV | tt, sigma of 8 | extracted core | met |
-| fpn_x1_extremes: dark FPN at the extreme corners | at most 150 uV | 13.8 uV | ss_hot, seed 2 of 4 | extracted core | met |
-| column_offset_extremes: offset spread at the extreme corners | at most 150 uV | 45 uV | ss_hot, sigma of 4 | extracted core | met |
-| cm_move: summing-node common mode between samples | -50 to 50 uV | -20 uV | tt | extracted core | met |
+| column_offset: column offset spread over seeds | at most 150 uV | 79 uV | tt, sigma of 8 | extracted core | met |
+| fpn_x1_extremes: dark FPN at the extreme corners | at most 150 uV | 11.6 uV | ss_hot, seed 4 of 4 | extracted core | met |
+| column_offset_extremes: offset spread at the extreme corners | at most 150 uV | 51 uV | ss_hot, sigma of 4 | extracted core | met |
+| cm_move: summing-node common mode between samples | -50 to 50 uV | 2 uV | ss_hot | extracted core | met |
+| overexposure: a dark row after an overexposed row, our order, x1 and x4 | at most 0.05 % of full scale | 0.036 % | ss_hot, x4 | extracted core | met |
+| psrr_vddh_x4: rejection of a 10 mV VDDH step between the samples | at least 40 dB | 46.1 dB | ff_cold | extracted core | met |
 | shift_rise, shift_fall: level shifter delay | at most 20 ns | 2.23 / 2.75 ns | ss_hot | schematic | met |
 
 And in the core configuration, read from the extracted core and
@@ -97,7 +101,7 @@ core_array:
 | crst_col_inp, csig_col_inn: a plate to the other capacitor's summing node | at most 0.5 fF | 0.429, 0.448 fF | | extracted core | met |
 | outp_outn_cmc, _vss, _vddh: OUTP against OUTN | at most 0.5 fF apart | 0.27, 0.31, 0.35 fF | | extracted core | met |
 | the same for PLATEP/N, X1PLATEP/N, X1INP/N and INP/N to CMC, VSS and VDDH (12 rows) | at most 0.5 fF apart | 0.108 fF or less | | extracted core | met |
-| crosstalk: share of a neighbour's full-scale step, our order, x1 and x4 | at most 0.05 % | 0.034 % | ff_cold, x4 | extracted core_array | met as crosstalk/schematic; crosstalk itself open with a 'tool:' reason |
+| crosstalk: share of a neighbour's full-scale step, our order, x1 and x4 | at most 0.05 % | 0.034 % | ff_cold, x4 | extracted core_array | met as crosstalk/schematic; crosstalk itself pending until the rest of the column is drawn |
 | crosstalk_conventional (stretch, printed beside it) | at most 0.05 % | 0.016 % | tt | extracted core_array | met |
 
 The crosstalk bench runs three full columns (each with its bias, column
@@ -107,9 +111,8 @@ neighbours step full scale and the neighbours while the middle steps. In
 our order it gave 0.013 to 0.034 % over the four corners, and 0.015 to
 0.016 % in the conventional order at tt. signoff fails the row in a
 configuration of kind analog because the bias, column load, level
-shifters and pixel have no layout; they stay schematic in this IP, and
-the item crosstalk/schematic judges the same figure against the same
-limit. The extracted coupling from a column's summing nodes to its
+shifters and pixel have no layout yet, and the item crosstalk/schematic
+judges the same figure against the same limit until they are drawn. The extracted coupling from a column's summing nodes to its
 neighbours' column-side plates is 0.025 fF each, and 0.050 fF from each
 of its column-side plates to both neighbours' plates and summing nodes
 together.
@@ -126,21 +129,35 @@ reltol 1e-5 and 1e-6 (`make fpn-reltol`, design notes) gave the same FPN
 in our order within 0.01 uV, so that figure is the circuit's and not the
 simulator's floor.
 
-The real-number model (`model/`) takes Cs, Cf, Cp, A_sf, loop gain,
-bandwidths, slew, the switch and common-mode terms of our order and the
-noise terms from short block runs at each corner, and never the x4 gain it
-is compared with. Over the four corners its x4 gain is within 0.087 % of
-a two-row transistor read, its dark FPN is 0.45 to 2.7 uV in our order
-against 30.1 to 35.7 uV in the conventional one, and it leaves 0.0011 %
-of a full-scale row in the next (0.099 to 0.120 % in the conventional
-order).
+The real-number model (`model/`) takes Cs, Cf, A_sf, loop gain,
+bandwidths, slew and every extracted coupling of the two column-side
+plates (Cp, each plate to the other summing node and to COL) from the
+extracted netlist and short block runs at each corner, with each plate's
+jump as its switch opens, the column's return after the plates rejoin it
+and the previous row's mark from two slices that differ only in that row.
+It never takes the x4 gain it is compared with. Over the four corners its
+x4 gain is within 0.057 % of a two-row transistor read (each coupling's
+share is printed: at tt Cp -0.208 %, plate to the other summing node
+-0.087 %, plate to COL -0.168 % and Csig's switch charge +0.240 %), its
+settling, read on its held waveform, is 0.98 to 1.40 us against 0.95 to
+1.45 us on transistors, its dark FPN is 0.58 to 2.73 uV in our order
+against 29.4 to 34.6 uV in the conventional one, and it leaves 9.3e-5 %
+of a full-scale row in the next (0.095 to 0.115 % in the conventional
+order) against a floor of two identical slices within 1.9e-6 %. The
+model's read noise is the .noise estimate at 85 C added to each read, not
+a figure of its own.
 
-Five planted faults are caught in that run: a missing via in the layout
+Six planted faults are caught in that run: a missing via in the layout
 script fails the core's LVS, Cf units moved back to the cell edge fail
 core_array's DRC, level-shifter latch loads drawn at 0.6/0.4 um fail
-shift_fall at ss_cold, a column-load sink drawn at l = 0.4 um (which also
-moves the model's follower block) fails power at tt, and xfer closing at
-clock 45 fails the sequencer bench.
+shift_fall at ss_cold, a column-load sink drawn at l = 0.4 um fails power
+at tt, a column-load sink drawn at l = 20 um fails the model's residual
+row at ss_hot, and xfer closing at clock 45 fails the sequencer bench. The
+l = 20 um sink leaves about a fifth of the load's current, so the column
+comes back slowly after the plates rejoin it at clock 5: the model's
+column-return time constant, read from its transistor read, grows from
+126 to {{FAULT_TAU}} ns at ss_hot and its residual from 0.00009 % to {{FAULT_RES}} % of a
+full-scale row, against 0.05 %. It shows at ss_hot alone.
 
 ![drawn core](doc/core.png)
 
