@@ -54,9 +54,9 @@ xlnccopy VBNCL LPG VDDH VDDH sg13_hv_pmos w=1u l=12u
 xlncdiode VBNCL VBNCL VSS VSS sg13_hv_nmos w=0.5u l=14u
 
 * DECOUPLING
-* Each line is bypassed to the rail its gates are referred to, 1 pF on the source and sink
-* gates and 200 fF on the cascode gates. The branches carry a quarter of a microamp, and without
-* these their thermal noise reaches the summing nodes as common mode over several MHz. The
+* Each line is bypassed to the rail its gates are referred to, 1 pF or more on the source and
+* sink gates and 200 fF on the cascode gates. Most branches carry a quarter of a microamp, and
+* without these their thermal noise reaches the summing nodes as common mode over several MHz. The
 * second 500 fF unit on VBP is for read-noise margin on the drawn core. The bias lines
 * then take several microseconds to settle after power-up, which the CMFB preset through the
 * first two rows covers.

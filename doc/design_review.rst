@@ -358,7 +358,7 @@ the later work did not touch keep the run of commit 0b25845.
        fifth of its current, so the column comes back slowly after the
        plates rejoin it.
      - [[fault]] col_load_long_sink on the residual row.
-     - Met. FAULTRESULT
+     - Met. With the patch the model's residual at ss_hot is 0.127 % against 0.00009 % (limit 0.05 %), and its column-return time constant 300 ns against 126 ns (``make bench-model CORNER=ss_hot`` on a copy of 82e8118 with the patch applied). The transistors' x4 gain falls too, so model_gain_x4 also fails there (7.7 %).
    * - DR38
      - medium
      - A row that saturates the amplifier leaves 0.34 mV in the next dark

@@ -156,7 +156,7 @@ row at ss_hot, and xfer closing at clock 45 fails the sequencer bench. The
 l = 20 um sink leaves about a fifth of the load's current, so the column
 comes back slowly after the plates rejoin it at clock 5: the model's
 column-return time constant, read from its transistor read, grows from
-126 to {{FAULT_TAU}} ns at ss_hot and its residual from 0.00009 % to {{FAULT_RES}} % of a
+126 to 300 ns at ss_hot and its residual from 0.00009 % to 0.127 % of a
 full-scale row, against 0.05 %. It shows at ss_hot alone.
 
 ![drawn core](doc/core.png)
