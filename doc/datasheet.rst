@@ -165,7 +165,7 @@ must take the held output before valid falls.
 The row cannot be shorter than its 78 clocks plus the converter's hold,
 7.8 us plus the hold at 10 MHz (9.8 us with the 20-clock hold of the fpn
 bench, 16 us by default). The crowbar has clocks 48 to 77, 3.0 us, to
-settle, against {{SETTLE_MAX}} us at the worst corner (ss_hot, x4 full scale), and
+settle, against 1.45 us at the worst corner (ss_hot, x4 full scale), and
 the output is not read until valid rises at clock 78. The row sequence
 itself is fixed in the sequencer, so only the hold can be shortened.
 
@@ -292,22 +292,22 @@ names them), typ is tt.
    * - Integral nonlinearity, x1
      - 0 to 0.6 V at the pixel node, 8 rows
      -
-     - 0.075
-     - 0.123
+     - 0.077
+     - 0.127
      - %FS
      - extracted
    * - Readout error
      - 3 rows at x1 and x4, against nominal gain
      -
-     - 0.212
-     - 1.276
+     - 0.216
+     - 1.289
      - %FS
      - extracted
    * - Settling, x4
      - full-scale step to within 1 mV
-     - 0.93
-     - 1.15
-     - 1.44
+     - 0.95
+     - 1.16
+     - 1.45
      - us
      - extracted
    * - Held output movement
@@ -319,36 +319,36 @@ names them), typ is tt.
      - extracted
    * - Read noise, x4
      - 85 C, .noise estimate, pixel reset kT/C excluded
-     - 338
-     - 350
-     - 365
+     - 336.9
+     - 348.9
+     - 363.7
      - uV
      - extracted
    * - Dark FPN, x1
      - 8 seeds at tt
-     - 1.6
+     - 0.37
      -
-     - 6.5
+     - 6.8
      - uV
      - extracted
    * - Dark FPN, x1
      - 4 seeds at each of ss_hot, ss_cold, ff_cold
-     - 1.8
+     - 1.53
      -
-     - 13.8
+     - 11.6
      - uV
      - extracted
    * - Column offset spread
      - sigma of the 8 seeds at tt
      -
-     - 76
+     - 79
      -
      - uV
      - extracted
    * - Power
      - 3.3 V, 27 C, every supply, averaged over a row
      -
-     - 27.7
+     - 29.3
      -
      - uW
      - extracted
@@ -361,8 +361,8 @@ names them), typ is tt.
      - extracted
    * - Phase margin, common-mode loop
      - auto-zero, x1 and x4, worst
-     - 83.9
-     - 84.3
+     - 84.0
+     - 84.4
      -
      - deg
      - extracted
@@ -388,24 +388,24 @@ names them), typ is tt.
      - ns
      - schematic
    * - Residual of the previous row
-     - share of a full-scale step, x1 and x4
+     - share of a full-scale step, x1 and x4, two slices that differ only in the previous row
      -
-     - 0.00063
-     - 0.0011
+     - 0.000008
+     - 0.000093
      - %
      - model
    * - Model x4 gain against transistors
-     - two x4 rows on transistors
-     - 0.054
-     - 0.076
-     - 0.087
+     - two x4 rows on transistors, every plate coupling in the model
+     - 0.0005
+     - 0.0086
+     - 0.057
      - %
      - model
    * - Settling, x4, model
-     - slew and time constant from block runs
-     - 0.89
-     - 1.08
-     - 1.33
+     - read on the model's held waveform, full-scale x4 step
+     - 0.98
+     - 1.17
+     - 1.40
      - us
      - model
 
@@ -430,30 +430,32 @@ rows with its follower offsets drawn from fixed seeds, at every corner.
      - Conventional
      - Source
    * - Dark FPN at x1, 8 seeds at tt
-     - 1.6 to 6.5 uV
-     - 18.2 to 54.6 uV
+     - 0.37 to 6.8 uV
+     - 19.8 to 84.1 uV
      - extracted
    * - Bright-to-dark leak, 8 seeds at tt
-     - -0.0023 to 0.0006 %
-     - -0.124 to -0.075 %
+     - -0.0028 to 0.0020 %
+     - -0.112 to -0.090 %
      - extracted
    * - Dark FPN at x1, over the corners
-     - 0.45 to 2.70 uV
-     - 30.1 to 35.7 uV
+     - 0.58 to 2.73 uV
+     - 29.4 to 34.6 uV
      - model
    * - Residual of a full-scale row, over the corners
-     - 0.00036 to 0.0011 %
-     - 0.099 to 0.120 %
+     - 0.000006 to 0.000093 %
+     - 0.095 to 0.115 %
      - model
 
-The model's FPN ratio is 11.4 to 78.9 over the corners, and the
+The model's FPN ratio is 11.0 to 59.7 over the corners, and the
 transistors' ratio over the 8 seeds at tt (RMS of each order, ``make
-fpn-seeds``) is 10.0, with 5.3 at the least for one seed. The conventional
-leak is close to Cp/(2 Cs) = 0.108 % of the step. In our order the model's
-dark FPN comes from the switch charge against the column level (-264 to
--41 uV/V over the corners) times the followers' offsets (sigma 8.5 to
-8.8 mV). The transistor figure in our order is the circuit's: one seed
-gave 4.41 and 4.40 uV at reltol 1e-5 and 1e-6 (design notes).
+fpn-seeds``) is 11.8 (46.9 against 4.0 uV), with 2.9 at the least for one
+seed (seed 8, 19.8 against 6.8 uV). The conventional leak is close to
+Cp/(2 Cs) = 0.108 % of the step. In our order the model's dark FPN comes
+from the switch charge and each plate's jump against the column level
+times the followers' offsets. On the core of commit 0b25845 the
+transistor figure in our order was shown to be the circuit's: one seed
+gave 4.41 and 4.40 uV at reltol 1e-5 and 1e-6 (design notes); that
+comparison was not run again on this design.
 
 Pixel node and conversion gain
 ------------------------------
@@ -470,22 +472,22 @@ reset-to-signal steps gives the node's capacitance with the row selected.
      - Value
      - Source
    * - Pixel node capacitance
-     - {{CPD}} fF
+     - 10.65 fF
      - schematic pixel, tt
    * - Conversion gain at the pixel node
-     - {{CG}} uV per electron
+     - 15.05 uV per electron
      - schematic pixel, tt
    * - Full well at x1 (0.6 V swing)
-     - {{FW_X1}} electrons
+     - 39,900 electrons
      - from the conversion gain
    * - Full scale at x4 (0.25 V swing)
-     - {{FW_X4}} electrons
+     - 16,600 electrons
      - from the conversion gain
    * - Read noise at x4, 85 C (.noise estimate)
-     - {{RN_E}} electrons ({{RN_UV}} uV)
+     - 24.2 electrons (363.7 uV)
      - extracted core, worst corner
    * - Dark FPN at x1
-     - {{FPN_E}} electrons ({{FPN_UV}} uV)
+     - 0.45 electrons (6.8 uV)
      - extracted core, worst seed at tt
 
 The conversion gain is read at tt only, so the electron figures at other
@@ -510,14 +512,28 @@ so what passes shows as row banding. Parasitic-insensitive order.
      - x1 (dB)
      - Summing nodes in auto-zero
      - Source
-{{PSRR_ROWS}}
+   * - column VDDH
+     - 46.1 to 48.1
+     - 46.4 to 48.2
+     - -13.3 to -16.0 mV/V
+     - extracted core
+   * - column VSS
+     - -1.55 to -1.58
+     - -1.57 to -1.60
+     - +1019 to +1022 mV/V
+     - extracted core
+   * - pixels' supply
+     - 24.0 to 24.6
+     - 20.4 to 20.9
+     - under 0.01 mV/V
+     - extracted core
 
 The column's VSS is not rejected: the CMFB's sinks refer the auto-zero
 level to the column's VSS, while Crst's plate follows the column, which
 the pixel holds to its own ground. The column's VSS and the pixel array's
 ground must therefore be one net, with no step between them within a row.
 Most of the pixels' supply figure happens at the pixel node itself
-({{PIX_PD}} uV of {{PIX_UV}} uV at x4, tt), which is the pixel's own
+(371 uV of 606 uV at x4, tt), which is the pixel's own
 rejection. {{PSRR_CONV}}
 
 Overexposed rows
@@ -537,9 +553,33 @@ the pixel node, as a share of that gain's full scale.
      - Conventional, x1
      - Conventional, x4
      - Source
-{{OVER_ROWS}}
+   * - tt
+     - 0.0045 %
+     - 0.0135 %
+     - 0.308 %
+     - 0.491 %
+     - extracted core
+   * - ss_hot
+     - 0.0089 %
+     - 0.0362 %
+     - 0.276 %
+     - 0.442 %
+     - extracted core
+   * - ss_cold
+     - 0.0029 %
+     - 0.0092 %
+     - 0.274 %
+     - 0.411 %
+     - extracted core
+   * - ff_cold
+     - 0.0022 %
+     - 0.0007 %
+     - 0.335 %
+     - 0.534 %
+     - extracted core
 
-The x4 output of the overexposed row sits at the rail ({{OVER_VOUT}} V
+Every mark reads lower than the dark rows before it. The x4 output of the
+overexposed row sits at the rail (2.95 to 3.40 V
 differential). What is left in our order comes from the amplifier's return
 from the rail at the next row's auto-zero (design notes, overexposed rows).
 
@@ -554,7 +594,7 @@ Ranges
      - Run
      - Source
    * - Held differential output
-     - {{OUT_RANGE}}
+     - 0.594 to 0.607 V at x1 and 0.994 to 1.015 V at x4 for full-scale pixel steps of 0.6 and 0.25 V
      - readout bench, four corners
      - extracted core
    * - OUTP and OUTN
@@ -566,13 +606,20 @@ Ranges
      - every bench
      - extracted core
    * - COL over the x1 swing
-     - {{COL_RANGE}}
+     - 0.974 V (ss_hot) to 1.614 V (ff_cold)
      - linearity bench, four corners
      - extracted core
    * - IREF
-     - {{IREF_RANGE}}
+     - 0.5 uA nominal; 0.25 to 1 uA run, readout error 1.54, 0.38, 0.22, 0.04 and 0.27 %FS at 0.25, 0.35, 0.5, 0.7 and 1 uA
      - ``make iref-range``, tt
      - extracted core
+
+The IREF figures come from ``make iref-range`` on the readout deck of that
+CI run at tt, with only the reference current changed. Every current from
+0.25 to 1 uA keeps the readout within the 2 %FS that the specification
+allows at tt. No other row and no other corner were run at another
+current, and the bias and amplifier currents, and so the power, scale with
+IREF.
 
 Column-to-column crosstalk
 --------------------------
@@ -627,28 +674,28 @@ counted there.
      - x1 (uW)
    * - amplifier and CMFB (the core)
      - VDDH
-     - {{P_CORE_X4}}
-     - {{P_CORE_X1}}
+     - 9.66
+     - 9.66
    * - bias mirror and its 0.5 uA reference
      - VDDH
-     - {{P_BIAS_X4}}
-     - {{P_BIAS_X1}}
+     - 14.03
+     - 14.03
    * - level shifters
      - VDDH and VDDL
-     - {{P_SHIFT_X4}}
-     - {{P_SHIFT_X1}}
+     - 0.42
+     - 0.39
    * - column load
      - pixels' supply
-     - {{P_LOAD_X4}}
-     - {{P_LOAD_X1}}
+     - 2.27
+     - 2.33
    * - pixel follower and row select
      - pixels' supply
-     - {{P_PIXEL_X4}}
-     - {{P_PIXEL_X1}}
+     - 2.89
+     - 2.86
    * - total
      -
-     - {{P_X4}}
-     - {{P_X1}}
+     - 29.26
+     - 29.26
 
 The sequencer's own supply serves the whole sensor and is not counted. The
 bias now takes about half of the column's power, because its VBP branch

@@ -1030,3 +1030,26 @@ rows of the same gain around it.
   of it happens at PD itself (the reset PMOS's well and the follower's
   drain). That is the pixel's own rejection, which the column passes on as
   signal.
+
+CI time
+-------
+
+``.ci/run`` on a fresh clone of commit 82e8118 took 2493 s on 8 cores,
+against the 30 minutes that CI aims at (1423 s on commit 0b25845). The
+column configuration took 2415 s (its benches 2023 s, its faults 390 s),
+with the core configuration's 1131 s beside it.
+
+- The overexposure bench costs 324 to 344 s of CPU a corner and the psrr
+  bench 276 to 312 s, about 2600 s at the four corners together. The
+  residual fault reruns the model bench (about 160 to 330 s) at every
+  corner.
+- In that run the benches started in the order of their rows, and the two
+  new benches ran last, on eight cores and with nothing left to fill them.
+  Their rows now lead the project rows. That changed the column's wall
+  time from 2439 to 2415 s only, because the fpn bench's eight seeds (740
+  to 890 s each) and the core configuration's crosstalk bench hold the
+  cores through most of the run.
+- The aim is not met. What would bring it back is fewer rows in the two
+  new benches (each reads x1 and x4, and the overexposure bench both
+  orders, in one tran) or the conventional order of the overexposure
+  bench as a make target of its own. Neither was tried.

@@ -53,7 +53,7 @@ the later work did not touch keep the run of commit 0b25845.
      - startup bench at every corner prints rows_to_valid and the output
        common mode at the s_sig and s_rst falls of rows 1 to 3;
        Icarus self-check of the refresh windows.
-     - Met. rows_to_valid 2 at every corner, by design since the preset is held through the two rows before valid (DR18); the third row is within 0.11 to 0.63 mV.
+     - Met. rows_to_valid 2 at every corner, by design since the preset is held through the two rows before valid (DR18); the third row is within 0.013 mV on 82e8118 (0.11 to 0.63 mV on 0b25845).
    * - DR4
      - high
      - CPU time of the fpn bench (9 rows of 16 us, 8 seeds) fills the CI
@@ -62,7 +62,7 @@ the later work did not touch keep the run of commit 0b25845.
        Each bench prints its CPU seconds per row.
      - every row bench prints cpu_s_per_row; CI prints the wall time of
        ``signoff run``.
-     - 14 to 22 s of CPU a row at every corner, fpn 17.8 to 18.7 s a row, the crosstalk bench 34 to 38 s a row of three columns. The two signoff runs went side by side on 8 cores: 1392 s of wall time for the column, the flow and the model included, and 856 s for the core with its crosstalk bench. .ci/run took 1423 s.
+     - 14 to 22 s of CPU a row at every corner, fpn 17.8 to 18.7 s a row, the crosstalk bench 34 to 38 s a row of three columns. The two signoff runs went side by side on 8 cores. On 82e8118 they took 2415 s of wall time for the column, with the overexposure and psrr benches and the residual fault, and 1131 s for the core with its crosstalk bench, and .ci/run took 2493 s, over the 30 minutes CI aims at (design notes, CI time); on 0b25845 they took 1392 and 856 s.
    * - DR5
      - medium
      - The fpn row cannot show the technique, and identical pixels repeat one
@@ -232,7 +232,7 @@ the later work did not touch keep the run of commit 0b25845.
      - core configuration: DRC and LVS of core and core_array; planted
        patch that moves the Cf units back to the edge, caught by
        core_array's DRC.
-     - Met. DRC clean and LVS matched on core and core_array, core 20 um wide; the Cf-edge patch fails core_array's DRC. signoff run of the core configuration: 856 s, OPEN only on the crosstalk row's tool item.
+     - Met. DRC clean and LVS matched on core and core_array, core 20 um wide; the Cf-edge patch fails core_array's DRC. signoff run of the core configuration: 1131 s on 82e8118, OPEN only on the crosstalk row, which waits for the rest of the column to be drawn.
    * - DR25
      - medium
      - The sampling-switch gate lines couple unequally onto the two

@@ -36,9 +36,9 @@ pass the kit's DRC and LVS, and every transistor row below simulates the
 extracted core (wiring capacitance from Magic), with the pixel, column
 load, bias and level shifters on their schematics. Figures are from the
 run of `.ci/run` on a fresh clone of commit 82e8118 with an empty HOME,
-which exited 0 after {{CI_S}} s on 8 cores. In it `signoff run
-signoff/column.toml` ended SIGNOFF PASS in {{COL_S}} s of wall time, and
-`signoff run signoff/core.toml` ended SIGNOFF OPEN in {{CORE_S}} s, beside it.
+which exited 0 after 2493 s on 8 cores. In it `signoff run
+signoff/column.toml` ended SIGNOFF PASS in 2415 s of wall time, and
+`signoff run signoff/core.toml` ended SIGNOFF OPEN in 1131 s, beside it.
 That is longer than the 30 minutes CI aims at (design notes, CI time).
 The core configuration is open on one row only, the crosstalk row, which
 waits for the pixel, column load, bias and level shifters to be drawn
@@ -70,7 +70,7 @@ over the corners.
 | flow_violations, slack_slow, slack_fast, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 0.382 ns, 0.147 ns, 5 % | slow and fast cell corners | OpenROAD flow | met (hold the worst check at both) |
 
 Start-up takes two rows by design: the CMFB preset is held through the two
-rows in which valid is low, and the third row's output is within {{STARTUP_MV}} mV
+rows in which valid is low, and the third row's output is within 0.013 mV
 of its steady value at every corner. Every bench that names full scale
 reaches it at every corner: the largest step is 601.0 to 601.7 mV at x1
 and 250.9 to 251.3 mV at x4.
@@ -118,16 +118,26 @@ of its column-side plates to both neighbours' plates and summing nodes
 together.
 
 On the same extracted netlist the conventional sample order gave a dark
-FPN of 18.2 to 54.6 uV and a bright-to-dark leak of -0.075 to -0.124 % of
-the step over the 8 seeds at tt, against 1.6 to 6.5 uV and -0.0023 to
-+0.0006 % in the parasitic-insensitive order. Over the seeds (`make
-fpn-seeds`, RMS of each order) that is 39.3 against 3.9 uV, a ratio of
-10.0 on 24 pixels in our order and 32 in the conventional one, and 5.3
-at the least for one seed. The extracted Cp is 1.084 fF, so the
-conventional leak is close to Cp/(2 Cs) = 0.108 %. One seed run again at
-reltol 1e-5 and 1e-6 (`make fpn-reltol`, design notes) gave the same FPN
-in our order within 0.01 uV, so that figure is the circuit's and not the
-simulator's floor.
+FPN of 19.8 to 84.1 uV and a bright-to-dark leak of -0.090 to -0.112 % of
+the step over the 8 seeds at tt, against 0.37 to 6.8 uV and -0.0028 to
++0.0020 % in the parasitic-insensitive order. Over the seeds (`make
+fpn-seeds`, RMS of each order) that is 46.9 against 4.0 uV, a ratio of
+11.8 on 24 pixels in our order and 32 in the conventional one, and 2.9
+at the least for one seed (seed 8, 19.8 against 6.8 uV). The extracted Cp
+is 1.084 fF, so the conventional leak is close to Cp/(2 Cs) = 0.108 %.
+On the core of commit 0b25845 one seed run again at reltol 1e-5 and 1e-6
+(`make fpn-reltol`, design notes) gave the same FPN in our order within
+0.01 uV, so that figure is the circuit's and not the simulator's floor;
+that comparison was not run again on this design.
+
+A 10 mV step of the column's VDDH between the two samples of a dark row
+is rejected by 46.1 to 48.1 dB at x4 (ff_cold the worst) and 46.4 to
+48.2 dB at x1. The column's own VSS is not rejected (-1.6 dB), because
+the auto-zero level follows it, so the column's VSS and the pixel array's
+ground must be one net (datasheet, supply rejection). An overexposed row,
+its pixel clamped below VSS and the column at 0 V, leaves at most 0.036 %
+of full scale in the next dark row in our order (ss_hot, x4), against
+0.41 to 0.53 % in the conventional order.
 
 The real-number model (`model/`) takes Cs, Cf, A_sf, loop gain,
 bandwidths, slew and every extracted coupling of the two column-side
@@ -179,7 +189,7 @@ The picture is made from the GDS of commit 0b25845 by `make doc/core.png`
 | `circuits/level_shifter.spice` | 1.2 V to 3.3 V shifter with true and complement outputs (IN OUT OUTB VDDL VDDH VSS) |
 | `circuits/core.spice` | the drawn block: CDS pair, feedback, amplifier and CMFB (COL OUTP OUTN VCM VBN VBNC VBP VBPC VBCM, the switch controls and their complements, VDDH VSS) |
 | `circuits/core_array.spice` | three cores abutted at the 20 um pitch, each column's nets apart, VCM VDDH VSS shared |
-| `circuits/column.spice` | the column (COL OUTP OUTN VCM IREF SRST SSIG AZ XFER CM1 CM2 G1 VDDL VDDH VSS), and column_drive, its bias, column load and level shifters around the core |
+| `circuits/column.spice` | the column (COL OUTP OUTN VCM IREF SRST SSIG AZ XFER CM1 CM2 G1 VDDL VDDH VSS), and column_drive, its bias and column load (column_bias) and level shifters (column_shift) around the core, which the power bench places on supplies of their own |
 | `layout/core.tcl` | Magic script that draws the four cells from the kit's device generators, stacks them into `core` and abuts three cores into `core_array` |
 | `rtl/cds_sequencer.sv` | row sequencer, both sample orders, gain, order and hold length taken at row start |
 | `benches/sequencer_reset.sv` | Icarus reset test of the sequencer: every input known, reset, no output x or z |
