@@ -171,7 +171,7 @@ full-scale row, against 0.05 %. It shows at ss_hot alone.
 
 ![drawn core](doc/core.png)
 
-The picture is made from the GDS of commit 0b25845 by `make doc/core.png`
+The picture is made from the GDS of commit 82e8118 by `make doc/core.png`
 (layout/core_png.py).
 
 ## Blocks
