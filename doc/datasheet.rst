@@ -534,7 +534,11 @@ the pixel holds to its own ground. The column's VSS and the pixel array's
 ground must therefore be one net, with no step between them within a row.
 Most of the pixels' supply figure happens at the pixel node itself
 (371 uV of 606 uV at x4, tt), which is the pixel's own
-rejection. {{PSRR_CONV}}
+rejection. The same deck in the conventional order, run once by hand at
+tt, was refused by the measure: two of its reference rows differ by
+10.2 uV at the pixel against the 10 uV it accepts, because that order
+carries part of the previous row's level into the next. So this page gives
+no conventional-order figure for supply rejection.
 
 Overexposed rows
 ----------------
@@ -738,7 +742,8 @@ What was not run
   by hand (``make fpn-reltol``).
 - The supply-rejection bench steps each supply once up and once down,
   with 10 ns edges, at one instant of the row (clock 32). No sine ripple,
-  no other instant and no other step size were run{{PSRR_CONV_NOTE}}.
+  no other instant and no other step size were run, and the conventional
+  order gave no figure (see supply rejection).
 - The overexposure bench runs one overexposed row at a time, with its
   pixel clamped. Several overexposed rows in a row were not run.
 - The conventional order ran on transistors in the fpn and crosstalk
