@@ -4,7 +4,7 @@ A column-parallel readout slice for a CMOS image sensor with 3T pixels, on
 IHP SG13G2. It takes a pixel column to a held differential voltage by
 correlated double sampling on two MIM capacitors, at a pin-selected gain of
 x1 (full well, 0.6 V pixel swing) or x4 (low light, 0.25 V), and it spends
-about 28 uW a column (27.7 uW at tt in the run below). Its main figure is
+about 29 uW a column (29.3 uW at tt in the run below). Its main figure is
 the dark pixel-to-pixel fixed pattern noise after CDS.
 
 The sample order is parasitic-insensitive. Both capacitors are first
