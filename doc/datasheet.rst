@@ -200,6 +200,11 @@ Operating conditions
      - 10
      -
      - MHz
+   * - Pixel reset level
+     -
+     - 2.6
+     -
+     - V
    * - Pixel swing at x1 / x4
      - 0
      -
@@ -215,8 +220,9 @@ Absolute maximum ratings
 ------------------------
 
 These are the limits that the kit's process specification gives for the
-devices of the column. We did not stress any device beyond the operating
-conditions.
+devices of the column. In an overexposed row the pixel node clamps up to
+0.61 V below VSS, so the follower's gate-to-drain voltage reaches VDDH
+plus 0.61 V (4.06 V at 3.45 V), above the 3.3 V rating.
 
 .. list-table::
    :header-rows: 1
@@ -461,7 +467,9 @@ Pixel node and conversion gain
 ------------------------------
 
 The bench pixel's node is a 2.5 um cap_cmim (about 10 fF), the reset
-PMOS's drain and the follower's gate. The power bench reads a row whose
+PMOS's drain and the follower's gate. Every figure is at a pixel reset
+level of 2.6 V. A reset to VDDH fails the x4 gain at ss_hot, because the
+row select runs out of headroom. The power bench reads a row whose
 pixel collected 1.44 fC against a dark row, and the difference of their
 reset-to-signal steps gives the node's capacitance with the row selected.
 

@@ -408,3 +408,11 @@ the later work did not touch keep the run of commit 0b25845.
      - psrr bench at every corner, x1 and x4, with the column's VSS and the
        pixels' supply stepped too; row psrr_vddh_x4 at 40 dB.
      - Met. 46.1 to 48.1 dB at x4 (ff_cold the worst) and 46.4 to 48.2 dB at x1, the summing nodes at -13.3 to -16.0 mV/V. The column's VSS is not rejected (-1.6 dB), which no row judges and the datasheet states.
+   * - DR43
+     - medium
+     - No pixel reset level was stated; a reset to VDDH fails the x4 gain
+       at ss_hot. The ratings omitted the overexposed follower's
+       gate-to-drain voltage, VDDH plus 0.61 V.
+     - The datasheet states both.
+     - None; documents only.
+     - Stated, not run.

@@ -34,10 +34,10 @@ one block, `core` (20 um wide, 226.6 um tall, 4533 um2), which tiles: the
 same script abuts three of them at the 20 um pitch as `core_array`. Both
 pass the kit's DRC and LVS, and every transistor row below simulates the
 extracted core (wiring capacitance from Magic), with the pixel, column
-load, bias and level shifters on their schematics. Figures are from the
-run of `.ci/run` on a fresh clone of commit 82e8118 with an empty HOME,
-which exited 0 after 2493 s on 8 cores. In it `signoff run
-signoff/column.toml` ended SIGNOFF PASS in 2415 s of wall time, and
+load, bias and level shifters on their schematics, and the pixels reset to
+2.6 V. Figures are from the run of `.ci/run` on a fresh clone of commit
+82e8118 with an empty HOME, which exited 0 after 2493 s on 8 cores. In
+it `signoff run signoff/column.toml` ended SIGNOFF PASS in 2415 s of wall time, and
 `signoff run signoff/core.toml` ended SIGNOFF OPEN in 1131 s, beside it.
 That is longer than the 30 minutes CI aims at (design notes, CI time).
 The core configuration is open on one row only, the crosstalk row, which
