@@ -1,7 +1,7 @@
 import numpy as np
 
 from .cli import Parser, label, number_map, run
-from .rows import find_row, load_rows
+from .rows import find_row, load_rows, pixel_columns
 from .table import MeasureError
 
 CLAMPED = -0.3        # highest PD at the s_sig fall of an overexposed row, V
@@ -106,8 +106,12 @@ def main(argv=None):
     figures = figures_of(ours, "")
     if conventional:
         figures += figures_of(conventional, "conv_")
+    # Lowest pixel node of any pixel over the whole run. The follower's drain is on the pixels'
+    # supply, so its gate-to-drain voltage is that supply less this figure.
+    deepest = min(float(np.min(table[name])) for name in pixel_columns(table))
     figures += [
         ("over_pd_v", max(mark["pd"] for mark in every)),
+        ("pd_min_v", deepest),
         ("over_col_v", max(columns)),
         ("reference_drift_pct", max(abs(mark["drift"]) for mark in every)),
         ("rows", len(rows)),

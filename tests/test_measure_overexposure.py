@@ -54,6 +54,16 @@ def test_worst_of_x1_and_x4(tmp_path, capsys, marks, worst):
     assert "conv_mark_pct" not in result
 
 
+@pytest.mark.parametrize("clamps", [(-0.65, -0.9), (-0.9, -0.65)])
+def test_deepest_pixel_node_of_the_run(tmp_path, capsys, clamps):
+    path = table(tmp_path / "t.txt", [(1, 0.0, 150e-6, 0.0, clamps[0]), (4, 0.0, 150e-6, 0.0, clamps[1])])
+    result = call(main, [path, "--rows", 8] + OURS, capsys)
+    assert result["pd_min_v"] == pytest.approx(-0.9, abs=1e-6)
+    assert result["over_pd_v"] == pytest.approx(-0.65, abs=1e-6)
+    garbled = garble(path, "pd1")
+    assert "garbled number" in fails(main, [garbled, "--rows", 8] + OURS, capsys)
+
+
 def test_unsettled_reference_fails(tmp_path, capsys):
     path = table(tmp_path / "t.txt", [(1, 0.0), (4, 0.0, 150e-6, 20e-6)])
     assert "not settled" in fails(main, [path, "--rows", 8] + OURS, capsys)
