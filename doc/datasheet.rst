@@ -220,9 +220,12 @@ Absolute maximum ratings
 ------------------------
 
 These are the limits that the kit's process specification gives for the
-devices of the column. In an overexposed row the pixel node clamps up to
-0.61 V below VSS, so the follower's gate-to-drain voltage reaches VDDH
-plus 0.61 V (4.06 V at 3.45 V), above the 3.3 V rating.
+devices of the column. In an overexposed row the pixel node clamps down to
+0.82 V below VSS, so the follower's gate-to-drain voltage reaches VDDH
+plus 0.82 V (4.27 V at 3.45 V), above the 3.3 V rating. That depth is the
+lowest pixel node of the overexposure bench at ss_cold and ff_cold
+(schematic pixel with the bench photodiode's ideal-diode clamp, extracted
+core), in the run of ``.ci/run`` on a fresh clone of commit 8085db8.
 
 .. list-table::
    :header-rows: 1
@@ -552,9 +555,10 @@ Overexposed rows
 ----------------
 
 A pixel exposed until its junction clamps (the pixel node at -0.37 to
--0.61 V, the column at 0 V) is read between dark rows at x1 and x4 in
-both orders. The figure is the change of the dark row just after it, at
-the pixel node, as a share of that gain's full scale.
+-0.61 V at its signal sample, the column at 0 V) is read between dark
+rows at x1 and x4 in both orders. The figure is the change of the dark
+row just after it, at the pixel node, as a share of that gain's full
+scale.
 
 .. list-table::
    :header-rows: 1

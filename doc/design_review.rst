@@ -410,9 +410,9 @@ the later work did not touch keep the run of commit 0b25845.
      - Met. 46.1 to 48.1 dB at x4 (ff_cold the worst) and 46.4 to 48.2 dB at x1, the summing nodes at -13.3 to -16.0 mV/V. The column's VSS is not rejected (-1.6 dB), which no row judges and the datasheet states.
    * - DR43
      - medium
-     - No pixel reset level was stated; a reset to VDDH fails the x4 gain
-       at ss_hot. The ratings omitted the overexposed follower's
-       gate-to-drain voltage, VDDH plus 0.61 V.
-     - The datasheet states both.
-     - None; documents only.
-     - Stated, not run.
+     - No pixel reset level was stated; a VDDH reset fails x4 gain at
+       ss_hot. The ratings omitted the overexposed follower's
+       gate-to-drain voltage.
+     - Datasheet states both.
+     - overexposure pd_min_v.
+     - 4.27 V at ff_cold, run of 8085db8; VDDH reset not run.
