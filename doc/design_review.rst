@@ -11,7 +11,8 @@ netlists, working by hand (DR20 to DR23). The drawn core, the model and
 the datasheet were then read as built, with three cores abutted at 20 um
 run through the kit's DRC (DR24 to DR38), and the tileable core was read
 as built, with a supply step and an overexposed row run on it (DR39 to
-DR42). Each finding below gives the
+DR43), and core_array was run through a hand check of Metal5 spacing
+(DR44). Each finding below gives the
 failing case, its severity, the fix that went into the design and the
 test or run that covers it. Results come from the run of ``.ci/run`` on a
 fresh clone of commit 82e8118, with the core extracted and the rest of the
@@ -416,3 +417,15 @@ the later work did not touch keep the run of commit 0b25845.
      - Datasheet states both.
      - overexposure pd_min_v.
      - 4.27 V at ff_cold, run of 8085db8; VDDH reset not run.
+   * - DR44
+     - high
+     - Three abutted cores break M5.e in six places: the Metal5 edge
+       shields of neighbouring columns, each about 1.15 um wide, stand
+       0.21 um apart over runs of 23 to 51 um, where the rule asks
+       0.24 um. The kit's DRC as signoff runs it reports none of them.
+     - The shields stop 0.12 um from the cell edge, half of M5.e.
+     - A KLayout space check of Metal5 at 0.24 um beside lines wider than
+       0.39 um over runs of more than 1 um, run by hand on core and
+       core_array and not committed. No committed check guards the rule.
+     - Met. The hand check found 6 places before the change and none
+       after, in core and core_array.

@@ -92,11 +92,12 @@ proc draw_cds_pair {} {
     # EDGE SHIELDS
     # Metal5 strips on the rail below, beside both plates at each cell edge, keep the summing-node
     # top plates off the next column's moving bottom plates. They keep 0.6 um from the wide plates
-    # (M5.f).
+    # (M5.f), and 0.12 um from the cell edge, so that the strips of two abutted columns, both wider
+    # than 0.39 um and side by side for more than 1 um, stand the 0.24 um apart that M5.e asks.
     foreach {y1 y2} [list $crst_bottom 23.0  34.0 $csig_top] {
         set middle [expr {($y1 + $y2) / 2.0}]
-        rect m5 0.105 $y1 [expr {$plate_x1 - 0.6}] $y2
-        rect m5 [expr {$plate_x2 + 0.6}] $y1 19.895 $y2
+        rect m5 0.12 $y1 [expr {$plate_x1 - 0.6}] $y2
+        rect m5 [expr {$plate_x2 + 0.6}] $y1 19.88 $y2
         via via4 0.55 $middle
         via via4 19.45 $middle
     }
@@ -451,11 +452,12 @@ proc draw_feedback {} {
     # A Metal5 strip on VSS beside the plates at each cell edge keeps the summing-node top plates
     # off the next column's output-side plates. Both strips are VSS, each tied where its own
     # corridor carries VSS, so that the two halves see the same shield. They keep 0.6 um from the
-    # plates (M5.f).
+    # plates (M5.f), and 0.12 um from the cell edge, so that the wide strips of two abutted columns
+    # stand the 0.24 um apart that M5.e asks.
     set shield_top [expr {$y3 + $plate / 2.0}]
     set shield_x [expr {$left_x - ($::cf_w + 1.2) / 2.0 - 0.6}]
-    rect metal5 0.105 28.425 $shield_x $shield_top
-    rect metal5 [expr {20.0 - $shield_x}] 28.425 19.895 $shield_top
+    rect metal5 0.12 28.425 $shield_x $shield_top
+    rect metal5 [expr {20.0 - $shield_x}] 28.425 19.88 $shield_top
     via via4 0.6 [expr {$shield_top - 1.0}]
     via via4 19.4 [expr {$y0 + 2.0}]
 

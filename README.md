@@ -104,6 +104,15 @@ core_array:
 | crosstalk: share of a neighbour's full-scale step, our order, x1 and x4 | at most 0.05 % | 0.034 % | ff_cold, x4 | extracted core_array | met as crosstalk/schematic; crosstalk itself pending until the rest of the column is drawn |
 | crosstalk_conventional (stretch, printed beside it) | at most 0.05 % | 0.016 % | tt | extracted core_array | met |
 
+The kit's DRC, as `signoff run` calls it, does not report M5.e (0.24 um
+of Metal5 space beside a line wider than 0.39 um, over a run of more than
+1 um) between the shapes of two abutted cores. The Metal5 edge shields of
+neighbouring columns stood 0.21 um apart in six places of core_array
+until they were drawn 0.12 um from the cell edge. A KLayout space check
+run by hand on the GDS that `make layout` writes, not committed, finds no
+such space in core or core_array; no committed check guards this rule
+(design notes, crosstalk between columns).
+
 The crosstalk bench runs three full columns (each with its bias, column
 load, level shifters, pixels and converter load) around the extracted
 core_array, at x1 and x4, and reads the middle column while both
