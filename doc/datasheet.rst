@@ -30,7 +30,7 @@ Figures
 -------
 
 Every figure on this page is from the run of ``.ci/run`` on a fresh clone
-of commit 82e8118 (``signoff run signoff/column.toml``), unless a section
+of commit c15ef8c (``signoff run signoff/column.toml``), unless a section
 names another run. The source column says where each figure comes from:
 ``extracted`` is a transistor simulation with the drawn core's extracted
 netlist (wiring capacitance from Magic) and the pixel, column load, bias
@@ -335,7 +335,7 @@ names them), typ is tt.
      - extracted
    * - Dark FPN, x1
      - 8 seeds at tt
-     - 0.37
+     - 0.38
      -
      - 6.8
      - uV
@@ -399,14 +399,14 @@ names them), typ is tt.
    * - Residual of the previous row
      - share of a full-scale step, x1 and x4, two slices that differ only in the previous row
      -
-     - 0.000008
-     - 0.000093
+     - 0.00001
+     - 0.000091
      - %
      - model
    * - Model x4 gain against transistors
      - two x4 rows on transistors, every plate coupling in the model
-     - 0.0005
-     - 0.0086
+     - 0.0006
+     - 0.0085
      - 0.057
      - %
      - model
@@ -439,25 +439,25 @@ rows with its follower offsets drawn from fixed seeds, at every corner.
      - Conventional
      - Source
    * - Dark FPN at x1, 8 seeds at tt
-     - 0.37 to 6.8 uV
+     - 0.38 to 6.8 uV
      - 19.8 to 84.1 uV
      - extracted
    * - Bright-to-dark leak, 8 seeds at tt
-     - -0.0028 to 0.0020 %
+     - -0.0028 to 0.0021 %
      - -0.112 to -0.090 %
      - extracted
    * - Dark FPN at x1, over the corners
-     - 0.58 to 2.73 uV
+     - 0.63 to 2.73 uV
      - 29.4 to 34.6 uV
      - model
    * - Residual of a full-scale row, over the corners
-     - 0.000006 to 0.000093 %
+     - 0.000009 to 0.000091 %
      - 0.095 to 0.115 %
      - model
 
-The model's FPN ratio is 11.0 to 59.7 over the corners, and the
+The model's FPN ratio is 11.0 to 54.5 over the corners, and the
 transistors' ratio over the 8 seeds at tt (RMS of each order, ``make
-fpn-seeds``) is 11.8 (46.9 against 4.0 uV), with 2.9 at the least for one
+fpn-seeds``) is 11.7 (46.9 against 4.0 uV), with 2.9 at the least for one
 seed (seed 8, 19.8 against 6.8 uV). The conventional leak is close to
 Cp/(2 Cs) = 0.108 % of the step. In our order the model's dark FPN comes
 from the switch charge and each plate's jump against the column level
@@ -534,7 +534,7 @@ so what passes shows as row banding. Parasitic-insensitive order.
      - +1019 to +1022 mV/V
      - extracted core
    * - pixels' supply
-     - 24.0 to 24.6
+     - 24.1 to 24.6
      - 20.4 to 20.9
      - under 0.01 mV/V
      - extracted core
@@ -544,7 +544,7 @@ level to the column's VSS, while Crst's plate follows the column, which
 the pixel holds to its own ground. The column's VSS and the pixel array's
 ground must therefore be one net, with no step between them within a row.
 Most of the pixels' supply figure happens at the pixel node itself
-(371 uV of 606 uV at x4, tt), which is the pixel's own
+(370 uV of 605 uV at x4, tt), which is the pixel's own
 rejection. The same deck in the conventional order, run once by hand at
 tt, was refused by the measure: two of its reference rows differ by
 10.2 uV at the pixel against the 10 uV it accepts, because that order
@@ -656,13 +656,13 @@ steps.
      - Corners
      - Source
    * - Parasitic-insensitive
-     - 0.013 to 0.024 %
-     - 0.018 to 0.034 %
+     - 0.013 to 0.023 %
+     - 0.017 to 0.034 %
      - tt, ss_hot, ss_cold, ff_cold
      - extracted
    * - Conventional
-     - 0.016 %
      - 0.015 %
+     - 0.016 %
      - tt
      - extracted
 

@@ -1046,7 +1046,9 @@ CI time
 ``.ci/run`` on a fresh clone of commit 82e8118 took 2493 s on 8 cores,
 against the 30 minutes that CI aims at (1423 s on commit 0b25845). The
 column configuration took 2415 s (its benches 2023 s, its faults 390 s),
-with the core configuration's 1131 s beside it.
+with the core configuration's 1131 s beside it. On commit c15ef8c it took
+2586 s: the column 2518 s (benches 2066 s, faults 451 s) and the core
+985 s.
 
 - The overexposure bench costs 324 to 344 s of CPU a corner and the psrr
   bench 276 to 312 s, about 2600 s at the four corners together. The

@@ -250,7 +250,7 @@ the later work did not touch keep the run of commit 0b25845.
      - CMC shields beside both outputs, CMC and VCM tracks swapped in the
        amplifier, VCM shields where the feedback straps end.
      - coupling bench; rows outp_outn_cmc, _vss, _vddh (within 0.5 fF).
-     - Met. OUTP and OUTN differ by 0.27, 0.31 and 0.35 fF to CMC, VSS and VDDH.
+     - Met. OUTP and OUTN differ by 0.27, 0.29 and 0.35 fF to CMC, VSS and VDDH.
    * - DR27
      - medium
      - The halves sit over different rails (X1PLATEP 16.0 fF to VSS and
@@ -428,4 +428,6 @@ the later work did not touch keep the run of commit 0b25845.
        0.39 um over runs of more than 1 um, run by hand on core and
        core_array and not committed. No committed check guards the rule.
      - Met. The hand check found 6 places before the change and none
-       after, in core and core_array.
+       after, in core and core_array. In the run of .ci/run on c15ef8c the
+       core configuration's DRC is clean and its LVS matched on both, and
+       the Cf-edge patch fails core_array's DRC (M5.b, 8 places).

@@ -36,9 +36,9 @@ pass the kit's DRC and LVS, and every transistor row below simulates the
 extracted core (wiring capacitance from Magic), with the pixel, column
 load, bias and level shifters on their schematics, and the pixels reset to
 2.6 V. Figures are from the run of `.ci/run` on a fresh clone of commit
-82e8118 with an empty HOME, which exited 0 after 2493 s on 8 cores. In
-it `signoff run signoff/column.toml` ended SIGNOFF PASS in 2415 s of wall time, and
-`signoff run signoff/core.toml` ended SIGNOFF OPEN in 1131 s, beside it.
+c15ef8c with an empty HOME, which exited 0 after 2586 s on 8 cores. In
+it `signoff run signoff/column.toml` ended SIGNOFF PASS in 2518 s of wall time, and
+`signoff run signoff/core.toml` ended SIGNOFF OPEN in 985 s, beside it.
 That is longer than the 30 minutes CI aims at (design notes, CI time).
 The core configuration is open on one row only, the crosstalk row, which
 waits for the pixel, column load, bias and level shifters to be drawn
@@ -70,7 +70,7 @@ over the corners.
 | flow_violations, slack_slow, slack_fast, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 0.382 ns, 0.147 ns, 5 % | slow and fast cell corners | OpenROAD flow | met (hold the worst check at both) |
 
 Start-up takes two rows by design: the CMFB preset is held through the two
-rows in which valid is low, and the third row's output is within 0.013 mV
+rows in which valid is low, and the third row's output is within 0.012 mV
 of its steady value at every corner. Every bench that names full scale
 reaches it at every corner: the largest step is 601.0 to 601.7 mV at x1
 and 250.9 to 251.3 mV at x4.
@@ -99,7 +99,7 @@ core_array:
 | plate_coupling: Cp between the column-side plates | 0.5 to 5 fF | 1.084 fF | | extracted core | met |
 | gate_charge_srst, _ssig, _xfer: difference between the two plates' gate charge per 3.3 V edge pair | at most 0.01 fC | 0.0009, 0.0004, 0.0073 fC | | extracted core | met |
 | crst_col_inp, csig_col_inn: a plate to the other capacitor's summing node | at most 0.5 fF | 0.429, 0.448 fF | | extracted core | met |
-| outp_outn_cmc, _vss, _vddh: OUTP against OUTN | at most 0.5 fF apart | 0.27, 0.31, 0.35 fF | | extracted core | met |
+| outp_outn_cmc, _vss, _vddh: OUTP against OUTN | at most 0.5 fF apart | 0.27, 0.29, 0.35 fF | | extracted core | met |
 | the same for PLATEP/N, X1PLATEP/N, X1INP/N and INP/N to CMC, VSS and VDDH (12 rows) | at most 0.5 fF apart | 0.108 fF or less | | extracted core | met |
 | crosstalk: share of a neighbour's full-scale step, our order, x1 and x4 | at most 0.05 % | 0.034 % | ff_cold, x4 | extracted core_array | met as crosstalk/schematic; crosstalk itself pending until the rest of the column is drawn |
 | crosstalk_conventional (stretch, printed beside it) | at most 0.05 % | 0.016 % | tt | extracted core_array | met |
@@ -128,10 +128,10 @@ together.
 
 On the same extracted netlist the conventional sample order gave a dark
 FPN of 19.8 to 84.1 uV and a bright-to-dark leak of -0.090 to -0.112 % of
-the step over the 8 seeds at tt, against 0.37 to 6.8 uV and -0.0028 to
-+0.0020 % in the parasitic-insensitive order. Over the seeds (`make
+the step over the 8 seeds at tt, against 0.38 to 6.8 uV and -0.0028 to
++0.0021 % in the parasitic-insensitive order. Over the seeds (`make
 fpn-seeds`, RMS of each order) that is 46.9 against 4.0 uV, a ratio of
-11.8 on 24 pixels in our order and 32 in the conventional one, and 2.9
+11.7 on 24 pixels in our order and 32 in the conventional one, and 2.9
 at the least for one seed (seed 8, 19.8 against 6.8 uV). The extracted Cp
 is 1.084 fF, so the conventional leak is close to Cp/(2 Cs) = 0.108 %.
 On the core of commit 0b25845 one seed run again at reltol 1e-5 and 1e-6
@@ -159,10 +159,10 @@ x4 gain is within 0.057 % of a two-row transistor read (each coupling's
 share is printed: at tt Cp -0.208 %, plate to the other summing node
 -0.087 %, plate to COL -0.168 % and Csig's switch charge +0.240 %), its
 settling, read on its held waveform, is 0.98 to 1.40 us against 0.95 to
-1.45 us on transistors, its dark FPN is 0.58 to 2.73 uV in our order
-against 29.4 to 34.6 uV in the conventional one, and it leaves 9.3e-5 %
+1.45 us on transistors, its dark FPN is 0.63 to 2.73 uV in our order
+against 29.4 to 34.6 uV in the conventional one, and it leaves 9.1e-5 %
 of a full-scale row in the next (0.095 to 0.115 % in the conventional
-order) against a floor of two identical slices within 1.9e-6 %. The
+order) against a floor of two identical slices within 1.3e-6 %. The
 model's read noise is the .noise estimate at 85 C added to each read, not
 a figure of its own.
 
@@ -180,7 +180,7 @@ full-scale row, against 0.05 %. It shows at ss_hot alone.
 
 ![drawn core](doc/core.png)
 
-The picture is made from the GDS of commit 82e8118 by `make doc/core.png`
+The picture is made from the GDS of commit c15ef8c by `make doc/core.png`
 (layout/core_png.py).
 
 ## Blocks
