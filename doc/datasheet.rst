@@ -769,3 +769,8 @@ What was not run
 - Only the core is drawn. The bias generator, the column load, the level
   shifters and the pixel are simulated from their schematics, with
   estimated wire loads.
+- The kit's DRC, as the sign-off runs it, does not report M5.e (0.24 um
+  of Metal5 space beside a line wider than 0.39 um) between two abutted
+  cores. That rule was checked across the abutment only by a KLayout
+  space check run by hand on the GDS of commit 09e081d, which found no
+  such space; no committed check guards it.

@@ -603,6 +603,17 @@ feedback switches' NMOS at x = 1.7 um stood 0.19 um from it. The fixes:
   capacitors, and LVS failed with VCM unconnected in one column. The
   strap now crosses the first gap on Metal5.
 
+The Metal5 edge shields that the crosstalk work added (crosstalk between
+columns) ran to 0.105 um from the cell edge, half of M5.b. In core_array
+two neighbours' shields, 1.15 to 1.2 um wide, stood 0.21 um apart over
+runs of 23 to 51 um, six places in all, where M5.e asks 0.24 um beside a
+line wider than 0.39 um. The kit's DRC as ``signoff run`` calls it
+reported none of them. A KLayout space check of Metal5 at 0.24 um with
+that width and run, run by hand and not committed, found all six on the
+GDS of commit 00da084. The shields now stop 0.12 um from the edge, half
+of M5.e, and the same hand check found none in core or core_array on the
+GDS of commit 09e081d.
+
 Mirrored halves
 ---------------
 
@@ -818,15 +829,6 @@ those nets do no harm.
   longer lay over the rail corridors, so X1PLATEP and X1PLATEN differed by
   0.76 fF to VSS. Moving the upper rail swap to 64 um gave -0.99 fF, and
   to 61 um 0.004 fF.
-- The Metal5 shields ran to 0.105 um from the cell edge, half of M5.b.
-  In core_array two neighbours' shields, each about 1.15 um wide, then
-  stood 0.21 um apart over runs of 23 to 51 um, six places in all, where
-  M5.e asks 0.24 um beside a line wider than 0.39 um. The kit's DRC as
-  ``signoff run`` calls it reported none of them; a KLayout space check of
-  Metal5 at 0.24 um with that width and run, run by hand on core_array and
-  not committed, found all six. The shields now stop 0.12 um from the
-  edge, half of M5.e, and the same hand check finds none in core or
-  core_array.
 - The crosstalk then read 0.012 to 0.027 % in our order and 0.014 to
   0.035 % in the conventional order over the four corners (``signoff sim``
   of the crosstalk bench at each corner, four runs a corner).

@@ -420,14 +420,14 @@ the later work did not touch keep the run of commit 0b25845.
    * - DR44
      - high
      - Three abutted cores break M5.e in six places: the Metal5 edge
-       shields of neighbouring columns, each about 1.15 um wide, stand
+       shields of neighbouring columns, 1.15 to 1.2 um wide, stand
        0.21 um apart over runs of 23 to 51 um, where the rule asks
        0.24 um. The kit's DRC as signoff runs it reports none of them.
      - The shields stop 0.12 um from the cell edge, half of M5.e.
      - A KLayout space check of Metal5 at 0.24 um beside lines wider than
        0.39 um over runs of more than 1 um, run by hand on core and
        core_array and not committed. No committed check guards the rule.
-     - Met. The hand check found 6 places before the change and none
-       after, in core and core_array. In the run of .ci/run on c15ef8c the
+     - Met. The hand check found 6 places on the GDS of 00da084 and none
+       in core or core_array on the GDS of 09e081d. In the run of .ci/run on c15ef8c the
        core configuration's DRC is clean and its LVS matched on both, and
        the Cf-edge patch fails core_array's DRC (M5.b, 8 places).

@@ -108,10 +108,11 @@ The kit's DRC, as `signoff run` calls it, does not report M5.e (0.24 um
 of Metal5 space beside a line wider than 0.39 um, over a run of more than
 1 um) between the shapes of two abutted cores. The Metal5 edge shields of
 neighbouring columns stood 0.21 um apart in six places of core_array
-until they were drawn 0.12 um from the cell edge. A KLayout space check
-run by hand on the GDS that `make layout` writes, not committed, finds no
-such space in core or core_array; no committed check guards this rule
-(design notes, crosstalk between columns).
+until they were drawn 0.12 um from the cell edge. A KLayout space check,
+run by hand and not committed, found those six on the GDS of commit
+00da084 and none in core or core_array on the GDS of commit 09e081d,
+whose layout script this tree keeps; no committed check guards this rule
+(design notes, tiling the core).
 
 The crosstalk bench runs three full columns (each with its bias, column
 load, level shifters, pixels and converter load) around the extracted
